@@ -1,0 +1,51 @@
+* lacvt start-up, output and reference VT0
+.include ../spice/lacvt.spice
+.param vdd=1.2
+
+* supply ramp from zero through the source impedance
+vsup source 0 dc {vdd} pwl(0 0 10u {vdd})
+rsup source vdd 10
+xdut vdd 0 out lacvt
+xload out 0 cap_cmim w=36.5u l=36.5u m=1
+
+* reference device of M1's size at VDS = phi_t/2
+bref dref 0 v=8.617333262e-5*(temper+273.15)/2
+vref dref drain 0
+vgate gate 0 dc 0
+xref drain gate 0 0 sg13_lv_nmos w=13.2u l=10u ng=3 m=1
+
+.control
+save v(out) v(vdd) i(vsup) v(dref) i(vref) @n.xdut.x1.xm3a.nsg13_lv_pmos[ids] @n.xdut.x1.xm4.nsg13_lv_pmos[ids]
++ @n.xdut.x1.xm7.nsg13_lv_pmos[ids] @n.xdut.x1.xmd.nsg13_lv_nmos[ids] @n.xdut.x1.xms6.nsg13_lv_nmos[ids]
++ @n.xdut.x1.xm12.nsg13_lv_pmos[ids] @n.xdut.x1.xm13.nsg13_lv_pmos[ids]
++ @n.xdut.x2.xmb3.nsg13_lv_nmos[ids] @n.xdut.x2.xmb4.nsg13_lv_nmos[ids]
+
+* start from every node at zero
+tran 1u 20m 0 1u uic
+
+* final value, settling window and supply
+meas tran raw_out avg v(out) from=19m to=20m
+meas tran raw_out_high max v(out) from=5.01m to=20m
+meas tran raw_out_low min v(out) from=5.01m to=20m
+meas tran raw_supply_current avg i(vsup) from=19m to=20m
+meas tran raw_supply_voltage avg v(vdd) from=19m to=20m
+
+* branch currents
+meas tran raw_branch_m1 avg @n.xdut.x1.xm3a.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_branch_m2 avg @n.xdut.x1.xm4.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_branch_m6 avg @n.xdut.x1.xm7.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_branch_follower avg @n.xdut.x1.xmd.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_branch_cascode_follower avg @n.xdut.x1.xms6.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_branch_amplifier_a avg @n.xdut.x1.xm12.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_branch_amplifier_b avg @n.xdut.x1.xm13.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_branch_buffer_a avg @n.xdut.x2.xmb3.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_branch_buffer_b avg @n.xdut.x2.xmb4.nsg13_lv_nmos[ids] from=19m to=20m
+
+* sweep the reference device alone, with the monitor unpowered
+alter vsup dc=0
+option reltol=1e-6
+dc vgate -0.2 1.0 1m
+meas dc raw_reference_vds avg v(dref)
+wrdata reference.txt i(vref)
+.endc
+.end

@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+# Bench figures from ngspice runs
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gmid  # noqa: E402
+
+# The supply current of the whole monitor is about 2.1 uA at typical; a
+# run below half of that, or with out far from the reference, sits at or
+# near the zero-current state and gets no figures.
+LIVE_CURRENT = 1.0e-6
+LIVE_FRACTION = 0.2
+
+LINE_LOW = 1.08
+LINE_HIGH = 1.32
+TONES = {"at_1khz_db": 1.0e3, "at_100khz_db": 100.0e3}
+
+VALUE = re.compile(r"^\s*(raw_\w+)\s*=\s*(\S+)")
+
+
+class FigureError(Exception):
+    pass
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such file")
+
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        match = VALUE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise FigureError(f"{path}: line {number} gives {match.group(1)} no number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise FigureError(f"{path}: line {number} gives {match.group(1)} a value that is not finite")
+        values[match.group(1)] = value
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FigureError(f"the run printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def read_table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise FigureError(f"{path}: line {number} has {len(fields)} columns, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise FigureError(f"{path}: line {number} is not numeric: {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise FigureError(f"{path}: too few rows ({len(rows)})")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise FigureError(f"{path}: holds a value that is not finite")
+    return table
+
+
+def reference_vt0(folder, values, temp_c):
+    (vds,) = need(values, "raw_reference_vds")
+    try:
+        gate, current = gmid.read_sweep(Path(folder) / "reference.txt")
+        return gmid.extract(gate, current, temp_c, vds=vds).vt0
+    except gmid.SweepError as error:
+        raise FigureError(f"reference extraction: {error}") from None
+
+
+def live(supply_current, out, reference):
+    current = abs(supply_current)
+    if current < LIVE_CURRENT:
+        return f"supply current {current * 1e6:.3f} uA is below {LIVE_CURRENT * 1e6:.1f} uA"
+    if not abs(out - reference) <= LIVE_FRACTION * abs(reference):
+        return f"out {out * 1e3:.1f} mV is more than {LIVE_FRACTION:.0%} from the reference {reference * 1e3:.1f} mV"
+    return ""
+
+
+def vt0_figures(values, reference):
+    out, high, low, current, voltage = need(
+        values, "raw_out", "raw_out_high", "raw_out_low", "raw_supply_current", "raw_supply_voltage")
+    branches = [value for name, value in values.items() if name.startswith("raw_branch_")]
+    if not branches:
+        raise FigureError("the run printed no raw_branch_ currents")
+    if out <= 0:
+        raise FigureError(f"final output {out} V is not positive")
+
+    # Print the settling error as a magnitude about the final value
+    settling = max(high - out, out - low) / out * 100.0
+    return {
+        "output_mv": out * 1e3,
+        "reference_mv": reference * 1e3,
+        "error_pct": (out - reference) / reference * 100.0,
+        "settling_pct": abs(settling),
+        "power_uw": abs(current * voltage) * 1e6,
+        "branch_min_na": min(abs(value) for value in branches) * 1e9,
+    }
+
+
+def line_figures(values):
+    out_low, out_high, supply_low, supply_high = need(
+        values, "raw_out_low", "raw_out_high", "raw_supply_low", "raw_supply_high")
+    span = supply_high - supply_low
+    if not span > 0.5 * (LINE_HIGH - LINE_LOW):
+        raise FigureError(f"the supply moved by {span * 1e3:.1f} mV only")
+    return {"sensitivity_mv_per_v": abs(out_high - out_low) / span * 1e3}
+
+
+def tone_amplitudes(time, signal, frequencies):
+    # Fit a constant, a drift and a sine and cosine per tone
+    columns = [np.ones_like(time), time - time.mean()]
+    for frequency in frequencies:
+        columns += [np.sin(2 * np.pi * frequency * time), np.cos(2 * np.pi * frequency * time)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
+    return [math.hypot(solution[2 + 2 * k], solution[3 + 2 * k]) for k in range(len(frequencies))]
+
+
+def psrr_figures(table, start, stop):
+    window = (table[:, 0] >= start) & (table[:, 0] <= stop)
+    if np.count_nonzero(window) < 100:
+        raise FigureError(f"only {np.count_nonzero(window)} points between {start} s and {stop} s")
+    time, supply, out = table[window, 0], table[window, 1], table[window, 2]
+    frequencies = list(TONES.values())
+    supply_tones = tone_amplitudes(time, supply, frequencies)
+    out_tones = tone_amplitudes(time, out, frequencies)
+
+    figures = {}
+    for (name, frequency), tone_in, tone_out in zip(TONES.items(), supply_tones, out_tones):
+        if not tone_in > 1e-4:
+            raise FigureError(f"the supply carries no {frequency:g} Hz tone ({tone_in * 1e3:.3f} mV)")
+        figures[name] = 20.0 * math.log10(max(tone_out, 1e-15) / tone_in)
+    return figures
+
+
+def loop_gain(voltage_run, current_run):
+    # Combine voltage and current injection at the break (double injection)
+    frequency = voltage_run[:, 0]
+    if not np.allclose(frequency, current_run[:, 0], rtol=1e-9):
+        raise FigureError("the two injection runs have different frequencies")
+    forward = voltage_run[:, 1] + 1j * voltage_run[:, 2]
+    back = voltage_run[:, 3] + 1j * voltage_run[:, 4]
+    probe = current_run[:, 1] + 1j * current_run[:, 2]
+    if np.any(forward == 0) or np.any(probe == 1):
+        raise FigureError("the injection runs hold a zero where a ratio is taken")
+
+    # probe is the current from the forward node through the 0 V source to the return node
+    voltage_ratio = -back / forward
+    current_ratio = probe / (1.0 - probe)
+    gain = (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
+    return frequency, gain
+
+
+def phase_margin(frequency, gain):
+    magnitude = np.abs(gain)
+    if not magnitude[0] > 1.0:
+        raise FigureError(f"the loop gain is {20 * math.log10(magnitude[0]):.1f} dB at {frequency[0]:g} Hz, below unity")
+    if not gain[0].real > 0:
+        raise FigureError(f"the loop feeds back positively at {frequency[0]:g} Hz (phase {math.degrees(np.angle(gain[0])):.0f} deg)")
+
+    below = np.nonzero(magnitude <= 1.0)[0]
+    if len(below) == 0:
+        raise FigureError(f"the loop gain stays above unity up to {frequency[-1]:g} Hz")
+    upper = int(below[0])
+    lower = upper - 1
+
+    # Interpolate the crossing on a log scale
+    fraction = math.log(magnitude[lower]) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
+    phase = np.unwrap(np.angle(gain[: upper + 1]))
+    crossing_phase = phase[lower] + fraction * (phase[upper] - phase[lower])
+    crossing = math.exp(math.log(frequency[lower]) + fraction * (math.log(frequency[upper]) - math.log(frequency[lower])))
+    return 180.0 + math.degrees(crossing_phase), crossing
+
+
+def figures(bench, folder, temp_c):
+    folder = Path(folder)
+    values = read_values(folder / "run.log")
+    reference = reference_vt0(folder, values, temp_c)
+    print(f"figures: {bench} in {folder}, reference {reference * 1e3:.2f} mV", flush=True)
+
+    out, current = need(values, "raw_out", "raw_supply_current")
+    reason = live(current, out, reference)
+    if reason:
+        print(f"figures: no figures, the bias is not live: {reason}")
+        return {}
+
+    if bench == "vt0":
+        return vt0_figures(values, reference)
+    if bench == "line":
+        return line_figures(values)
+    if bench == "psrr":
+        start, stop = need(values, "raw_window_start", "raw_window_stop")
+        return psrr_figures(read_table(folder / "psrr.txt", 4)[:, [0, 1, 3]], start, stop)
+    if bench in ("buffer_loop", "core_loop"):
+        # wrdata gives x with each vector, so keep every other column
+        voltage_run = read_table(folder / "voltage_injection.txt", 6)[:, [0, 1, 2, 4, 5]]
+        current_run = read_table(folder / "current_injection.txt", 3)
+        margin, crossing = phase_margin(*loop_gain(voltage_run, current_run))
+        print(f"figures: unity gain at {crossing:.4g} Hz")
+        return {"phase_margin_deg": margin}
+    raise FigureError(f"unknown bench {bench}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder.")
+    parser.add_argument("bench", choices=["vt0", "line", "psrr", "buffer_loop", "core_loop"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"), help="temperature in C")
+    args = parser.parse_args(argv)
+    if args.dir is None or args.temp is None:
+        print("figures: run folder and temperature are needed (SIGNOFF_DIR, SIGNOFF_TEMP)", file=sys.stderr)
+        return 2
+
+    try:
+        found = figures(args.bench, args.dir, float(args.temp))
+    except FigureError as error:
+        print(f"figures: cannot measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

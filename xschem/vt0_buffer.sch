@@ -1,0 +1,142 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vt0 buffer} -420 -700 0 0 0.6 0.6 {}
+C {iopin.sym} -360 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -360 -560 0 0 {name=p2 lab=vss}
+C {ipin.sym} -360 -520 0 0 {name=p3 lab=vbp}
+C {ipin.sym} -360 -480 0 0 {name=p4 lab=inp}
+C {ipin.sym} -360 -440 0 0 {name=p5 lab=inn}
+C {opin.sym} -360 -400 0 0 {name=p6 lab=out}
+T {Tail from vbp} 0 -640 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -560 0 0 {name=MB5a
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 -590 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -530 0 1 {name=l2 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 40 -560 0 0 {name=l3 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 80 -560 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -560 0 0 {name=MB5b
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 -590 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 -530 0 1 {name=l6 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 240 -560 0 0 {name=l7 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -560 0 0 {name=MB5c
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -590 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 -530 0 1 {name=l10 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 440 -560 0 0 {name=l11 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 480 -560 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -560 0 0 {name=MB5d
+l=10u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -590 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 -530 0 1 {name=l14 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 640 -560 0 0 {name=l15 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 -560 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {core mirror unit, 130 nA each} 0 -500 0 0 0.3 0.3 {}
+T {Four separate copies of the core mirror unit make a 0.52 uA tail that tracks the core bias.} 0 -475 0 0 0.3 0.3 {}
+T {Input pair} 0 -410 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -330 0 0 {name=MB1
+l=2u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 -360 0 1 {name=l17 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 80 -300 0 1 {name=l18 sig_type=std_logic lab=mir}
+C {lab_pin.sym} 40 -330 0 0 {name=l19 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 80 -330 0 1 {name=l20 sig_type=std_logic lab=cs}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -330 0 0 {name=MB2
+l=2u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -360 0 1 {name=l21 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 380 -300 0 1 {name=l22 sig_type=std_logic lab=out}
+C {lab_pin.sym} 340 -330 0 0 {name=l23 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 380 -330 0 1 {name=l24 sig_type=std_logic lab=cs}
+T {weak inversion, 0.26 uA each} 0 -270 0 0 0.3 0.3 {}
+T {40 um2 each for offset} 0 -245 0 0 0.3 0.3 {}
+T {Wells are tied to the common source to remove body effect.} 0 -220 0 0 0.3 0.3 {}
+T {This keeps the tail saturated with a 0.32 V input at 1.08 V.} 0 -195 0 0 0.3 0.3 {}
+T {Mirror load} 0 -130 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -50 0 0 {name=MB3
+l=10u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 -80 0 1 {name=l25 sig_type=std_logic lab=mir}
+C {lab_pin.sym} 80 -20 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 -50 0 0 {name=l27 sig_type=std_logic lab=mir}
+C {lab_pin.sym} 80 -50 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -50 0 0 {name=MB4
+l=10u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -80 0 1 {name=l29 sig_type=std_logic lab=out}
+C {lab_pin.sym} 380 -20 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -50 0 0 {name=l31 sig_type=std_logic lab=mir}
+C {lab_pin.sym} 380 -50 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {VGS tracks vt0, equal drain voltages} 0 10 0 0 0.3 0.3 {}
+T {mirror pole above 4x GBW} 0 35 0 0 0.3 0.3 {}
+T {Estimated wire loads} 620 -130 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 640 -50 0 0 {name=CWmir
+model=cparasitic
+C=3f
+spiceprefix=X
+}
+C {lab_pin.sym} 640 -80 0 1 {name=l33 sig_type=std_logic lab=mir}
+C {lab_pin.sym} 640 -20 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 760 -50 0 0 {name=CWcs
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 760 -80 0 1 {name=l35 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 760 -20 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 880 -50 0 0 {name=CWout
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 880 -80 0 1 {name=l37 sig_type=std_logic lab=out}
+C {lab_pin.sym} 880 -20 0 1 {name=l38 sig_type=std_logic lab=vss}
