@@ -15,6 +15,7 @@ CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 THRESHOLD_LEVEL = 3.0
 MIN_POINTS = 50
+MEDIAN_WIDTH = 5
 
 
 class SweepError(Exception):
@@ -95,6 +96,12 @@ def read_sweep(path):
     return np.array(gate), np.array(drain)
 
 
+def median_filter(values, width=MEDIAN_WIDTH):
+    half = width // 2
+    padded = np.concatenate([np.full(half, values[0]), values, np.full(half, values[-1])])
+    return np.median(np.lib.stride_tricks.sliding_window_view(padded, width), axis=1)
+
+
 def check_sweep(gate, current):
     if gate.shape != current.shape or gate.ndim != 1:
         raise SweepError("VG and ID must be one-dimensional and of equal length")
@@ -133,8 +140,9 @@ def extract(gate, current, temp_c, vds=None, width=None, length=None):
     gate = gate[order]
     log_current = np.log(np.abs(current[order]))
 
-    # Find the plateau
-    gmid = np.gradient(log_current, gate)
+    # Find the plateau on a median-filtered gm/ID, because ngspice leaves an
+    # occasional one-point kink in the current that would pass for the peak
+    gmid = median_filter(np.gradient(log_current, gate))
     peak = int(np.argmax(gmid))
     if peak == 0 or peak == len(gate) - 1:
         end = "lower" if peak == 0 else "upper"

@@ -277,3 +277,22 @@ def test_cli_end_to_end(tmp_path, curves):
     assert float(values["slope_factor"]) == pytest.approx(SLOPE, abs=2e-3)
     assert float(values["isq_na"]) == pytest.approx(ISQ * 1e9, abs=1.0)
     assert float(values["gmid_max"]) == pytest.approx(1.0 / (SLOPE * gmid.thermal_voltage(85.0)), abs=0.02)
+
+
+@pytest.mark.parametrize("offset", [0, 40])
+def test_one_point_kink_near_the_peak_is_ignored(offset):
+    print("a one-point kink beside the gm/ID peak, as ngspice sometimes leaves")
+    gate, current = uicm_curve(27.0)
+    clean = gmid.extract(gate, current, 27.0)
+    peak = int(np.argmin(np.abs(gate - clean.peak_vg))) + offset
+    kinked = current.copy()
+    kinked[peak] *= 1.0005
+    found = gmid.extract(gate, kinked, 27.0)
+    assert abs(found.vt0 - clean.vt0) < 1e-4
+    assert found.gmid_max == pytest.approx(clean.gmid_max, rel=1e-3)
+
+
+def test_median_filter_keeps_edges_and_removes_spikes():
+    assert np.array_equal(gmid.median_filter(np.arange(10.0)), np.arange(10.0))
+    spiky = np.array([1.0, 1.0, 1.0, 5.0, 5.0, 1.0, 1.0, 1.0])
+    assert np.array_equal(gmid.median_filter(spiky), np.ones(8))

@@ -1,0 +1,223 @@
+# Bench figure tests
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import figures
+import gmid
+
+CASES = Path(__file__).resolve().parent / "cases"
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "figures.py"
+
+
+def two_pole(frequency, gain, first, second, sign=1.0):
+    s = 1j * frequency
+    return sign * gain / ((1 + s / first) * (1 + s / second))
+
+
+def analytic_margin(gain, first, second):
+    # Solve |T| = 1 on a fine grid, then read the phase there
+    frequency = np.logspace(0, 9, 200001)
+    magnitude = np.abs(two_pole(frequency, gain, first, second))
+    crossing = frequency[np.argmin(np.abs(magnitude - 1))]
+    return 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+
+
+def uicm_sweep(vt0=0.2186, slope=1.22, isq=197e-9, aspect=1.32, temp_c=27.0):
+    phi_t = gmid.thermal_voltage(temp_c)
+    vds = phi_t / 2
+    gate = np.arange(-0.2, 1.0001, 1e-3)
+    current = []
+    for volts in gate:
+        forward = gmid.uicm_level((volts - vt0) / (slope * phi_t))
+        reverse = gmid.uicm_level((volts - vt0) / (slope * phi_t) - vds / phi_t)
+        current.append(isq * aspect * (forward - reverse) + 1e-16)
+    return gate, np.array(current), vds
+
+
+def write_run(folder, lines, temp_c=27.0, vt0=0.2186):
+    folder.mkdir(parents=True, exist_ok=True)
+    gate, current, vds = uicm_sweep(vt0=vt0, temp_c=temp_c)
+    np.savetxt(folder / "reference.txt", np.column_stack([gate, -current]))
+    (folder / "run.log").write_text("\n".join(lines + [f"raw_reference_vds = {vds:.9e}"]) + "\n")
+
+
+def test_loop_gain_matches_probe_case():
+    print("loop gain of the probe case against its own network")
+    voltage_run = figures.read_table(CASES / "loop_voltage_injection.txt", 6)[:, [0, 1, 2, 4, 5]]
+    current_run = figures.read_table(CASES / "loop_current_injection.txt", 3)
+    frequency, gain = figures.loop_gain(voltage_run, current_run)
+
+    # The case has 1 mS into 10 kohm || 1 nF on one side and 5 kohm || 0.1 nF on the other
+    omega = 2 * np.pi * frequency
+    return_side = 1 / (1 / 10e3 + 1j * omega * 1e-9)
+    forward_side = 1 / (1 / 5e3 + 1j * omega * 0.1e-9)
+    expected = 1e-3 * return_side * forward_side / (return_side + forward_side)
+    assert np.allclose(gain, expected, rtol=1e-6)
+
+
+def test_loop_gain_is_not_the_voltage_ratio_alone():
+    voltage_run = figures.read_table(CASES / "loop_voltage_injection.txt", 6)[:, [0, 1, 2, 4, 5]]
+    current_run = figures.read_table(CASES / "loop_current_injection.txt", 3)
+    _, gain = figures.loop_gain(voltage_run, current_run)
+    voltage_only = -(voltage_run[:, 3] + 1j * voltage_run[:, 4]) / (voltage_run[:, 1] + 1j * voltage_run[:, 2])
+    assert abs(voltage_only[0]) > 1.5 * abs(gain[0])
+
+
+@pytest.mark.parametrize("first, second", [(1e3, 1e6), (1e3, 3e5), (1e2, 3e6)])
+def test_phase_margin_of_two_pole_loop(first, second):
+    print(f"two-pole loop with poles at {first:g} and {second:g} Hz")
+    frequency = np.logspace(0, 9, 2001)
+    margin, crossing = figures.phase_margin(frequency, two_pole(frequency, 1000.0, first, second))
+    assert margin == pytest.approx(analytic_margin(1000.0, first, second), abs=0.5)
+    assert 1e3 < crossing < 1e8
+
+
+def test_phase_margin_orders_by_pole_spacing():
+    frequency = np.logspace(0, 9, 2001)
+    wide, _ = figures.phase_margin(frequency, two_pole(frequency, 1000.0, 1e3, 1e7))
+    narrow, _ = figures.phase_margin(frequency, two_pole(frequency, 1000.0, 1e3, 1e6))
+    assert wide > narrow + 10
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = np.logspace(0, 9, 2001)
+    with pytest.raises(figures.FigureError, match="positively"):
+        figures.phase_margin(frequency, two_pole(frequency, 1000.0, 1e3, 1e6, sign=-1.0))
+
+
+def test_phase_margin_refuses_low_gain_and_no_crossing():
+    frequency = np.logspace(0, 9, 2001)
+    with pytest.raises(figures.FigureError, match="below unity"):
+        figures.phase_margin(frequency, two_pole(frequency, 0.5, 1e3, 1e6))
+    with pytest.raises(figures.FigureError, match="stays above unity"):
+        figures.phase_margin(frequency, np.full(frequency.shape, 10.0 + 0j))
+
+
+@pytest.mark.parametrize("low_tone, high_tone", [(0.1e-3, 0.3e-3), (0.3e-3, 0.1e-3)])
+def test_psrr_fit_of_known_tones(low_tone, high_tone):
+    print(f"psrr fit with {low_tone * 1e3} mV and {high_tone * 1e3} mV at the output")
+    time = np.sort(np.random.default_rng(7).uniform(4e-3, 7e-3, 20000))
+    supply = 1.2 + 10e-3 * np.sin(2 * np.pi * 1e3 * time) + 10e-3 * np.sin(2 * np.pi * 100e3 * time)
+    out = (0.22 + 5e-4 * (time - 4e-3) + low_tone * np.sin(2 * np.pi * 1e3 * time + 0.7)
+           + high_tone * np.cos(2 * np.pi * 100e3 * time))
+    found = figures.psrr_figures(np.column_stack([time, supply, out]), 4e-3, 7e-3)
+    assert found["at_1khz_db"] == pytest.approx(20 * math.log10(low_tone / 10e-3), abs=0.05)
+    assert found["at_100khz_db"] == pytest.approx(20 * math.log10(high_tone / 10e-3), abs=0.05)
+
+
+def test_psrr_needs_a_tone_and_a_window():
+    time = np.linspace(4e-3, 7e-3, 5000)
+    flat = np.column_stack([time, np.full_like(time, 1.2), np.full_like(time, 0.22)])
+    with pytest.raises(figures.FigureError, match="no 1000 Hz tone"):
+        figures.psrr_figures(flat, 4e-3, 7e-3)
+    with pytest.raises(figures.FigureError, match="points between"):
+        figures.psrr_figures(flat, 8e-3, 9e-3)
+
+
+def vt0_values(out=0.2200, high=0.2201, low=0.2199, branches=(150e-9, 120e-9)):
+    values = {"raw_out": out, "raw_out_high": high, "raw_out_low": low,
+              "raw_supply_current": -2.0e-6, "raw_supply_voltage": 1.2}
+    values.update({f"raw_branch_{k}": value for k, value in enumerate(branches)})
+    return values
+
+
+def test_vt0_figures_known_answer():
+    found = figures.vt0_figures(vt0_values(), 0.2186)
+    assert found["output_mv"] == pytest.approx(220.0)
+    assert found["reference_mv"] == pytest.approx(218.6)
+    assert found["error_pct"] == pytest.approx((0.22 - 0.2186) / 0.2186 * 100)
+    assert found["power_uw"] == pytest.approx(2.4)
+    assert found["branch_min_na"] == pytest.approx(120.0)
+
+
+def test_vt0_error_sign_follows_output():
+    assert figures.vt0_figures(vt0_values(out=0.21), 0.2186)["error_pct"] < 0
+    assert figures.vt0_figures(vt0_values(out=0.23), 0.2186)["error_pct"] > 0
+
+
+@pytest.mark.parametrize("high, low", [(0.2210, 0.2200), (0.2200, 0.2190)])
+def test_settling_is_a_magnitude_from_above_and_below(high, low):
+    found = figures.vt0_figures(vt0_values(out=0.2200, high=high, low=low), 0.2186)
+    assert found["settling_pct"] == pytest.approx(0.001 / 0.22 * 100)
+
+
+@pytest.mark.parametrize("branches", [(150e-9, 101e-9, 300e-9), (101e-9, 300e-9, 150e-9)])
+def test_branch_minimum_in_any_order(branches):
+    assert figures.vt0_figures(vt0_values(branches=branches), 0.2186)["branch_min_na"] == pytest.approx(101.0)
+
+
+@pytest.mark.parametrize("low, high", [(0.2200, 0.2202), (0.2202, 0.2200)])
+def test_line_sensitivity_is_a_magnitude_for_both_slopes(low, high):
+    values = {"raw_out_low": low, "raw_out_high": high, "raw_supply_low": 1.08, "raw_supply_high": 1.32}
+    assert figures.line_figures(values)["sensitivity_mv_per_v"] == pytest.approx(0.2 / 0.24)
+
+
+def test_line_refuses_a_supply_that_did_not_move():
+    values = {"raw_out_low": 0.22, "raw_out_high": 0.22, "raw_supply_low": 1.2, "raw_supply_high": 1.2}
+    with pytest.raises(figures.FigureError, match="moved"):
+        figures.line_figures(values)
+
+
+def test_live_gate():
+    assert figures.live(-2.0e-6, 0.22, 0.2186) == ""
+    assert "below" in figures.live(-0.2e-6, 0.22, 0.2186)
+    assert "from the reference" in figures.live(-2.0e-6, 0.01, 0.2186)
+    assert "from the reference" in figures.live(-2.0e-6, 0.30, 0.2186)
+
+
+def test_read_values_rejects_garbled_and_missing(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("raw_out = 2.2e-01\nraw_supply_current = abc\n")
+    with pytest.raises(figures.FigureError, match="line 2"):
+        figures.read_values(log)
+    with pytest.raises(figures.FigureError, match="no such file"):
+        figures.read_values(tmp_path / "absent.log")
+    with pytest.raises(figures.FigureError, match="printed no raw_out_high"):
+        figures.need({"raw_out": 0.2}, "raw_out", "raw_out_high")
+
+
+def test_read_table_rejects_garbled(tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("1 2 3\n4 5\n")
+    with pytest.raises(figures.FigureError, match="2 columns"):
+        figures.read_table(table, 3)
+
+
+def run_cli(folder, bench="vt0"):
+    return subprocess.run([sys.executable, str(SCRIPT), bench, "--dir", str(folder), "--temp", "27"],
+                          capture_output=True, text=True)
+
+
+def test_cli_prints_vt0_figures(tmp_path):
+    print("figures command on a synthetic run folder")
+    lines = [f"{name} = {value!r}" for name, value in vt0_values(out=0.2190, high=0.2190, low=0.2190).items()]
+    write_run(tmp_path, lines)
+    done = run_cli(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(printed["reference_mv"]) == pytest.approx(218.6, abs=0.1)
+    assert float(printed["error_pct"]) == pytest.approx((219.0 - 218.6) / 218.6 * 100, abs=0.05)
+
+
+def test_cli_prints_nothing_for_a_dead_bias(tmp_path):
+    values = vt0_values(out=0.01, high=0.01, low=0.01)
+    values["raw_supply_current"] = -3e-9
+    write_run(tmp_path, [f"{name} = {value!r}" for name, value in values.items()])
+    done = run_cli(tmp_path)
+    assert done.returncode == 0
+    assert "not live" in done.stdout
+    assert " = " not in done.stdout
+
+
+def test_cli_fails_without_reference(tmp_path):
+    write_run(tmp_path, [f"{name} = {value!r}" for name, value in vt0_values().items()])
+    (tmp_path / "reference.txt").unlink()
+    done = run_cli(tmp_path)
+    assert done.returncode != 0
+    assert "no such file" in done.stderr
