@@ -29,6 +29,7 @@ DEFAULTS = {
     "temp": 27.0,
     "vt0": 0.24,
     "drain1": 0.6,
+    "drain_shift": 0.0,
     "length_um": 10.0,
     "pmos_area_um2": 50.0,
     "pmos_level": 10.0,
@@ -107,7 +108,7 @@ def closed_form_factors(if1, if2, if5, if6, k2, n, phi_t):
     }
 
 
-def size_core(if1, if2, if5, if6, k1, k2, iu, isq, n, temp, vt0, drain1, if5_forward=True):
+def size_core(if1, if2, if5, if6, k1, k2, iu, isq, n, temp, vt0, drain1, if5_forward=True, drain_shift=0.0):
     phi_t = thermal_voltage(temp)
     if min(if1, if2, if5, if6) <= 0:
         raise DesignError("inversion levels must be positive")
@@ -125,11 +126,11 @@ def size_core(if1, if2, if5, if6, k1, k2, iu, isq, n, temp, vt0, drain1, if5_for
         if1=if1,
         ir1=uicm_level(uicm_f(if1) - drain1 / phi_t),
         if2=if2,
-        ir2=uicm_level(uicm_f(if1) - vg / phi_t),
+        ir2=uicm_level(uicm_f(if1) - (vg + drain_shift) / phi_t),
         if5=if5,
         ir5=uicm_level(uicm_f(if5) - vx / phi_t),
         if6=if6,
-        ir6=uicm_level(uicm_f(if5) - vg6 / phi_t),
+        ir6=uicm_level(uicm_f(if5) - (vg6 + drain_shift) / phi_t),
         vg=vg,
         vx=vx,
         vg6=vg6,
@@ -168,7 +169,7 @@ def _level_for_current(current, reverse_of):
     return math.exp(brentq(excess, math.log(low), math.log(high), xtol=1e-15, rtol=1e-15))
 
 
-def _core_at(iu, sizes, k1, k2, isq, n, phi_t, thresholds, drain1):
+def _core_at(iu, sizes, k1, k2, isq, n, phi_t, thresholds, drain1, drain_shift=0.0):
     slope = n * phi_t
     currents = {"m1": k1 * iu, "m2": iu, "m6": iu / k2}
     currents["m5"] = currents["m2"] + currents["m6"]
@@ -182,14 +183,14 @@ def _core_at(iu, sizes, k1, k2, isq, n, phi_t, thresholds, drain1):
     vg = thresholds["m1"] + slope * uicm_f(if1)
 
     # Solve M2 for vx
-    ir2 = uicm_level((vg - thresholds["m2"]) / slope - vg / phi_t)
+    ir2 = uicm_level((vg - thresholds["m2"]) / slope - (vg + drain_shift) / phi_t)
     if2 = currents["m2"] / (sizes["m2"] * isq) + ir2
     vx = phi_t * ((vg - thresholds["m2"]) / slope - uicm_f(if2))
 
     # Solve M6 for the self-cascode gate
     def reverse6(level):
         gate = thresholds["m6"] + slope * (uicm_f(level) + vx / phi_t)
-        return uicm_level(uicm_f(level) + vx / phi_t - gate / phi_t)
+        return uicm_level(uicm_f(level) + vx / phi_t - (gate + drain_shift) / phi_t)
 
     if6 = _level_for_current(currents["m6"] / (sizes["m6"] * isq), reverse6)
     ir6 = reverse6(if6)
@@ -209,13 +210,13 @@ def sign_changes(errors):
     return [index for index in range(len(errors) - 1) if (errors[index] <= 0) != (errors[index + 1] <= 0)]
 
 
-def _scan(sizes, k1, k2, isq, n, temp, vt0, drain1, shifts):
+def _scan(sizes, k1, k2, isq, n, temp, vt0, drain1, shifts, drain_shift=0.0):
     phi_t = thermal_voltage(temp)
     shifts = shifts or {}
     thresholds = {device: vt0 + shifts.get(device, 0.0) for device in DEVICES}
 
     def core_at(log_iu):
-        return _core_at(math.exp(log_iu), sizes, k1, k2, isq, n, phi_t, thresholds, drain1)
+        return _core_at(math.exp(log_iu), sizes, k1, k2, isq, n, phi_t, thresholds, drain1, drain_shift)
 
     # Bracket operating points on a coarse grid
     grid = np.linspace(math.log(SCAN_LOW), math.log(SCAN_HIGH), 121)
@@ -228,8 +229,8 @@ def _refine(core_at, grid, index):
     return core_at(log_iu)[0]
 
 
-def solve_core(sizes, k1, k2, isq, n, temp, vt0, drain1, shifts=None):
-    core_at, grid, errors = _scan(sizes, k1, k2, isq, n, temp, vt0, drain1, shifts)
+def solve_core(sizes, k1, k2, isq, n, temp, vt0, drain1, shifts=None, drain_shift=0.0):
+    core_at, grid, errors = _scan(sizes, k1, k2, isq, n, temp, vt0, drain1, shifts, drain_shift)
     crossings = sign_changes(errors)
     if not crossings:
         raise DesignError(f"the sized core has no operating point between {SCAN_LOW:g} and {SCAN_HIGH:g} A")
@@ -238,18 +239,18 @@ def solve_core(sizes, k1, k2, isq, n, temp, vt0, drain1, shifts=None):
     return _refine(core_at, grid, crossings[-1])
 
 
-def operating_points(sizes, k1, k2, isq, n, temp, vt0, drain1):
-    core_at, grid, errors = _scan(sizes, k1, k2, isq, n, temp, vt0, drain1, None)
+def operating_points(sizes, k1, k2, isq, n, temp, vt0, drain1, drain_shift=0.0):
+    core_at, grid, errors = _scan(sizes, k1, k2, isq, n, temp, vt0, drain1, None, drain_shift)
     return [_refine(core_at, grid, index) for index in sign_changes(errors)]
 
 
-def solve_if1(sizes, k1, k2, isq, n, temp, vt0, drain1):
-    return solve_core(sizes, k1, k2, isq, n, temp, vt0, drain1).if1
+def solve_if1(sizes, k1, k2, isq, n, temp, vt0, drain1, drain_shift=0.0):
+    return solve_core(sizes, k1, k2, isq, n, temp, vt0, drain1, drain_shift=drain_shift).if1
 
 
-def numeric_factors(sizes, k1, k2, isq, n, temp, vt0, drain1, step=1e-4, ratio_step=1e-4):
+def numeric_factors(sizes, k1, k2, isq, n, temp, vt0, drain1, step=1e-4, ratio_step=1e-4, drain_shift=0.0):
     def gate(shifts=None, k1_scale=1.0, k2_scale=1.0):
-        return solve_core(sizes, k1 * k1_scale, k2 * k2_scale, isq, n, temp, vt0, drain1, shifts).vg
+        return solve_core(sizes, k1 * k1_scale, k2 * k2_scale, isq, n, temp, vt0, drain1, shifts, drain_shift).vg
 
     factors = {}
     for device in DEVICES:
@@ -318,6 +319,8 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=DEFAULTS["temp"], help="temperature in C")
     parser.add_argument("--vt0", type=float, default=DEFAULTS["vt0"], help="nominal NMOS VT0 in V")
     parser.add_argument("--drain1", type=float, default=DEFAULTS["drain1"], help="M1 drain voltage in V")
+    parser.add_argument("--drain-shift", type=float, default=DEFAULTS["drain_shift"],
+                        help="drain of M2 and M6 above their gates in V (0 for diodes)")
     parser.add_argument("--length", type=float, default=DEFAULTS["length_um"], help="NMOS gate length in um")
     parser.add_argument("--pmos-area", type=float, default=DEFAULTS["pmos_area_um2"], help="mirror unit area in um2")
     parser.add_argument("--pmos-level", type=float, default=DEFAULTS["pmos_level"], help="mirror inversion level")
@@ -336,7 +339,8 @@ def main(argv=None):
 
         # Size the devices
         print(f"uicm_design: sizing M1, M2, M5 and M6 for Iu = {args.iu * 1e9:.1f} nA", flush=True)
-        common = dict(k1=args.k1, k2=args.k2, isq=args.isq, n=args.n, temp=args.temp, vt0=args.vt0, drain1=args.drain1)
+        common = dict(k1=args.k1, k2=args.k2, isq=args.isq, n=args.n, temp=args.temp, vt0=args.vt0, drain1=args.drain1,
+                      drain_shift=args.drain_shift)
         sizing = size_core(args.if1, args.if2, args.if5, if6, iu=args.iu, **common)
         core = sizing.core
         areas = {device: sizing.sizes[device] * args.length**2 for device in DEVICES}

@@ -90,6 +90,19 @@ def test_diode_drains_change_the_factors():
     assert factors["m2"] > 7.106
 
 
+def test_follower_drains_restore_the_closed_form():
+    print("M2 and M6 drains one follower VGS above their gates, at a low VT0")
+    levels = {"if1": 3.0, "if2": 0.3, "if5": 0.314, "if6": 0.02}
+    shifted = common(0.219) | {"drain_shift": 0.25}
+    sizing = design.size_core(**levels, **SETUP, vt0=0.219, drain_shift=0.25)
+    solved = design.numeric_factors(sizing.sizes, **shifted)
+    closed = design.closed_form_factors(**levels, k2=1.0, n=1.3, phi_t=sizing.phi_t)
+    for name in design.DEVICES + ("k1",):
+        assert solved[name] == pytest.approx(closed[name], rel=5e-3)
+    diode = design.numeric_factors(design.size_core(**levels, **SETUP, vt0=0.219).sizes, **common(0.219))
+    assert abs(diode["m2"] - closed["m2"]) > 0.2 * closed["m2"]
+
+
 # Equilibrium from sizes
 def test_balance_of_levels():
     balanced = design.balanced_if6(3.0, 0.5, 1.0)
