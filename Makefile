@@ -10,7 +10,7 @@ CELLS := vt0_core vt0_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist vt0 test check pending clean
+.PHONY: all netlist vt0 test check pending kit clean
 
 all: vt0
 
@@ -35,6 +35,13 @@ check: netlist test
 	  signoff run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# Record the kit's VT0 and ISQ against L at three corners
+kit:
+	@mkdir -p runs
+	$(PYTHON) scripts/kit_table.py --process tt --temp 27 --out build/kit/tt > runs/kit_tt_27.rst
+	$(PYTHON) scripts/kit_table.py --process ss --temp 0 --out build/kit/ss > runs/kit_ss_0.rst
+	$(PYTHON) scripts/kit_table.py --process ff --temp 85 --out build/kit/ff > runs/kit_ff_85.rst
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
