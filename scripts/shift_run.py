@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# Output shift for a VT step on one core device
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+NETLISTS = Path("build/netlist")
+FIGURE = re.compile(r"\boutput_mv=([-+0-9.eE]+)")
+
+
+def shifted_netlist(text, device, shift):
+    # Feed the device's gate through a source, which raises its VT by shift
+    pattern = re.compile(rf"^(X{re.escape(device)}) (\S+) (\S+) (.*)$", re.M | re.I)
+    match = pattern.search(text)
+    if not match:
+        raise SystemExit(f"shift_run: no instance X{device} in the core netlist")
+    name, drain, gate, rest = match.groups()
+    node = f"{gate}_shifted_{device.lower()}"
+    replacement = f"{name} {drain} {node} {rest}\nvshift_{device.lower()} {node} {gate} dc {-shift:g}"
+    return text[: match.start()] + replacement + text[match.end():]
+
+
+def output_mv(netlists, out, corner):
+    command = ["signoff", "sim", "signoff/lacvt.toml", "vt0", "--corner", corner, "--samples", "0",
+               "--at", "temp=27", "--at", "vdd=1.2", "-D", f"netlists={netlists}", "--out", str(out)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    found = FIGURE.findall(done.stdout)
+    if len(found) != 1:
+        raise SystemExit(f"shift_run: {' '.join(command)} gave no single output_mv:\n{done.stdout[-2000:]}")
+    return float(found[0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the vt0 bench with one core device's VT raised.")
+    parser.add_argument("--device", default="M2", help="instance name without the X")
+    parser.add_argument("--shift", type=float, default=1e-3, help="VT step in V")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+
+    folder = Path("build/runs") / f"shift_{args.device.lower()}"
+    shutil.rmtree(folder, ignore_errors=True)
+    netlists = folder / "netlist"
+    netlists.mkdir(parents=True)
+    for path in NETLISTS.glob("*.spice"):
+        text = path.read_text()
+        if path.stem == "vt0_core":
+            text = shifted_netlist(text, args.device, args.shift)
+        (netlists / path.name).write_text(text)
+
+    print(f"shift_run: vt0 bench at {args.corner}, 27 C, 1.2 V, nominal", file=sys.stderr, flush=True)
+    nominal = output_mv(NETLISTS, folder / "nominal", args.corner)
+    print(f"shift_run: the same with VT of {args.device} raised by {args.shift * 1e3:g} mV", file=sys.stderr, flush=True)
+    shifted = output_mv(netlists, folder / "shifted", args.corner)
+
+    print(f"nominal_mv = {nominal:.4f}")
+    print(f"shifted_mv = {shifted:.4f}")
+    print(f"factor_mv_per_mv = {(shifted - nominal) / (args.shift * 1e3):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
