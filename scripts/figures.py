@@ -179,18 +179,21 @@ def phase_margin(frequency, gain):
     if not gain[0].real > 0:
         raise FigureError(f"the loop feeds back positively at {frequency[0]:g} Hz (phase {math.degrees(np.angle(gain[0])):.0f} deg)")
 
-    below = np.nonzero(magnitude <= 1.0)[0]
-    if len(below) == 0:
+    # Take every unity crossing, since a resonance can cross more than once
+    above = magnitude > 1.0
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
         raise FigureError(f"the loop gain stays above unity up to {frequency[-1]:g} Hz")
-    upper = int(below[0])
-    lower = upper - 1
+    phase = np.unwrap(np.angle(gain))
 
-    # Interpolate the crossing on a log scale
-    fraction = math.log(magnitude[lower]) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
-    phase = np.unwrap(np.angle(gain[: upper + 1]))
-    crossing_phase = phase[lower] + fraction * (phase[upper] - phase[lower])
-    crossing = math.exp(math.log(frequency[lower]) + fraction * (math.log(frequency[upper]) - math.log(frequency[lower])))
-    return 180.0 + math.degrees(crossing_phase), crossing
+    margins = []
+    for lower in crossings:
+        upper = lower + 1
+        fraction = math.log(magnitude[lower]) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
+        crossing_phase = phase[lower] + fraction * (phase[upper] - phase[lower])
+        crossing = math.exp(math.log(frequency[lower]) + fraction * (math.log(frequency[upper]) - math.log(frequency[lower])))
+        margins.append((180.0 + math.degrees(crossing_phase), crossing))
+    return min(margins)
 
 
 def figures(bench, folder, temp_c):
@@ -217,7 +220,7 @@ def figures(bench, folder, temp_c):
         voltage_run = read_table(folder / "voltage_injection.txt", 6)[:, [0, 1, 2, 4, 5]]
         current_run = read_table(folder / "current_injection.txt", 3)
         margin, crossing = phase_margin(*loop_gain(voltage_run, current_run))
-        print(f"figures: unity gain at {crossing:.4g} Hz")
+        print(f"figures: smallest margin at the unity crossing near {crossing:.4g} Hz")
         return {"phase_margin_deg": margin}
     raise FigureError(f"unknown bench {bench}")
 

@@ -221,3 +221,27 @@ def test_cli_fails_without_reference(tmp_path):
     done = run_cli(tmp_path)
     assert done.returncode != 0
     assert "no such file" in done.stderr
+
+
+def test_phase_margin_takes_the_worst_of_several_crossings():
+    print("a loop whose resonance crosses unity three times")
+    frequency = np.logspace(0, 9, 4001)
+    s = 1j * frequency
+    # Two-pole loop with a lightly damped pole pair near 500 kHz
+    resonance = 5e5
+    peaking = 1 / (1 + s / (resonance * 8) + (s / resonance) ** 2)
+    base = two_pole(frequency, 300.0, 3e2, 1e8)
+    gain = base * peaking
+    margin, crossing = figures.phase_margin(frequency, gain)
+    magnitude = np.abs(gain)
+    crossings = np.count_nonzero((magnitude[:-1] > 1) != (magnitude[1:] > 1))
+    assert crossings >= 3
+    assert crossing > 3e5
+    assert margin < 45
+
+
+def test_phase_margin_of_single_crossing_unchanged_by_order():
+    frequency = np.logspace(0, 9, 2001)
+    first, _ = figures.phase_margin(frequency, two_pole(frequency, 1000.0, 1e3, 1e6))
+    second, _ = figures.phase_margin(frequency, two_pole(frequency, 1000.0, 1e6, 1e3))
+    assert first == pytest.approx(second, abs=1e-9)

@@ -36,32 +36,8 @@ C {lab_pin.sym} 280 -590 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -530 0 1 {name=l6 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 240 -560 0 0 {name=l7 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 280 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -560 0 0 {name=MB5c
-l=10u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 480 -590 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 -530 0 1 {name=l10 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 440 -560 0 0 {name=l11 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 480 -560 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -560 0 0 {name=MB5d
-l=10u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 680 -590 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 -530 0 1 {name=l14 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 640 -560 0 0 {name=l15 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 680 -560 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {core mirror unit, 130 nA each} 0 -500 0 0 0.3 0.3 {}
-T {Four separate copies of the core mirror unit make a 0.52 uA tail that tracks the core bias.} 0 -475 0 0 0.3 0.3 {}
+T {core mirror unit, about 150 nA each} 0 -500 0 0 0.3 0.3 {}
+T {Two separate copies of the core mirror unit make a 0.3 uA tail that tracks the core bias.} 0 -475 0 0 0.3 0.3 {}
 T {Input pair} 0 -410 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -330 0 0 {name=MB1
 l=2u
@@ -87,7 +63,7 @@ C {lab_pin.sym} 380 -360 0 1 {name=l21 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 380 -300 0 1 {name=l22 sig_type=std_logic lab=out}
 C {lab_pin.sym} 340 -330 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 380 -330 0 1 {name=l24 sig_type=std_logic lab=cs}
-T {weak inversion, 0.26 uA each} 0 -270 0 0 0.3 0.3 {}
+T {weak inversion, 0.15 uA each} 0 -270 0 0 0.3 0.3 {}
 T {40 um2 each for offset} 0 -245 0 0 0.3 0.3 {}
 T {Wells are tied to the common source to remove body effect.} 0 -220 0 0 0.3 0.3 {}
 T {This keeps the tail saturated with a 0.32 V input at 1.08 V.} 0 -195 0 0 0.3 0.3 {}
