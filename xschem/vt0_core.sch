@@ -68,7 +68,7 @@ T {sink for MF2, runs at if = 3 from vt0} 540 -870 0 0 0.22 0.22 {}
 T {Self-cascode} 0 -660 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -550 0 0 {name=M5
 l=10u
-w=45.5u
+w=44.88u
 ng=8
 m=1
 model=sg13_lv_nmos
@@ -165,18 +165,31 @@ C {lab_pin.sym} 300 -350 0 0 {name=l46 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 340 -320 0 1 {name=l47 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 340 -350 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -350 0 0 {name=MF6
-l=4u
-w=1u
+l=10u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 600 -380 0 1 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 560 -350 0 0 {name=l50 sig_type=std_logic lab=nd6}
+C {lab_pin.sym} 560 -350 0 0 {name=l50 sig_type=std_logic lab=nd7}
 C {lab_pin.sym} 600 -320 0 1 {name=l51 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 600 -350 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {sets ng from nd6 so M6 stays saturated} 540 -300 0 0 0.22 0.22 {}
+T {sets ng from nd7; narrow and long for a large VGS, so nd7 sits well above ng} 540 -300 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -350 0 0 {name=MC6
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -380 0 1 {name=l147 sig_type=std_logic lab=nd7}
+C {lab_pin.sym} 1080 -350 0 0 {name=l148 sig_type=std_logic lab=nd2}
+C {lab_pin.sym} 1120 -320 0 1 {name=l149 sig_type=std_logic lab=nd6}
+C {lab_pin.sym} 1120 -350 0 1 {name=l150 sig_type=std_logic lab=vss}
+T {cascode from nd2 holds M6's drain one VGS below nd2. Without it nd6 followed ng down at hot corners and the DIBL of M6 pulled the output 8 % low at tt and 85 C} 1060 -300 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 -350 0 0 {name=MS6
 l=10u
 w=27u
@@ -287,7 +300,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 340 190 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 220 0 0 {name=l86 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 340 250 0 1 {name=l87 sig_type=std_logic lab=nd6}
+C {lab_pin.sym} 340 250 0 1 {name=l87 sig_type=std_logic lab=nd7}
 C {lab_pin.sym} 340 220 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {one unit feeds M6} 280 270 0 0 0.22 0.22 {}
 T {Error amplifier} 0 480 0 0 0.4 0.4 {}
@@ -409,9 +422,9 @@ l=40u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 320 1300 0 1 {name=l121 sig_type=std_logic lab=nd6}
+C {lab_pin.sym} 320 1300 0 1 {name=l121 sig_type=std_logic lab=nd7}
 C {lab_pin.sym} 320 1360 0 1 {name=l122 sig_type=std_logic lab=ng}
-T {the same for M6 around MF6} 280 1420 0 0 0.22 0.22 {}
+T {the same for M6 around MF6 and MC6} 280 1420 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 580 1330 0 0 {name=Cb
 model=cap_cmim
 w=115u
@@ -500,3 +513,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1100 1870 0 1 {name=l143 sig_type=std_logic lab=vbp_amp}
 C {lab_pin.sym} 1100 1930 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1360 1900 0 0 {name=Cw12
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 1870 0 1 {name=l151 sig_type=std_logic lab=nd7}
+C {lab_pin.sym} 1360 1930 0 1 {name=l152 sig_type=std_logic lab=vss}
