@@ -10,7 +10,7 @@ CELLS := vt0_core vt0_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist vt0 test check pending kit clean
+.PHONY: all netlist vt0 test check pending kit loop-factor hot-corners clean
 
 all: vt0
 
@@ -42,6 +42,16 @@ kit:
 	$(PYTHON) scripts/kit_table.py --process tt --temp 27 --out build/kit/tt > runs/kit_tt_27.rst
 	$(PYTHON) scripts/kit_table.py --process ss --temp 0 --out build/kit/ss > runs/kit_ss_0.rst
 	$(PYTHON) scripts/kit_table.py --process ff --temp 85 --out build/kit/ff > runs/kit_ff_85.rst
+
+# Record the output shift for a 1 mV VT step on M2 and M1
+loop-factor: netlist
+	@mkdir -p runs
+	{ $(PYTHON) scripts/shift_run.py --device M2; $(PYTHON) scripts/shift_run.py --device M1; } > runs/loop_factor.txt
+
+# Record vt0 at the fast and slow corners at 85 C
+hot-corners: netlist
+	@mkdir -p runs
+	signoff sim signoff/lacvt.toml vt0 --corner ff_hot,ss_cold --at temp=85 --samples 0 --out build/runs/hot_corners > runs/hot_corners.txt || true
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -15,7 +15,7 @@ vgate gate 0 dc 0
 xref drain gate 0 0 sg13_lv_nmos w=13.2u l=10u ng=3 m=1
 
 .control
-save v(out) v(vdd) i(vsup) v(dref) i(vref) @n.xdut.x1.xm3a.nsg13_lv_pmos[ids] @n.xdut.x1.xm4.nsg13_lv_pmos[ids]
+save v(out) v(vdd) i(vsup) v(dref) i(vref) v(xdut.vt0) v(xdut.x1.nd1) v(xdut.x1.nd2) @n.xdut.x1.xm3a.nsg13_lv_pmos[ids] @n.xdut.x1.xm4.nsg13_lv_pmos[ids]
 + @n.xdut.x1.xm7.nsg13_lv_pmos[ids] @n.xdut.x1.xmd.nsg13_lv_nmos[ids] @n.xdut.x1.xms6.nsg13_lv_nmos[ids]
 + @n.xdut.x1.xm12.nsg13_lv_pmos[ids] @n.xdut.x1.xm13.nsg13_lv_pmos[ids]
 + @n.xdut.x2.xmb3.nsg13_lv_nmos[ids] @n.xdut.x2.xmb4.nsg13_lv_nmos[ids]
@@ -29,6 +29,9 @@ meas tran raw_out_high max v(out) from=5.01m to=20m
 meas tran raw_out_low min v(out) from=5.01m to=20m
 meas tran raw_supply_current avg i(vsup) from=19m to=20m
 meas tran raw_supply_voltage avg v(vdd) from=19m to=20m
+meas tran raw_core_vt0 avg v(xdut.vt0) from=19m to=20m
+meas tran raw_mirror_drain_1 avg v(xdut.x1.nd1) from=19m to=20m
+meas tran raw_mirror_drain_2 avg v(xdut.x1.nd2) from=19m to=20m
 
 * branch currents
 meas tran raw_branch_m1 avg @n.xdut.x1.xm3a.nsg13_lv_pmos[ids] from=19m to=20m

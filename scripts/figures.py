@@ -109,7 +109,7 @@ def vt0_figures(values, reference):
 
     # Print the settling error as a magnitude about the final value
     settling = max(high - out, out - low) / out * 100.0
-    return {
+    figures = {
         "output_mv": out * 1e3,
         "reference_mv": reference * 1e3,
         "error_pct": (out - reference) / reference * 100.0,
@@ -117,6 +117,13 @@ def vt0_figures(values, reference):
         "power_uw": abs(current * voltage) * 1e6,
         "branch_min_na": min(abs(value) for value in branches) * 1e9,
     }
+
+    # Split the error where the run probed the core
+    if "raw_core_vt0" in values:
+        figures["buffer_offset_mv"] = (out - values["raw_core_vt0"]) * 1e3
+    if "raw_mirror_drain_1" in values and "raw_mirror_drain_2" in values:
+        figures["amplifier_offset_mv"] = (values["raw_mirror_drain_1"] - values["raw_mirror_drain_2"]) * 1e3
+    return figures
 
 
 def line_figures(values):

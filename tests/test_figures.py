@@ -245,3 +245,13 @@ def test_phase_margin_of_single_crossing_unchanged_by_order():
     first, _ = figures.phase_margin(frequency, two_pole(frequency, 1000.0, 1e3, 1e6))
     second, _ = figures.phase_margin(frequency, two_pole(frequency, 1000.0, 1e6, 1e3))
     assert first == pytest.approx(second, abs=1e-9)
+
+
+def test_vt0_error_split_into_buffer_and_amplifier_offsets():
+    values = vt0_values(out=0.2200) | {"raw_core_vt0": 0.2195, "raw_mirror_drain_1": 0.4610, "raw_mirror_drain_2": 0.4600}
+    found = figures.vt0_figures(values, 0.2186)
+    assert found["buffer_offset_mv"] == pytest.approx(0.5)
+    assert found["amplifier_offset_mv"] == pytest.approx(1.0)
+    swapped = values | {"raw_mirror_drain_1": 0.4600, "raw_mirror_drain_2": 0.4610}
+    assert figures.vt0_figures(swapped, 0.2186)["amplifier_offset_mv"] == pytest.approx(-1.0)
+    assert "buffer_offset_mv" not in figures.vt0_figures(vt0_values(), 0.2186)

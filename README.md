@@ -1,0 +1,70 @@
+# lacvt
+
+lacvt is an always-on NMOS threshold-voltage monitor for IHP SG13G2. Its
+buffered output equals the zero-bias threshold voltage VT0 of a sg13_lv NMOS,
+as defined by the unified current-control model (UICM), and drives the 2 pF
+sampling capacitor of a housekeeping ADC. It runs from 1.08 V to 1.32 V over
+0 C to 85 C and contains no resistor, trim or external bias.
+
+A resistorless self-biased core holds the sense device M1 at forward inversion
+level 3 with its source grounded, so its gate sits at VT0. A second NMOS (M2),
+fed through an integer-ratio PMOS mirror, and a self-cascode (M5, M6) that
+produces a PTAT voltage on M2's source set that level. A differential
+amplifier holds the mirror drains equal, and a capacitor-coupled start-up
+kicks the loop at power-up without static current. A PMOS-input follower with
+its wells on the common source buffers vt0 into the load.
+
+```
+          vt0_core                                   vt0_buffer
+ +---------------------------------------+  vbp  +--------------------+
+ | M3 (6 units)  M4 (1)  M7 (1) on vbp   |------>| MB5 tail (2 units) |
+ | M1 at if = 3, M2 and MF2 at vt0       |  vt0  | MB1 (inp) MB2 (inn)|--+-- out
+ | M5/M6 self-cascode, MC6, MF6          |------>| MB3/MB4 mirror     |  |
+ | amplifier M10..M13, start-up M8, M9   |       +--------------------+  = 2 pF
+ +---------------------------------------+         inn tied to out      |
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | Netlists the leaf cells and runs the vt0 bench at the typical corner, printing the output, the reference VT0 and the error |
+| `make check` | Runs the tests, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+`make kit` records the kit's VT0 and ISQ against channel length at three
+corners in `runs/`. `python3 scripts/shift_run.py --device M2` measures the
+output shift for a 1 mV VT step on one core device, and
+`python3 scripts/uicm_design.py` gives the sizes and loop factors of the
+core from its inversion levels.
+
+## Tools
+
+The project needs ngspice, xschem, the IHP SG13G2 PDK under `PDK_ROOT`,
+Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`.
+`signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item is on the pending
+list, `signoff/pending`. `.ci/run` installs the Python packages into
+`build/venv` and calls `make check`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `xschem/` | Leaf cells `vt0_core` and `vt0_buffer` |
+| `spice/lacvt.spice` | Top level |
+| `benches/` | ngspice benches of the sign-off rows |
+| `scripts/` | gm/ID reference extraction, bench figures, core design script, kit tables |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `tests/` | Unit tests, test cases and planted faults |
+| `doc/` | Error budget, design review table and design notes |
+| `runs/` | Recorded runs made outside CI |
+
+No layout is drawn yet. When it is, `layout/draw.py` must place and route both
+leaves in a `lacvt` top cell, which gets DRC and LVS against
+`spice/lacvt.spice`, and the rows that ask for the extracted layout must run
+on that cell's extraction, so that the wiring between the leaves (vt0, vbp,
+the out to inn tie and the supplies) is part of what is signed off.
