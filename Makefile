@@ -10,7 +10,7 @@ CELLS := vt0_core vt0_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist vt0 test check pending kit loop-factor hot-corners clean
+.PHONY: all netlist vt0 test check pending kit loop-factor hot-corners plots clean
 
 all: vt0
 
@@ -52,6 +52,10 @@ loop-factor: netlist
 hot-corners: netlist
 	@mkdir -p runs
 	signoff sim signoff/lacvt.toml vt0 --corner ff_hot,ss_cold --at temp=85 --samples 0 --out build/runs/hot_corners > runs/hot_corners.txt || true
+
+# Plot the error row of the last sign-off run
+plots:
+	$(PYTHON) scripts/plot_error.py build/signoff/lacvt/spec/values.csv --out doc/error_vs_temperature.png
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -1,21 +1,18 @@
 * lacvt buffer loop gain, broken at inn
-.param vdd=1.2
+.param vdd=1.2 cload=2p
 
 vsup source 0 dc {vdd}
 rsup source vdd 10
 x1 vdd 0 vt0 vbp vbp vt0_core
 x2 vdd 0 vbp vt0 inn out vt0_buffer
-xload out 0 cap_cmim w=36.5u l=36.5u m=1
+* square cap_cmim of cload at 1.5 fF/um^2
+xload out 0 cap_cmim w={1e-6*sqrt(cload/1.5e-15)} l={1e-6*sqrt(cload/1.5e-15)} m=1
 
 * break between out (return) and inn (forward)
 vprobe inn out dc 0 ac 0
 iprobe 0 inn dc 0 ac 0
 
-* reference device of M1's size at VDS = phi_t/2
-bref dref 0 v=8.617333262e-5*(temper+273.15)/2
-vref dref drain 0
-vgate gate 0 dc 0
-xref drain gate 0 0 sg13_lv_nmos w=13.2u l=10u ng=3 m=1
+.include reference_device.spice
 
 .control
 * take the operating point from a start-up transient, not from the zero-current state

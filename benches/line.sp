@@ -7,11 +7,7 @@ rsup source vdd 10
 xdut vdd 0 out lacvt
 xload out 0 cap_cmim w=36.5u l=36.5u m=1
 
-* reference device of M1's size at VDS = phi_t/2
-bref dref 0 v=8.617333262e-5*(temper+273.15)/2
-vref dref drain 0
-vgate gate 0 dc 0
-xref drain gate 0 0 sg13_lv_nmos w=13.2u l=10u ng=3 m=1
+.include reference_device.spice
 
 .control
 save v(out) v(vdd) i(vsup) v(dref) i(vref)

@@ -1,18 +1,15 @@
 * lacvt start-up, output and reference VT0
 .include ../spice/lacvt.spice
-.param vdd=1.2
+.param vdd=1.2 ramp=10u
+.csparam ramp_time={ramp}
 
 * supply ramp from zero through the source impedance
-vsup source 0 dc {vdd} pwl(0 0 10u {vdd})
+vsup source 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsup source vdd 10
 xdut vdd 0 out lacvt
 xload out 0 cap_cmim w=36.5u l=36.5u m=1
 
-* reference device of M1's size at VDS = phi_t/2
-bref dref 0 v=8.617333262e-5*(temper+273.15)/2
-vref dref drain 0
-vgate gate 0 dc 0
-xref drain gate 0 0 sg13_lv_nmos w=13.2u l=10u ng=3 m=1
+.include reference_device.spice
 
 .control
 save v(out) v(vdd) i(vsup) v(dref) i(vref) v(xdut.vt0) v(xdut.x1.nd1) v(xdut.x1.nd2) @n.xdut.x1.xm3a.nsg13_lv_pmos[ids] @n.xdut.x1.xm4.nsg13_lv_pmos[ids]
@@ -23,10 +20,11 @@ save v(out) v(vdd) i(vsup) v(dref) i(vref) v(xdut.vt0) v(xdut.x1.nd1) v(xdut.x1.
 * start from every node at zero
 tran 1u 20m 0 1u uic
 
-* final value, settling window and supply
+* final value, settling window 5 ms after the ramp, and supply
 meas tran raw_out avg v(out) from=19m to=20m
-meas tran raw_out_high max v(out) from=5.01m to=20m
-meas tran raw_out_low min v(out) from=5.01m to=20m
+let settle_start = ramp_time + 5m
+meas tran raw_out_high max v(out) from=$&settle_start to=20m
+meas tran raw_out_low min v(out) from=$&settle_start to=20m
 meas tran raw_supply_current avg i(vsup) from=19m to=20m
 meas tran raw_supply_voltage avg v(vdd) from=19m to=20m
 meas tran raw_core_vt0 avg v(xdut.vt0) from=19m to=20m

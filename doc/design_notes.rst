@@ -148,3 +148,15 @@ With the extra follower branches the monitor drew 3.04 uW at tt, 27 C and
 1.2 V (vt0 bench). The buffer tail was cut from four mirror units to two
 (0.3 uA), which keeps each buffer branch above 100 nA and its phase margin at
 85 degrees. The power is now 2.69 uW.
+
+Start-up fails on slow supply ramps at the fast, hot corner
+-----------------------------------------------------------
+
+With 1 ms and 10 ms supply ramps the core starts at tt and at ss_cold but
+stays at zero current at ff_hot, 85 C (vt0 bench, ``settling_slow_ramp``
+row). In the 1 ms case nst rises only to 88 mV during the ramp, because the
+current that Cs couples in (about 2.6 nA) does not outrun the discharge of
+nst, so M9 never turns on. The 20 pF Cb from vdd to vbp also holds the PMOS
+mirror off while the supply rises. The capacitor kick is the start-up that
+the thesis describes, and its appendix on start-up notes this weakness. It is
+not fixed yet, and the row is on the pending list.

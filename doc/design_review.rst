@@ -63,18 +63,23 @@ and the item is listed in ``signoff/pending``.
    * - R5
      - Branches designed at 100 nA fall below 100 nA at a corner.
      - medium
-     - Unit current of about 130 nA to 150 nA at typical.
-     - The vt0 bench prints branch_min_na; a project row holds it at 100 nA
-       or more at every corner and at 0 C and 85 C.
+     - Unit current of about 150 nA at typical. In this kit ISQ rises with
+       temperature, so the smallest branch is at the cold end unless the
+       loop error moves it.
+     - The vt0 bench prints branch_min_na; the project row ``branch_min``
+       holds it at 100 nA or more at every corner and at 0 C and 85 C
+       (smallest 116 nA at ff_hot, 85 C).
      - covered
    * - R6
      - The buffer must recover after the ADC reconnects a discharged 2 pF
        capacitor, and stay stable with the switch open (about 50 fF).
      - medium
-     - Tail of four mirror units (0.52 uA). The slew rate is 0.26 V/us, so
-       recovery takes microseconds.
-     - buffer_loop at 50 fF with at least 45 degrees; recorded run of a
-       discharged 2 pF cap_cmim switched in.
+     - Tail of two mirror units (0.3 uA), set by the power limit. Its slew
+       rate is 0.15 V/us, so recovery takes microseconds. The plan's figure of
+       0.26 V/ms was a unit slip: the four-unit tail gave 0.26 V/us.
+     - buffer_loop at 50 fF with at least 45 degrees (project row
+       ``buffer_light_load``, 65.6 degrees at tt); the run with a discharged
+       2 pF cap_cmim switched in is not made yet.
      - open
    * - R7
      - A model fitted to the same netlist follows a self-cascode fault and

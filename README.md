@@ -30,8 +30,9 @@ The table is the sign-off run's own (`signoff run signoff/lacvt.toml`, file
 `spec/table.md` of its report), from the schematic with estimated wire loads;
 no layout is drawn yet. Corners: tt at 1.2 V and 27 C, ss_cold at 1.08 V and
 0 C, ff_hot at 1.32 V and 85 C, with the temperature and supply points each
-row names. The error row misses at 85 C on the fast corner and stays on the
-pending list; the model row has no bench yet.
+row names. The error row misses at 85 C on the fast corner, the slow-ramp
+start-up fails at ff_hot, and both stay on the pending list; the model row has
+no bench yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,10 +45,16 @@ pending list; the model row has no bench yet.
 | Supply rejection at the buffered output, 100 kHz, stretch | at most -25 | -36.262 | dB | ss_cold | -36.809 | -36.262 | met on the schematic (stretch) |
 | Supply power at 1.2 V and 27 C | at most 3 | 2.6917 | uW | tt | 2.6917 | 2.6917 | met on the schematic |
 | Output error from its final value 5 ms after a 10 us supply ramp | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Buffer phase margin into 2 pF | at least 55 | 84.67 | deg | tt | 84.67 | 85.432 | met on the schematic |
+| Buffer phase margin into 2 pF | at least 55 | 84.673 | deg | tt | 84.673 | 85.436 | met on the schematic |
 | Phase margin of the core loop around the mirror amplifier | at least 45 | 68.325 | deg | ss_cold | 68.325 | 72.673 | met on the schematic |
 | Verilog-A model against the transistors from 0 to 85 C | at most 0.5 |  | % |  |  |  | not measured |
 | Smallest branch current, so that leakage stays small at 85 C | at least 100 | 116.15 | nA | ff_hot temp=85 | 116.15 | 148.66 | met on the schematic |
+| Buffer phase margin with the ADC switch open (50 fF) | at least 45 | 64.933 | deg | ss_cold cload=50f | 64.933 | 68.299 | met on the schematic |
+| Output error from its final value 5 ms after a 1 ms or 10 ms supply ramp | at most 1 |  | % |  |  |  | not measured |
+
+![Error against temperature](doc/error_vs_temperature.png)
+
+The plot is made by `make plots` (`scripts/plot_error.py`) from the same run.
 
 ## Use
 
@@ -56,11 +63,19 @@ pending list; the model row has no bench yet.
 | `make` | Netlists the leaf cells and runs the vt0 bench at the typical corner, printing the output, the reference VT0 and the error |
 | `make check` | Runs the tests, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make kit` records the kit's VT0 and ISQ against channel length at three
-corners in `runs/`. `python3 scripts/shift_run.py --device M2` measures the
-output shift for a 1 mV VT step on one core device, and
-`python3 scripts/uicm_design.py` gives the sizes and loop factors of the
-core from its inversion levels.
+Runs made outside CI are make targets whose results are committed under
+`runs/`:
+
+| Target | Record |
+|---|---|
+| `make kit` | The kit's VT0, slope factor and ISQ against channel length at three corners |
+| `make loop-factor` | Output shift for a 1 mV VT step on M2 and on M1 (`scripts/shift_run.py`) |
+| `make hot-corners` | vt0 at ff_hot and ss_cold with the temperature at 85 C |
+| `make plots` | The error plot from the last sign-off run |
+
+`python3 scripts/uicm_design.py` gives the sizes, loop factors and mismatch
+estimate of the core from its inversion levels. The error budget, the design
+review table and the design notes are in `doc/`.
 
 ## Tools
 
