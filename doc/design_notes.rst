@@ -10,7 +10,8 @@ Diode-connected M2 and M6 leave saturation at hot, fast corners
 The first core wired M2 and M6 as diodes, as in the thesis. The sg13_lv NMOS
 VT0 is only 0.2 V at L = 10 um (0.16 V at ff and 85 C), so a diode in weak
 inversion with its source on vx sees a drain-source voltage of about
-2 phi_t. Its reverse level is then 12 % of its forward level, and the loop
+2 phi_t. Its reverse level is then about 13 % of its forward level
+(exp(-VDS/phi_t) in weak inversion), and the loop
 settles far from if1 = 3 (kit sweeps of ``scripts/kit_table.py`` and scratch
 equilibrium runs at tt, 0 C to 85 C).
 
