@@ -153,11 +153,17 @@ With the extra follower branches the monitor drew 3.04 uW at tt, 27 C and
 Start-up fails on slow supply ramps at the fast, hot corner
 -----------------------------------------------------------
 
-With 1 ms and 10 ms supply ramps the core starts at tt and at ss_cold but
-stays at zero current at ff_hot, 85 C (vt0 bench, ``settling_slow_ramp``
-row). In the 1 ms case nst rises only to 88 mV during the ramp, because the
-current that Cs couples in (about 2.6 nA) does not outrun the discharge of
-nst, so M9 never turns on. The 20 pF Cb from vdd to vbp also holds the PMOS
-mirror off while the supply rises. The capacitor kick is the start-up that
-the thesis describes, and its appendix on start-up notes this weakness. It is
-not fixed yet, and the row is on the pending list.
+With 1 ms and 10 ms supply ramps the core started at tt and at ss_cold but
+stayed at zero current at ff_hot, 85 C (vt0 bench, ``settling_slow_ramp``
+row). In the 1 ms case nst rose only to 88 mV during the ramp, because the
+current that Cs couples in (about 2.6 nA) was sunk by the subthreshold current
+of M8, whose gate sits near 20 mV in the zero-current state. M9 never turned
+on, and the 20 pF Cb from vdd to vbp held the PMOS mirror off while the
+supply rose.
+
+A second device stacked under M8 (M8b) halves that leakage, and the 1 ms ramp
+now starts at every corner. A 10 ms ramp still fails at ff_hot, 85 C: nst
+stays at 30 mV, because the coupled current is only a few hundred picoamps,
+and a Cs of 5.4 pF did not change that in a scratch run. The capacitor kick
+is the start-up that the thesis describes, and its appendix on start-up
+notes this weakness. The row stays on the pending list.

@@ -103,7 +103,7 @@ names the run that made it.
      - 6.5 mV
    * - Mismatch sigma at tt (limit 1.5 %, target 0.75 %)
      - 1.6 mV (0.75 %)
-     - 2.98 mV (1.37 %, 30 samples, ``signoff run``); the design script predicts 2.18 mV for the core alone with M4 as the largest term. A netlist without MC6 gave 0.94 % on the same seeds, but every added instance changes the draws of the others, so the two figures are different samples; 30 samples give the sigma to about 13 %
+     - 2.41 mV (1.10 %, 30 samples, ``signoff run``); the design script predicts 2.18 mV for the core alone with M4 as the largest term. Two earlier netlists gave 0.94 % and 1.37 % on the same seeds, but every added instance changes the draws of the others, so these are different samples; 30 samples give the sigma to about 13 %
 
 Systematic error over corners
 -----------------------------

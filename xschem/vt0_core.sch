@@ -391,9 +391,22 @@ spiceprefix=X
 }
 C {lab_pin.sym} 340 930 0 1 {name=l113 sig_type=std_logic lab=nst}
 C {lab_pin.sym} 300 960 0 0 {name=l114 sig_type=std_logic lab=vt0}
-C {lab_pin.sym} 340 990 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 990 0 1 {name=l115 sig_type=std_logic lab=n8}
 C {lab_pin.sym} 340 960 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {clears nst once vt0 is up} 280 1010 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1120 0 0 {name=M8b
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 1090 0 1 {name=l153 sig_type=std_logic lab=n8}
+C {lab_pin.sym} 300 1120 0 0 {name=l154 sig_type=std_logic lab=vt0}
+C {lab_pin.sym} 340 1150 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 1120 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {stacked under M8 to halve its leakage, so a 1 ms ramp still lifts nst at ff and 85 C} 280 1170 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 580 960 0 0 {name=Cs
 model=cap_cmim
 w=36u

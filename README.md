@@ -30,26 +30,26 @@ The table is the sign-off run's own (`signoff run signoff/lacvt.toml`, file
 `spec/table.md` of its report), from the schematic with estimated wire loads;
 no layout is drawn yet. Corners: tt at 1.2 V and 27 C, ss_cold at 1.08 V and
 0 C, ff_hot at 1.32 V and 85 C, with the temperature and supply points each
-row names. The error row misses at 85 C on the fast corner, the slow-ramp
-start-up fails at ff_hot, and both stay on the pending list; the model row has
+row names. The error row misses at 85 C on the fast corner, the start-up after a
+10 ms ramp fails at ff_hot, and both stay on the pending list; the model row has
 no bench yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Buffered output minus reference VT0, typical corner alone | at least -2, at most 2 | -0.35636 | % | tt | -0.35636 | -0.35636 | met on the schematic |
-| Buffered output minus reference VT0, without mismatch | at least -2, at most 2 | -4.2578 | % | ff_hot temp=85 vdd=1.32 | -4.2578 | 0.59206 | missed on the schematic |
-| Buffered output minus reference VT0, stretch | at least -1, at most 1 | -4.2578 | % | ff_hot temp=85 vdd=1.32 | -4.2578 | 0.59206 | missed on the schematic (stretch) |
-| Mismatch sigma of the buffered output over its mean, typical corner | at most 0.015 | 0.01365 |  | tt, sigma/mean of 30 samples | 0.01365 | 0.01365 | met on the schematic |
-| Line sensitivity from 1.08 to 1.32 V | at most 10 | 0.6775 | mV/V | ss_cold | 0.39417 | 0.6775 | met on the schematic |
-| Supply rejection at the buffered output, 1 kHz | at most -30 | -61.558 | dB | ss_cold | -64.066 | -61.558 | met on the schematic |
-| Supply rejection at the buffered output, 100 kHz, stretch | at most -25 | -36.262 | dB | ss_cold | -36.809 | -36.262 | met on the schematic (stretch) |
+| Buffered output minus reference VT0, without mismatch | at least -2, at most 2 | -4.2576 | % | ff_hot temp=85 vdd=1.32 | -4.2576 | 0.59206 | missed on the schematic |
+| Buffered output minus reference VT0, stretch | at least -1, at most 1 | -4.2576 | % | ff_hot temp=85 vdd=1.32 | -4.2576 | 0.59206 | missed on the schematic (stretch) |
+| Mismatch sigma of the buffered output over its mean, typical corner | at most 0.015 | 0.011046 |  | tt, sigma/mean of 30 samples | 0.011046 | 0.011046 | met on the schematic |
+| Line sensitivity from 1.08 to 1.32 V | at most 10 | 0.6775 | mV/V | ss_cold | 0.39375 | 0.6775 | met on the schematic |
+| Supply rejection at the buffered output, 1 kHz | at most -30 | -61.559 | dB | ss_cold | -63.426 | -61.559 | met on the schematic |
+| Supply rejection at the buffered output, 100 kHz, stretch | at most -25 | -36.182 | dB | ss_cold | -36.699 | -36.182 | met on the schematic (stretch) |
 | Supply power at 1.2 V and 27 C | at most 3 | 2.6917 | uW | tt | 2.6917 | 2.6917 | met on the schematic |
 | Output error from its final value 5 ms after a 10 us supply ramp | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Buffer phase margin into 2 pF | at least 55 | 84.673 | deg | tt | 84.673 | 85.436 | met on the schematic |
-| Phase margin of the core loop around the mirror amplifier | at least 45 | 68.325 | deg | ss_cold | 68.325 | 72.673 | met on the schematic |
+| Buffer phase margin into 2 pF | at least 55 | 84.681 | deg | tt | 84.681 | 85.444 | met on the schematic |
+| Phase margin of the core loop around the mirror amplifier | at least 45 | 68.265 | deg | ss_cold | 68.265 | 72.544 | met on the schematic |
 | Verilog-A model against the transistors from 0 to 85 C | at most 0.5 |  | % |  |  |  | not measured |
 | Smallest branch current, so that leakage stays small at 85 C | at least 100 | 116.15 | nA | ff_hot temp=85 | 116.15 | 148.66 | met on the schematic |
-| Buffer phase margin with the ADC switch open (50 fF) | at least 45 | 64.933 | deg | ss_cold cload=50f | 64.933 | 68.299 | met on the schematic |
+| Buffer phase margin with the ADC switch open (50 fF) | at least 45 | 64.931 | deg | ss_cold cload=50f | 64.931 | 68.299 | met on the schematic |
 | Output error from its final value 5 ms after a 1 ms or 10 ms supply ramp | at most 1 |  | % |  |  |  | not measured |
 
 ![Error against temperature](doc/error_vs_temperature.png)
