@@ -24,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 vt0: netlist
-	signoff sim signoff/lacvt.toml vt0 --corner tt --samples 0 --at temp=27 --at vdd=1.2
+	signoff sim signoff/lacvt.toml vt0 --corner tt --samples 0 --at temp=27 --at vdd=1.2 --at ramp=10u
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -48,10 +48,11 @@ loop-factor: netlist
 	@mkdir -p runs
 	{ $(PYTHON) scripts/shift_run.py --device M2; $(PYTHON) scripts/shift_run.py --device M1; } > runs/loop_factor.txt
 
-# Record vt0 at the fast and slow corners at 85 C
+# Record vt0 at the fast and slow corners at 85 C; the missed rows make signoff exit 1, so count the runs instead
 hot-corners: netlist
 	@mkdir -p runs
-	signoff sim signoff/lacvt.toml vt0 --corner ff_hot,ss_cold --at temp=85 --samples 0 --out build/runs/hot_corners > runs/hot_corners.txt || true
+	signoff sim signoff/lacvt.toml vt0 --corner ff_hot,ss_cold --at temp=85 --at ramp=10u --samples 0 --out build/runs/hot_corners > runs/hot_corners.txt || true
+	@grep -q '^vt0 ' runs/hot_corners.txt && ! grep -q 'ngspice:\|cannot measure' runs/hot_corners.txt || { echo "hot-corners: the runs did not complete"; exit 1; }
 
 # Plot the error row of the last sign-off run
 plots:

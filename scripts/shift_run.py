@@ -26,7 +26,7 @@ def shifted_netlist(text, device, shift):
 
 def output_mv(netlists, out, corner):
     command = ["signoff", "sim", "signoff/lacvt.toml", "vt0", "--corner", corner, "--samples", "0",
-               "--at", "temp=27", "--at", "vdd=1.2", "-D", f"netlists={netlists}", "--out", str(out)]
+               "--at", "temp=27", "--at", "vdd=1.2", "--at", "ramp=10u", "-D", f"netlists={netlists}", "--out", str(out)]
     done = subprocess.run(command, capture_output=True, text=True)
     found = FIGURE.findall(done.stdout)
     if len(found) != 1:
