@@ -55,6 +55,12 @@ kit: venv
 	$(PYTHON) scripts/kit_table.py --process ss --temp 0 --out build/kit/ss > runs/kit_ss_0.rst
 	$(PYTHON) scripts/kit_table.py --process ff --temp 85 --out build/kit/ff > runs/kit_ff_85.rst
 
+# Record n and ISQ at the core cells' gate voltages against the gm/ID reference values
+.PHONY: kit-uicm
+kit-uicm: venv
+	@mkdir -p runs
+	$(PYTHON) scripts/kit_uicm.py --out build/kit_uicm --record runs/kit_uicm.rst
+
 # Record the output shift for a 1 mV VT step on M2 and M1
 loop-factor: netlist venv
 	@mkdir -p runs

@@ -34,6 +34,58 @@ The lowest reference VT0 of M1's own size is 152.5 mV at ff and 85 C
 (``make hot-corners``, ``runs/hot_corners.txt``), where 2 % is 3.05 mV. The
 budget is therefore set in millivolts at that point.
 
+UICM approximation
+------------------
+
+The gm/ID reference takes n from the weak-inversion plateau and ISQ from the
+current at its threshold point, while the core's two cells work at other gate
+voltages. ``make kit-uicm`` (``scripts/kit_uicm.py``) measures n and ISQ on one
+sg13_lv_nmos of the core's unit size at the gm/ID peak, at the gate of cell 1
+(VG = VT0) and at the gate of cell 2 (VG = VT0 + n phi_t F(0.3)), on every
+process corner at 0, 27 and 85 C. At each gate voltage the source is stepped
+by 1 and 2 mV either way with the drain following it at VDS = phi_t/2, n is the
+gate step that restores the current divided by the source step, and the
+source transconductance gives the forward level through
+gms/ID = 2 / (phi_t (sqrt(1 + if) + sqrt(1 + ir))) and ISQ = ID L / ((if - ir) W).
+You can repeat the run for other core sizes with ``--width``, ``--length`` and
+``--fingers``.
+
+In weak inversion PSP gives phi_t gms/ID of 0.94 to 0.95 instead of 1, so the
+slope factor of the gm/ID plateau, 1/(phi_t gm/ID), is 6 % above the n that
+the source steps give at the same gate voltage. The script therefore takes the
+thermal voltage of the level equation from the plateau's own source slope, and
+compares n at cell 1 with the source-step n on the plateau. The reference sees
+only that ratio, because the same factor sits in its gm/ID peak.
+
+The last table splits the output minus the reference into three parts. The
+first converts the fall of n from the plateau to cell 1 into a shift of the
+gm/ID crossing. The second is the crossing shift caused by the plateau's source
+slope, which moves the reverse level that the 0.531 target assumes. Together
+they equal -n phi_t F(if) for the forward level measured at VT0 (3.07 to 3.15
+instead of 3). The third is the move of M1's level through the loop when ISQ at
+the gate of cell 2 differs from ISQ at the gate of cell 1, at the core levels
+3, 0.45, 0.3 and 0.0295. A change of ISQ common to both gates cancels in the
+loop.
+
+.. include:: ../runs/kit_uicm.rst
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Allocation at ff and 85 C
+     - First-cut figure at ff and 85 C
+   * - UICM approximation (n and ISQ at the cells' gate voltages against the values of the gm/ID reference)
+     - 0.8 mV
+     - -3.03 mV (``make kit-uicm``); not met
+
+The error grows with temperature on every corner, from -0.8 mV at 0 C to
+between -2.7 and -3.0 mV at 85 C, and most of it comes from n. The drain-induced
+shift is not part of these figures, because the source steps run at the
+reference's own drain voltage. Note that the sources sit at ground here, as
+those of M1 and M3 do. M2 and M4 share those gates with their sources on VX,
+and their n and ISQ are not measured.
+
 Loop factors
 ------------
 
