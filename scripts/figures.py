@@ -13,10 +13,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid  # noqa: E402
 
-# The supply current of the whole monitor is about 2.1 uA at typical; a
+# The supply current of the whole monitor is about 1.8 uA at typical; a
 # run below half of that, or with out far from the reference, sits at or
 # near the zero-current state and gets no figures.
-LIVE_CURRENT = 1.0e-6
+LIVE_CURRENT = 0.9e-6
 LIVE_FRACTION = 0.2
 
 LINE_LOW = 1.08
@@ -121,8 +121,20 @@ def vt0_figures(values, reference):
     # Split the error where the run probed the core
     if "raw_core_vt0" in values:
         figures["buffer_offset_mv"] = (out - values["raw_core_vt0"]) * 1e3
-    if "raw_mirror_drain_1" in values and "raw_mirror_drain_2" in values:
-        figures["amplifier_offset_mv"] = (values["raw_mirror_drain_1"] - values["raw_mirror_drain_2"]) * 1e3
+    for pair in ("top_drain", "clamp_drain"):
+        first, second = f"raw_{pair}_1", f"raw_{pair}_2"
+        if first in values and second in values:
+            figures[f"{pair}_mv"] = (values[first] - values[second]) * 1e3
+
+    # Report the buffer tail margin beside the input pair level
+    if "raw_tail_vds" in values or "raw_tail_vdss" in values:
+        vds, vdss = need(values, "raw_tail_vds", "raw_tail_vdss")
+        figures["headroom_mv"] = (abs(vds) - abs(vdss)) * 1e3
+    if "raw_pair_gm" in values or "raw_pair_ids" in values:
+        gm, ids = need(values, "raw_pair_gm", "raw_pair_ids")
+        if not abs(ids) > 0:
+            raise FigureError("the buffer pair carries no current")
+        figures["pair_gm_id"] = abs(gm / ids)
     return figures
 
 

@@ -247,11 +247,32 @@ def test_phase_margin_of_single_crossing_unchanged_by_order():
     assert first == pytest.approx(second, abs=1e-9)
 
 
-def test_vt0_error_split_into_buffer_and_amplifier_offsets():
-    values = vt0_values(out=0.2200) | {"raw_core_vt0": 0.2195, "raw_mirror_drain_1": 0.4610, "raw_mirror_drain_2": 0.4600}
+def test_vt0_error_split_into_buffer_and_drain_pairs():
+    values = vt0_values(out=0.2200) | {
+        "raw_core_vt0": 0.2195,
+        "raw_top_drain_1": 0.3110, "raw_top_drain_2": 0.3100,
+        "raw_clamp_drain_1": 0.2040, "raw_clamp_drain_2": 0.2060,
+    }
     found = figures.vt0_figures(values, 0.2186)
     assert found["buffer_offset_mv"] == pytest.approx(0.5)
-    assert found["amplifier_offset_mv"] == pytest.approx(1.0)
-    swapped = values | {"raw_mirror_drain_1": 0.4600, "raw_mirror_drain_2": 0.4610}
-    assert figures.vt0_figures(swapped, 0.2186)["amplifier_offset_mv"] == pytest.approx(-1.0)
+    assert found["top_drain_mv"] == pytest.approx(1.0)
+    assert found["clamp_drain_mv"] == pytest.approx(-2.0)
+    swapped = values | {"raw_top_drain_1": 0.3100, "raw_top_drain_2": 0.3110}
+    assert figures.vt0_figures(swapped, 0.2186)["top_drain_mv"] == pytest.approx(-1.0)
     assert "buffer_offset_mv" not in figures.vt0_figures(vt0_values(), 0.2186)
+
+
+def test_vt0_headroom_and_pair_level():
+    values = vt0_values() | {"raw_tail_vds": 0.350, "raw_tail_vdss": 0.120, "raw_pair_gm": 3.9e-6, "raw_pair_ids": 1.5e-7}
+    found = figures.vt0_figures(values, 0.2186)
+    assert found["headroom_mv"] == pytest.approx(230.0)
+    assert found["pair_gm_id"] == pytest.approx(26.0)
+    tight = values | {"raw_tail_vds": 0.120, "raw_tail_vdss": 0.350}
+    assert figures.vt0_figures(tight, 0.2186)["headroom_mv"] == pytest.approx(-230.0)
+
+
+def test_vt0_headroom_needs_both_voltages():
+    with pytest.raises(figures.FigureError, match="raw_tail_vdss"):
+        figures.vt0_figures(vt0_values() | {"raw_tail_vds": 0.35}, 0.2186)
+    with pytest.raises(figures.FigureError, match="no current"):
+        figures.vt0_figures(vt0_values() | {"raw_pair_gm": 3.9e-6, "raw_pair_ids": 0.0}, 0.2186)

@@ -13,8 +13,8 @@ C {ipin.sym} -360 -440 0 0 {name=p5 lab=inn}
 C {opin.sym} -360 -400 0 0 {name=p6 lab=out}
 T {Tail from vbp} 0 -640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -560 0 0 {name=MB5a
-l=10u
-w=2u
+l=30u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -25,8 +25,8 @@ C {lab_pin.sym} 80 -530 0 1 {name=l2 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 40 -560 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 80 -560 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -560 0 0 {name=MB5b
-l=10u
-w=2u
+l=30u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
