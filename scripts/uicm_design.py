@@ -305,8 +305,621 @@ def level_or_balanced(text):
     return float(text)
 
 
+# Balanced core
+BALANCED_DEVICES = ("m1", "m2", "m3", "m4", "mc1", "mc2")
+DIODES = ("dn1", "dn2")
+AMPLIFIER = "amp"
+RATIOS = ("k2", "kc1", "kc2", "k4")
+BRANCHES = {"k2": "p2", "kc1": "pc1", "kc2": "pc2", "k4": "p4"}
+CELL_DEVICES = ("m1", "m2", "m3", "m4")
+BUILT_FINGERS = (2, 6, 12, 58)
+
+# VT0, n and ISQ are the tt 27 C values of one 12 um by 20 um sg13_lv NMOS.
+# The PMOS ISQ is the kit table's value at L = 10 um, the longest length it lists.
+BALANCED_DEFAULTS = {
+    "if1": 3.0,
+    "if2": 0.45,
+    "if3": 0.3,
+    "n": 1.22,
+    "isq": 198.6e-9,
+    "ix": 150e-9,
+    "temp": 27.0,
+    "vt0": 0.185,
+    "finger_width_um": 6.0,
+    "finger_length_um": 20.0,
+    "clamp_fingers": 6,
+    "pmos_width_um": 6.0,
+    "pmos_length_um": 30.0,
+    "pmos_units": 2,
+    "pmos_isq": 47.7e-9,
+    "pmos_n": 1.2,
+    "follower_level": 3.0,
+}
+
+LOG_X_LOW = math.log(1e-6)
+LOG_X_HIGH = math.log(1e4)
+NEAR_SPAN = 0.5
+
+
+@dataclass
+class BalancedCore:
+    ix_ratio: float
+    if1: float
+    ir1: float
+    if2: float
+    if3: float
+    ir3: float
+    if4: float
+    clamp1: float
+    clamp2: float
+    fraction: float
+    vx1: float
+    vx2: float
+    ncl: float
+    vout: float
+    diode1: float | None = None
+    diode2: float | None = None
+
+
+@dataclass
+class BalancedDesign:
+    levels: dict
+    sizes: dict
+    ratios: dict
+    fraction: float
+    ix_ratio: float
+    vx_over_phi: float
+    diode_size: float | None = None
+
+
+def device_label(name):
+    return name[0].upper() + name[1:]
+
+
+def uicm_g(level):
+    return (math.sqrt(1.0 + level) + 1.0) / 2.0
+
+
+def check_positive(kind, values):
+    for name, value in values.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise DesignError(f"{kind} {name} = {value} must be a positive number")
+
+
+def unit_ratios(ratios=None):
+    merged = dict.fromkeys(RATIOS, 1.0)
+    merged.update(ratios or {})
+    unknown = set(merged) - set(RATIOS)
+    if unknown:
+        raise DesignError(f"unknown mirror ratio {', '.join(sorted(unknown))}; expected {', '.join(RATIOS)}")
+    check_positive("mirror ratio", merged)
+    return merged
+
+
+def check_fraction(fraction):
+    if not (math.isfinite(fraction) and 0.0 < fraction <= 1.0):
+        raise DesignError(f"clamp current fraction {fraction} must lie in (0, 1]")
+
+
+def balanced_if4(if1, if2, if3):
+    check_positive("level", {"if1": if1, "if2": if2, "if3": if3})
+    return uicm_level(uicm_f(if3) - uicm_f(if1) + uicm_f(if2))
+
+
+def balanced_slope(if1, if2, if3, if4):
+    return uicm_g(if1) - uicm_g(if2) - uicm_g(if3) + uicm_g(if4)
+
+
+def design_balanced(if1, if2, if3, ix_ratio, ratios=None, fraction=1.0, clamp_level=None):
+    clamp_level = if2 if clamp_level is None else clamp_level
+    check_positive("level", {"if1": if1, "if2": if2, "if3": if3, "clamp": clamp_level})
+    check_positive("current", {"IX/ISQ": ix_ratio})
+    check_fraction(fraction)
+    ratios = unit_ratios(ratios)
+    if if2 >= if1:
+        raise DesignError(f"if2 = {if2} must be below if1 = {if1} to put VX above ground")
+    if4 = balanced_if4(if1, if2, if3)
+
+    if ratios["kc1"] != ratios["kc2"]:
+        raise DesignError("the clamp pair needs equal currents, so kc1 and kc2 must be equal for a design")
+
+    # Size from ID = S ISQ (if - ir) with ir1 = if2 and ir3 = if4
+    clamp_current = fraction * ratios["kc1"] * ix_ratio
+    sizes = {
+        "m1": (ratios["k2"] * ix_ratio + clamp_current) / (if1 - if2),
+        "m2": ratios["k2"] * ix_ratio / if2,
+        "m3": (ratios["k4"] * ix_ratio + clamp_current) / (if3 - if4),
+        "m4": ratios["k4"] * ix_ratio / if4,
+        "mc": clamp_current / clamp_level,
+    }
+
+    # Size the clamp-side diode for the rest of the branch
+    vx_over_phi = uicm_f(if1) - uicm_f(if2)
+    diode_size = None
+    if fraction < 1.0:
+        diode_level = uicm_level(vx_over_phi + uicm_f(clamp_level))
+        diode_size = (1.0 - fraction) * ratios["kc1"] * ix_ratio / diode_level
+
+    levels = {"if1": if1, "if2": if2, "if3": if3, "if4": if4, "clamp": clamp_level}
+    return BalancedDesign(levels=levels, sizes=sizes, ratios=ratios, fraction=fraction, ix_ratio=ix_ratio,
+                          vx_over_phi=vx_over_phi, diode_size=diode_size)
+
+
+def finger_sizes(fingers, clamp_fingers, width_um, length_um):
+    if len(fingers) != len(CELL_DEVICES):
+        raise DesignError(f"expected {len(CELL_DEVICES)} finger counts (M1, M2, M3, M4), got {len(fingers)}")
+    counts = dict(zip(CELL_DEVICES, fingers)) | {"mc": clamp_fingers}
+    for name, count in counts.items():
+        if not (isinstance(count, int) and count > 0):
+            raise DesignError(f"{device_label(name)} needs a positive whole number of fingers, got {count}")
+    check_positive("finger size", {"width": width_um, "length": length_um})
+    return {name: count * width_um / length_um for name, count in counts.items()}
+
+
+def check_sizes(sizes):
+    missing = [name for name in CELL_DEVICES + ("mc",) if name not in sizes]
+    if missing:
+        raise DesignError(f"no size given for {', '.join(device_label(name) for name in missing)}")
+    check_positive("size", {name: sizes[name] for name in CELL_DEVICES + ("mc",)})
+
+
+def _cell_at(bottom_size, top_size, top_current, clamp_current, vt_bottom, vt_top, slope, phi_t):
+    # The bottom drain is the top source, so ir of the bottom follows if of the top
+    top = top_current / top_size
+    reverse = uicm_level(uicm_f(top) + (vt_top - vt_bottom) / slope)
+    forward = (top_current + clamp_current) / bottom_size + reverse
+    return forward, reverse, top, phi_t * (uicm_f(forward) - uicm_f(reverse))
+
+
+def _balanced_at(log_x, sizes, ratios, fraction, diode, n, phi_t, thresholds, offset=0.0):
+    x = math.exp(log_x)
+    slope = n * phi_t
+
+    def cell1(clamp_current):
+        forward, reverse, top, vx1 = _cell_at(
+            sizes["m1"], sizes["m2"], ratios["k2"] * x, clamp_current, thresholds["m1"], thresholds["m2"], slope, phi_t
+        )
+        ncl = thresholds["mc1"] + n * (vx1 + phi_t * uicm_f(clamp_current / sizes["mc"]))
+        return forward, reverse, top, vx1, ncl
+
+    def diode_current(ncl, device):
+        return diode * uicm_level((ncl - thresholds[device]) / slope)
+
+    # Split each clamp branch between the clamp device and its diode
+    if diode is None:
+        clamp1 = fraction * ratios["kc1"] * x
+        if1, ir1, if2, vx1, ncl = cell1(clamp1)
+        clamp2 = fraction * ratios["kc2"] * x
+        diode1 = diode2 = None
+    else:
+        branch = ratios["kc1"] * x
+
+        def excess(log_clamp):
+            clamp = math.exp(log_clamp)
+            return clamp + diode_current(cell1(clamp)[4], "dn1") - branch
+
+        log_clamp = brentq(excess, math.log(branch) - 40.0, math.log(branch), xtol=1e-15, rtol=1e-15)
+        clamp1 = math.exp(log_clamp)
+        if1, ir1, if2, vx1, ncl = cell1(clamp1)
+        diode1 = diode_current(ncl, "dn1") / diode
+        diode2 = diode_current(ncl + offset, "dn2") / diode
+        clamp2 = ratios["kc2"] * x - diode2 * diode
+        if clamp2 <= 0:
+            raise DesignError(f"the diode on the VX2 clamp takes the whole branch at IX/ISQ = {x:.4g}")
+
+    # The amplifier holds ncl2 on ncl1 plus its offset, and Mc2 shares the gate of Mc1 at its own current
+    vx2_clamp = (ncl - thresholds["mc2"]) / n - phi_t * uicm_f(clamp2 / sizes["mc"])
+    if3, ir3, if4, vx2 = _cell_at(
+        sizes["m3"], sizes["m4"], ratios["k4"] * x, clamp2, thresholds["m3"], thresholds["m4"], slope, phi_t
+    )
+
+    core = BalancedCore(
+        ix_ratio=x, if1=if1, ir1=ir1, if2=if2, if3=if3, ir3=ir3, if4=if4,
+        clamp1=clamp1 / sizes["mc"], clamp2=clamp2 / sizes["mc"], fraction=clamp1 / (ratios["kc1"] * x),
+        vx1=vx1, vx2=vx2, ncl=ncl, vout=thresholds["m1"] + slope * uicm_f(if1), diode1=diode1, diode2=diode2,
+    )
+    return core, (vx2_clamp - vx2) / phi_t
+
+
+def _balanced_setup(sizes, ratios, fraction, diode, vt0, shifts):
+    check_sizes(sizes)
+    ratios = unit_ratios(ratios)
+    check_fraction(fraction)
+    if diode is not None:
+        check_positive("size", {"diode": diode})
+        if fraction != 1.0:
+            raise DesignError("give either a clamp current fraction or a clamp diode, not both")
+    shifts = shifts or {}
+    unknown = set(shifts) - set(BALANCED_DEVICES + DIODES + (AMPLIFIER,))
+    if unknown:
+        raise DesignError(f"no device named {', '.join(sorted(unknown))} in the balanced core")
+    thresholds = {device: vt0 + shifts.get(device, 0.0) for device in BALANCED_DEVICES + DIODES}
+    return ratios, thresholds, shifts.get(AMPLIFIER, 0.0)
+
+
+def solve_balanced(sizes, ratios=None, fraction=1.0, diode=None, n=1.22, temp=27.0, vt0=0.185, shifts=None,
+                   near=None):
+    ratios, thresholds, offset = _balanced_setup(sizes, ratios, fraction, diode, vt0, shifts)
+    phi_t = thermal_voltage(temp)
+
+    def at(log_x):
+        return _balanced_at(log_x, sizes, ratios, fraction, diode, n, phi_t, thresholds, offset)
+
+    def residual(log_x):
+        return at(log_x)[1]
+
+    # Bracket near a known root first, so perturbed solves stay cheap
+    if near is not None:
+        low, high = math.log(near) - NEAR_SPAN, math.log(near) + NEAR_SPAN
+        if residual(low) < 0 < residual(high):
+            return at(brentq(residual, low, high, xtol=1e-15, rtol=1e-15))[0]
+
+    grid = np.linspace(LOG_X_LOW, LOG_X_HIGH, 161)
+    errors = [residual(point) for point in grid]
+    crossings = sign_changes(errors)
+    if not crossings:
+        raise DesignError(
+            f"VX1 and VX2 never meet between IX/ISQ = {math.exp(LOG_X_LOW):g} and {math.exp(LOG_X_HIGH):g}"
+        )
+
+    # Take the highest current if the loop balances more than once
+    index = crossings[-1]
+    return at(brentq(residual, grid[index], grid[index + 1], xtol=1e-15, rtol=1e-15))[0]
+
+
+def balanced_closed_form(if1, if2, if3, if4, clamp_level, n, phi_t, ratios=None, fraction=1.0):
+    check_positive("level", {"if1": if1, "if2": if2, "if3": if3, "if4": if4, "clamp": clamp_level})
+    ratios = unit_ratios(ratios)
+    check_fraction(fraction)
+    slope = balanced_slope(if1, if2, if3, if4)
+    g1, g2, g3, g4, gc = (uicm_g(level) for level in (if1, if2, if3, if4, clamp_level))
+    root1 = (math.sqrt(1.0 + if2) - 1.0) / (math.sqrt(1.0 + if1) - 1.0)
+    root3 = (math.sqrt(1.0 + if4) - 1.0) / (math.sqrt(1.0 + if3) - 1.0)
+    gain = g1 / slope
+
+    # Add VT steps, each moving VX of its own cell or the clamp
+    factors = {
+        "slope": slope,
+        "m1": (1.0 - root1) * (1.0 - gain),
+        "m2": root1 + gain * (1.0 - root1),
+        "m3": gain * (1.0 - root3),
+        "m4": -gain * (1.0 - root3),
+        "mc1": -gain,
+        "mc2": gain,
+        "clamp": gain,
+    }
+
+    # Add mirror ratios through the fractional change of each branch current
+    share2 = ratios["k2"] / (ratios["k2"] + fraction * ratios["kc1"])
+    share4 = ratios["k4"] / (ratios["k4"] + fraction * ratios["kc2"])
+    steps = {
+        "k2": {"top1": 1.0, "bottom1": share2},
+        "kc1": {"bottom1": 1.0 - share2, "clamp1": 1.0},
+        "kc2": {"bottom3": 1.0 - share4, "clamp2": 1.0},
+        "k4": {"top3": 1.0, "bottom3": share4},
+    }
+    for name, step in steps.items():
+        top1, top3 = step.get("top1", 0.0), step.get("top3", 0.0)
+        rise1 = ((if1 - if2) * step.get("bottom1", 0.0) + if2 * top1) / if1
+        rise3 = ((if3 - if4) * step.get("bottom3", 0.0) + if4 * top3) / if3
+        clamp = step.get("clamp1", 0.0) - step.get("clamp2", 0.0)
+        balance = g1 * rise1 - g2 * top1 - g3 * rise3 + g4 * top3 + gc * clamp
+        factors[name] = n * phi_t * g1 * (rise1 - balance / slope)
+    return factors
+
+
+def balanced_numeric_factors(sizes, ratios=None, fraction=1.0, diode=None, n=1.22, temp=27.0, vt0=0.185,
+                             step=1e-4, ratio_step=1e-4):
+    ratios = unit_ratios(ratios)
+    nominal = solve_balanced(sizes, ratios, fraction, diode, n, temp, vt0)
+    near = nominal.ix_ratio
+
+    def output(shifts=None, scaled=None, scale=1.0):
+        changed = dict(ratios)
+        if scaled is not None:
+            changed[scaled] *= scale
+        return solve_balanced(sizes, changed, fraction, diode, n, temp, vt0, shifts, near=near).vout
+
+    factors = {}
+    devices = BALANCED_DEVICES + (DIODES if diode is not None else ()) + (AMPLIFIER,)
+    for device in devices:
+        factors[device] = (output({device: step}) - output({device: -step})) / (2.0 * step)
+    clamp_up = output({"mc1": -step / 2.0, "mc2": step / 2.0})
+    clamp_down = output({"mc1": step / 2.0, "mc2": -step / 2.0})
+    factors["clamp"] = (clamp_up - clamp_down) / (2.0 * step)
+
+    up, down = math.exp(ratio_step), math.exp(-ratio_step)
+    for name in RATIOS:
+        factors[name] = (output(scaled=name, scale=up) - output(scaled=name, scale=down)) / (2.0 * ratio_step)
+
+    # Read the slope off the residual at the root
+    phi_t = thermal_voltage(temp)
+    _, thresholds, _ = _balanced_setup(sizes, ratios, fraction, diode, vt0, None)
+    root = math.log(near)
+    residuals = [
+        _balanced_at(root + delta, sizes, ratios, fraction, diode, n, phi_t, thresholds)[1]
+        for delta in (-ratio_step, ratio_step)
+    ]
+    factors["slope"] = (residuals[1] - residuals[0]) / (2.0 * ratio_step)
+    return factors
+
+
+def follower_drains(vt0, n, phi_t, if1, if3, follower1, follower2, follower_shifts=(0.0, 0.0)):
+    check_positive("level", {"if1": if1, "if3": if3, "F1": follower1, "F2": follower2})
+    gate1 = vt0 + n * phi_t * uicm_f(if1)
+    gate2 = vt0 + n * phi_t * uicm_f(if3)
+    drain2 = vt0 + follower_shifts[0] + n * (gate1 + phi_t * uicm_f(follower1))
+    drain4 = vt0 + follower_shifts[1] + n * (gate2 + phi_t * uicm_f(follower2))
+    return drain2, drain4
+
+
+def follower_difference(n, phi_t, if3, follower1, follower2, if1=3.0, follower_offset=0.0):
+    check_positive("level", {"if1": if1, "if3": if3, "F1": follower1, "F2": follower2})
+    terms = uicm_f(follower1) - uicm_f(follower2) + n * (uicm_f(if1) - uicm_f(if3))
+    return n * phi_t * terms + follower_offset
+
+
+def balanced_follower_level(n, phi_t, if3, follower1=3.0, if1=3.0, follower_offset=0.0):
+    check_positive("level", {"if1": if1, "if3": if3, "F1": follower1})
+    terms = uicm_f(follower1) + n * (uicm_f(if1) - uicm_f(if3)) + follower_offset / (n * phi_t)
+    return uicm_level(terms)
+
+
+def pmos_level_for(ix, units, width_um, length_um, pmos_isq):
+    check_positive("PMOS value", {"IX": ix, "units": units, "width": width_um, "length": length_um, "ISQ": pmos_isq})
+    return ix / units / (width_um / length_um * pmos_isq)
+
+
+def balanced_mismatch(factors, areas_um2, pmos_area_um2, pmos_gmid_value, pmos_units, amplifier_area_um2=None):
+    needed = list(areas_um2) + list(pmos_units) + ([AMPLIFIER] if amplifier_area_um2 is not None else [])
+    missing = [name for name in needed if name not in factors]
+    if missing:
+        raise DesignError(f"no output factor for {', '.join(device_label(name) for name in missing)}")
+    check_positive("area", areas_um2)
+    check_positive("PMOS value", {"area": pmos_area_um2, "gm/ID": pmos_gmid_value} | pmos_units)
+
+    # Refer NMOS VT mismatch to the output
+    contributions = {}
+    sigma_vt = {}
+    for device, area in areas_um2.items():
+        sigma_vt[device] = AVT_NMOS_MV_UM / math.sqrt(area)
+        contributions[device] = abs(factors[device]) * sigma_vt[device]
+
+    # Add the amplifier input pair as an offset between the clamp drains
+    if amplifier_area_um2 is not None:
+        check_positive("area", {"amplifier input": amplifier_area_um2})
+        sigma_vt[AMPLIFIER] = math.sqrt(2.0) * AVT_NMOS_MV_UM / math.sqrt(amplifier_area_um2)
+        contributions[AMPLIFIER] = abs(factors[AMPLIFIER]) * sigma_vt[AMPLIFIER]
+
+    # Treat each mirror branch as its own current error
+    current_sigma = {}
+    unit_sigma_vt = AVT_PMOS_MV_UM / math.sqrt(pmos_area_um2)
+    for ratio, units in pmos_units.items():
+        branch = BRANCHES[ratio]
+        sigma_vt[branch] = unit_sigma_vt / math.sqrt(units)
+        current_sigma[branch] = pmos_gmid_value * sigma_vt[branch] * 1e-3
+        contributions[branch] = abs(factors[ratio]) * current_sigma[branch] * 1e3
+
+    return {
+        "contributions": contributions,
+        "sigma_vt": sigma_vt,
+        "current_sigma": current_sigma,
+        "sigma_mv": math.sqrt(sum(value**2 for value in contributions.values())),
+        "largest": largest_contribution(contributions),
+    }
+
+
+def finger_list(text):
+    try:
+        counts = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of whole finger counts") from None
+    if len(counts) != len(CELL_DEVICES):
+        raise argparse.ArgumentTypeError(
+            f"'{text}' gives {len(counts)} finger counts; M1, M2, M3 and M4 need {len(CELL_DEVICES)}"
+        )
+    if min(counts) <= 0:
+        raise argparse.ArgumentTypeError(f"'{text}' holds a finger count that is not positive")
+    return counts
+
+
+def geometry(text):
+    try:
+        width, length = (float(field) for field in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not W,L in um") from None
+    if not (width > 0 and length > 0):
+        raise argparse.ArgumentTypeError(f"'{text}' needs a positive W and L")
+    return width, length
+
+
+def balanced_parser():
+    defaults = BALANCED_DEFAULTS
+    parser = argparse.ArgumentParser(
+        prog="uicm_design.py balanced",
+        description="Design the balanced core from inversion levels, or solve it for given finger counts.",
+    )
+    parser.add_argument("--if1", type=float, help=f"forward level of M1 (default {defaults['if1']:g})")
+    parser.add_argument("--if2", type=float, help=f"forward level of M2 (default {defaults['if2']:g})")
+    parser.add_argument("--if3", type=float, help=f"forward level of M3 (default {defaults['if3']:g})")
+    parser.add_argument("--clamp-level", type=float, help="forward level of the clamp pair (default if2)")
+    parser.add_argument("--fingers", type=finger_list, help="unit fingers of M1,M2,M3,M4; solves instead of designing")
+    parser.add_argument("--clamp-fingers", type=int, default=defaults["clamp_fingers"], help="unit fingers per clamp")
+    parser.add_argument("--finger-width", type=float, default=defaults["finger_width_um"], help="unit finger W in um")
+    parser.add_argument("--finger-length", type=float, default=defaults["finger_length_um"], help="unit finger L in um")
+    parser.add_argument("--k2", type=int, default=1, help="mirror units into M2")
+    parser.add_argument("--kc", type=int, default=1, help="mirror units into each clamp drain")
+    parser.add_argument("--k4", type=int, default=1, help="mirror units into M4")
+    clamp = parser.add_mutually_exclusive_group()
+    clamp.add_argument("--clamp-fraction", type=float, default=1.0, help="share of the clamp branch in the clamp device")
+    clamp.add_argument("--clamp-diode", type=geometry, help="W,L in um of the diode on each clamp drain")
+    parser.add_argument("--amplifier-input", type=geometry, help="W,L in um of each amplifier input device")
+    parser.add_argument("--ix", type=float, help=f"unit current in A when designing (default {defaults['ix']:g})")
+    parser.add_argument("--isq", type=float, default=defaults["isq"], help="NMOS sheet specific current in A")
+    parser.add_argument("--n", type=float, default=defaults["n"], help="NMOS slope factor")
+    parser.add_argument("--temp", type=float, default=defaults["temp"], help="temperature in C")
+    parser.add_argument("--vt0", type=float, default=defaults["vt0"], help="NMOS VT0 in V")
+    parser.add_argument("--follower-level", type=float, default=defaults["follower_level"], help="level of F1")
+    parser.add_argument("--pmos-width", type=float, default=defaults["pmos_width_um"], help="mirror unit W in um")
+    parser.add_argument("--pmos-length", type=float, default=defaults["pmos_length_um"], help="mirror unit L in um")
+    parser.add_argument("--pmos-units", type=int, default=defaults["pmos_units"], help="mirror units per IX")
+    parser.add_argument("--pmos-isq", type=float, default=defaults["pmos_isq"], help="PMOS sheet specific current in A")
+    parser.add_argument("--pmos-level", type=float, help="mirror unit level (default from IX and --pmos-isq)")
+    parser.add_argument("--pmos-n", type=float, default=defaults["pmos_n"], help="PMOS slope factor")
+    return parser
+
+
+def print_factor_table(closed, solved, names):
+    print(f"{'factor':<9}{'closed':>10}{'solved':>10}  unit")
+    for name in names:
+        if name in RATIOS:
+            label, unit = f"d{device_label(name)}", "V per unit dK/K"
+        elif name == "clamp":
+            label, unit = "VT Mc2-1", "mV/mV"
+        elif name == AMPLIFIER:
+            label, unit = "Amp Vos", "mV/mV"
+        else:
+            label, unit = f"VT {device_label(name)}", "mV/mV"
+        closed_text = f"{closed[name]:>10.3f}" if name in closed else f"{'':>10}"
+        print(f"{label:<9}{closed_text}{solved[name]:>10.3f}  {unit}")
+
+
+def balanced_main(argv):
+    args = balanced_parser().parse_args(argv)
+    try:
+        phi_t = thermal_voltage(args.temp)
+        check_positive("value", {"ISQ": args.isq, "n": args.n, "k2": args.k2, "kc": args.kc, "k4": args.k4,
+                                 "PMOS units": args.pmos_units})
+        ratios = {"k2": args.k2, "kc1": args.kc, "kc2": args.kc, "k4": args.k4}
+        unit_size = args.finger_width / args.finger_length
+        print(f"uicm_design: phi_t = {phi_t * 1e3:.3f} mV at {args.temp:g} C, n = {args.n:g}", flush=True)
+
+        # Get the sizes
+        diode = None
+        design_options = {"--if1": args.if1, "--if2": args.if2, "--if3": args.if3, "--clamp-level": args.clamp_level,
+                          "--ix": args.ix}
+        if args.fingers is None:
+            if args.clamp_diode is not None:
+                raise DesignError("--clamp-diode needs --fingers; a design takes --clamp-fraction instead")
+            for name in ("if1", "if2", "if3", "ix"):
+                if getattr(args, name) is None:
+                    setattr(args, name, BALANCED_DEFAULTS[name])
+            print(f"uicm_design: designing the balanced core for if1 = {args.if1:g}, if2 = {args.if2:g}, "
+                  f"if3 = {args.if3:g} at IX = {args.ix * 1e9:.1f} nA", flush=True)
+            design = design_balanced(args.if1, args.if2, args.if3, args.ix / args.isq, ratios, args.clamp_fraction,
+                                     args.clamp_level)
+            sizes = design.sizes
+            print(f"uicm_design: if4 = {design.levels['if4']:.4f} balances VX "
+                  f"(if3/if4 = {args.if3 / design.levels['if4']:.2f})")
+            if design.diode_size is not None:
+                print(f"uicm_design: a clamp-side diode of W/L = {design.diode_size:.4f} takes the rest of each "
+                      "clamp branch")
+        else:
+            given = [name for name, value in design_options.items() if value is not None]
+            if given:
+                raise DesignError(f"{', '.join(given)} sets a design, but --fingers solves the levels from sizes")
+            print(f"uicm_design: solving the balanced core with {','.join(map(str, args.fingers))} fingers of "
+                  f"{args.finger_width:g} um by {args.finger_length:g} um and {args.clamp_fingers} per clamp",
+                  flush=True)
+            sizes = finger_sizes(args.fingers, args.clamp_fingers, args.finger_width, args.finger_length)
+            if args.clamp_diode is not None:
+                diode = args.clamp_diode[0] / args.clamp_diode[1]
+
+        # Solve the equilibrium
+        print("uicm_design: solving for the IX at which VX1 = VX2", flush=True)
+        fraction = 1.0 if diode is not None else args.clamp_fraction
+        common = dict(ratios=ratios, fraction=fraction, diode=diode, n=args.n, temp=args.temp, vt0=args.vt0)
+        core = solve_balanced(sizes, **common)
+        ix = core.ix_ratio * args.isq
+        print()
+        print(f"{'device':<8}{'if':>9}{'ir':>10}{'W/L':>9}{'fingers':>9}{'area_um2':>10}")
+        rows = [("M1", core.if1, core.ir1, "m1"), ("M2", core.if2, 0.0, "m2"), ("M3", core.if3, core.ir3, "m3"),
+                ("M4", core.if4, 0.0, "m4"), ("Mc1", core.clamp1, 0.0, "mc"), ("Mc2", core.clamp2, 0.0, "mc")]
+        for label, forward, reverse, name in rows:
+            print(f"{label:<8}{forward:>9.4f}{reverse:>10.4f}{sizes[name]:>9.4f}{sizes[name] / unit_size:>9.2f}"
+                  f"{sizes[name] * args.finger_length**2:>10.1f}")
+        if diode is not None:
+            print(f"{'Dn1':<8}{core.diode1:>9.4f}{'':>10}{diode:>9.4f}{'':>9}"
+                  f"{args.clamp_diode[0] * args.clamp_diode[1]:>10.1f}")
+        print()
+        print(f"ix_na = {ix * 1e9:.2f}")
+        print(f"ix_over_isq = {core.ix_ratio:.4f}")
+        print(f"clamp_fraction = {core.fraction:.4f}")
+        print(f"if1 = {core.if1:.4f}")
+        print(f"if2 = {core.if2:.4f}")
+        print(f"if3 = {core.if3:.4f}")
+        print(f"if4 = {core.if4:.5f}")
+        print(f"vx_mv = {core.vx1 * 1e3:.2f}")
+        print(f"ncl_mv = {core.ncl * 1e3:.2f}")
+        print(f"vt0_mv = {core.vout * 1e3:.2f}")
+        print(f"output_minus_vt0_mv = {(core.vout - args.vt0) * 1e3:+.2f}")
+
+        # Compare the output factors
+        print("uicm_design: perturbing VT and mirror ratios", flush=True)
+        closed = balanced_closed_form(core.if1, core.if2, core.if3, core.if4, core.clamp1, args.n, phi_t, ratios,
+                                      core.fraction)
+        solved = balanced_numeric_factors(sizes, **common)
+        print()
+        print(f"slope = {closed['slope']:.4f}")
+        print(f"slope_solved = {solved['slope']:.4f}")
+        names = BALANCED_DEVICES + ("clamp",) + (DIODES if diode is not None else ()) + (AMPLIFIER,) + RATIOS
+        print_factor_table(closed, solved, names)
+        print(f"common VT shift gives {sum(solved[device] for device in CELL_DEVICES):.4f} mV/mV")
+        if diode is not None:
+            print("uicm_design: the closed form holds the clamp fraction fixed and leaves out the gm of the diodes")
+
+        # Equalise the top drains
+        follower2 = balanced_follower_level(args.n, phi_t, core.if3, args.follower_level, core.if1)
+        drain2, drain4 = follower_drains(args.vt0, args.n, phi_t, core.if1, core.if3, args.follower_level, follower2)
+        print()
+        print(f"follower_f2_level = {follower2:.2f}")
+        print(f"top_drain_mv = {drain2 * 1e3:.1f}")
+
+        # Estimate the mismatch
+        print("uicm_design: estimating the mismatch with Pelgrom coefficients", flush=True)
+        areas = {device: sizes[device] * args.finger_length**2 for device in CELL_DEVICES}
+        areas |= dict.fromkeys(("mc1", "mc2"), sizes["mc"] * args.finger_length**2)
+        if diode is not None:
+            areas |= dict.fromkeys(DIODES, args.clamp_diode[0] * args.clamp_diode[1])
+        pmos_level = args.pmos_level
+        if pmos_level is None:
+            pmos_level = pmos_level_for(ix, args.pmos_units, args.pmos_width, args.pmos_length, args.pmos_isq)
+        check_positive("value", {"PMOS level": pmos_level, "PMOS n": args.pmos_n})
+        gmid_p = pmos_gmid(pmos_level, args.pmos_n, phi_t)
+        units = {ratio: ratios[ratio] * args.pmos_units for ratio in RATIOS}
+        amplifier_area = None
+        if args.amplifier_input is not None:
+            amplifier_area = args.amplifier_input[0] * args.amplifier_input[1]
+        spread = balanced_mismatch(solved, areas, args.pmos_width * args.pmos_length, gmid_p, units, amplifier_area)
+        print(f"uicm_design: PMOS unit at {ix / args.pmos_units * 1e9:.1f} nA, level {pmos_level:.2f}, "
+              f"gm/ID = {gmid_p:.2f} /V")
+        if amplifier_area is None:
+            print("uicm_design: the amplifier input pair is left out; --amplifier-input W,L adds it")
+        if diode is None and fraction < 1.0:
+            print("uicm_design: the clamp-side diodes are left out; --clamp-diode W,L with --fingers adds them")
+        print()
+        print(f"{'term':<8}{'sigma_vt_mV':>12}{'output_mV':>11}")
+        for name, value in sorted(spread["contributions"].items(), key=lambda item: -item[1]):
+            print(f"{device_label(name):<8}{spread['sigma_vt'][name]:>12.3f}{value:>11.3f}")
+        print()
+        print(f"sigma_mv = {spread['sigma_mv']:.3f}")
+        print(f"sigma_pct = {100 * spread['sigma_mv'] * 1e-3 / core.vout:.2f}")
+        print(f"largest = {device_label(spread['largest'])}")
+    except (DesignError, SweepError, ValueError) as error:
+        print(f"uicm_design: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Size the lacvt core from UICM inversion levels.")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] == "balanced":
+        return balanced_main(argv[1:])
+
+    parser = argparse.ArgumentParser(
+        description="Size the lacvt core from UICM inversion levels.",
+        epilog="Run 'uicm_design.py balanced --help' for the balanced core.",
+    )
     parser.add_argument("--k1", type=float, default=DEFAULTS["k1"], help="M3 to M4 mirror ratio")
     parser.add_argument("--k2", type=float, default=DEFAULTS["k2"], help="M4 to M7 mirror ratio")
     parser.add_argument("--if1", type=float, default=DEFAULTS["if1"])

@@ -228,3 +228,378 @@ def test_cli_rejects_temperature():
     assert result.returncode != 0
     assert "Traceback" not in result.stderr
     assert "absolute zero" in result.stderr
+
+
+# Balanced core
+BALANCED = {"if1": 3.0, "if2": 0.45, "if3": 0.3}
+BALANCED_SETUP = {"n": 1.22, "temp": 27.0, "vt0": 0.185}
+UNIT_RATIO = 150e-9 / 198.6e-9
+UNEQUAL = {"k2": 2.0, "kc1": 1.0, "kc2": 1.0, "k4": 3.0}
+
+
+def worked_closed():
+    if4 = design.balanced_if4(**BALANCED)
+    return design.balanced_closed_form(**BALANCED, if4=if4, clamp_level=0.45, n=1.22, phi_t=thermal_voltage(27.0))
+
+
+def built_sizes():
+    return design.finger_sizes(list(design.BUILT_FINGERS), 6, 6.0, 20.0)
+
+
+def test_balanced_worked_case():
+    if4 = design.balanced_if4(**BALANCED)
+    factors = worked_closed()
+    print(f"if4 = {if4:.5f}, " + ", ".join(f"{name} {value:+.4f}" for name, value in factors.items()))
+    assert if4 == pytest.approx(0.0295, abs=5e-5)
+    assert BALANCED["if3"] / if4 == pytest.approx(10.2, abs=0.05)
+    assert factors["slope"] == pytest.approx(0.335, abs=5e-4)
+    assert factors["m2"] == pytest.approx(3.76, abs=0.01)
+    assert factors["m1"] == pytest.approx(-2.77, abs=0.01)
+    assert factors["m3"] == pytest.approx(4.00, abs=0.015)
+    assert factors["m4"] == pytest.approx(-4.02, abs=0.015)
+    assert factors["clamp"] == pytest.approx(4.48, abs=0.01)
+    assert factors["mc1"] == -factors["clamp"] and factors["mc2"] == factors["clamp"]
+    assert factors["m3"] == pytest.approx(-factors["m4"], rel=1e-12)
+    assert sum(factors[device] for device in design.CELL_DEVICES) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_balanced_slope_from_levels():
+    slope = design.balanced_slope(3.0, 0.45, 0.3, 0.0295)
+    by_hand = (2.0 + 1.0) / 2.0 - (math.sqrt(1.45) + 1.0) / 2.0 - (math.sqrt(1.3) + 1.0) / 2.0
+    by_hand += (math.sqrt(1.0295) + 1.0) / 2.0
+    assert slope == pytest.approx(by_hand, rel=1e-12)
+    assert design.balanced_slope(0.3, 0.0295, 3.0, 0.45) == pytest.approx(-slope, rel=1e-12)
+
+
+def test_clamp_offset_per_mv_of_vx():
+    factors = worked_closed()
+    print(f"clamp {factors['clamp']:.3f} mV per mV of VT, {factors['clamp'] * 1.22:.3f} per mV of VX")
+    assert factors["clamp"] * 1.22 == pytest.approx(5.46, abs=0.01)
+
+
+def test_mirror_ratios_cancel_in_common():
+    for ratios, fraction in ((None, 1.0), (UNEQUAL, 0.6)):
+        if4 = design.balanced_if4(**BALANCED)
+        factors = design.balanced_closed_form(**BALANCED, if4=if4, clamp_level=0.3, n=1.22,
+                                              phi_t=thermal_voltage(27.0), ratios=ratios, fraction=fraction)
+        print({name: round(factors[name], 4) for name in design.RATIOS})
+        assert sum(factors[name] for name in design.RATIOS) == pytest.approx(0.0, abs=1e-12)
+        assert factors["kc1"] < 0 < factors["kc2"]
+
+
+@pytest.mark.parametrize("ratios, fraction, clamp_level", [(None, 1.0, None), (UNEQUAL, 0.6, 0.3)])
+def test_balanced_levels_recovered_from_sizes(ratios, fraction, clamp_level):
+    plan = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO, ratios=ratios, fraction=fraction,
+                                  clamp_level=clamp_level)
+    core = design.solve_balanced(plan.sizes, ratios, fraction, **BALANCED_SETUP)
+    print(f"if1 = {core.if1:.7f}, if2 = {core.if2:.6f}, if3 = {core.if3:.6f}, if4 = {core.if4:.6f}")
+    assert core.if1 == pytest.approx(3.0, abs=1e-6)
+    assert core.ir1 == pytest.approx(0.45, rel=1e-9)
+    assert core.if2 == pytest.approx(0.45, rel=1e-9)
+    assert core.if3 == pytest.approx(0.3, rel=1e-6)
+    assert core.if4 == pytest.approx(plan.levels["if4"], rel=1e-6)
+    assert core.ix_ratio == pytest.approx(UNIT_RATIO, rel=1e-6)
+    assert core.vx1 == pytest.approx(core.vx2, abs=1e-9)
+    assert core.vout == pytest.approx(0.185, abs=1e-8)
+    assert core.clamp1 == pytest.approx(plan.levels["clamp"], rel=1e-6)
+    clamp_gate = 0.185 + 1.22 * (core.vx1 + thermal_voltage(27.0) * uicm_f(plan.levels["clamp"]))
+    assert core.ncl == pytest.approx(clamp_gate, abs=1e-9)
+
+
+def test_balanced_sizes_of_worked_case():
+    plan = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO)
+    if4 = plan.levels["if4"]
+    print({name: round(value, 4) for name, value in plan.sizes.items()})
+    assert plan.sizes["m1"] == pytest.approx(2.0 * UNIT_RATIO / 2.55, rel=1e-12)
+    assert plan.sizes["m2"] == pytest.approx(UNIT_RATIO / 0.45, rel=1e-12)
+    assert plan.sizes["m3"] == pytest.approx(2.0 * UNIT_RATIO / (0.3 - if4), rel=1e-12)
+    assert plan.sizes["m4"] == pytest.approx(UNIT_RATIO / if4, rel=1e-12)
+    assert plan.sizes["mc"] == pytest.approx(plan.sizes["m2"], rel=1e-12)
+    assert plan.diode_size is None
+
+
+def test_clamp_sits_at_vt0_at_the_level_of_m2():
+    plan = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO)
+    core = design.solve_balanced(plan.sizes, **BALANCED_SETUP)
+    assert core.ncl == pytest.approx(0.185, abs=1e-8)
+
+
+@pytest.mark.parametrize(
+    "ratios, fraction, sizes",
+    [(None, 1.0, "worked"), (UNEQUAL, 0.6, "worked"), (None, 1.0, "built"), (None, 0.58, "built")],
+)
+def test_balanced_closed_form_matches_solved(ratios, fraction, sizes):
+    if sizes == "built":
+        chosen = built_sizes()
+    else:
+        chosen = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO, ratios=ratios, fraction=fraction).sizes
+    core = design.solve_balanced(chosen, ratios, fraction, **BALANCED_SETUP)
+    closed = design.balanced_closed_form(core.if1, core.if2, core.if3, core.if4, core.clamp1, 1.22,
+                                         thermal_voltage(27.0), ratios, fraction)
+    solved = design.balanced_numeric_factors(chosen, ratios, fraction, **BALANCED_SETUP)
+    for name in design.BALANCED_DEVICES + ("clamp", "slope"):
+        print(f"{name}: closed {closed[name]:+.5f}, solved {solved[name]:+.5f}")
+        assert solved[name] == pytest.approx(closed[name], rel=1e-4)
+    for name in design.RATIOS:
+        print(f"{name}: closed {closed[name]:+.6f} V, solved {solved[name]:+.6f} V")
+        assert solved[name] == pytest.approx(closed[name], rel=1e-4, abs=1e-7)
+    assert solved["amp"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_built_sizes():
+    core = design.solve_balanced(built_sizes(), **BALANCED_SETUP)
+    ix_na = core.ix_ratio * 198.6
+    print(f"built: if1 = {core.if1:.4f}, if2 = {core.if2:.4f}, if3 = {core.if3:.4f}, if4 = {core.if4:.5f}, "
+          f"IX = {ix_na:.1f} nA, output {1e3 * (core.vout - 0.185):+.2f} mV")
+    assert core.if1 == pytest.approx(3.30, abs=0.005)
+    assert core.if2 == pytest.approx(0.471, abs=0.001)
+    assert core.if3 == pytest.approx(0.520, abs=0.001)
+    assert core.if4 == pytest.approx(0.0487, abs=1e-4)
+    assert ix_na == pytest.approx(168.4, abs=0.2)
+    assert 1e3 * (core.vout - 0.185) == pytest.approx(4.53, abs=0.02)
+
+
+def test_built_sizes_with_clamp_diodes():
+    core = design.solve_balanced(built_sizes(), diode=4.0 / 20.0, **BALANCED_SETUP)
+    branch = core.ix_ratio
+    print(f"built with 4 um by 20 um diodes: if1 = {core.if1:.4f}, fraction {core.fraction:.4f}, "
+          f"IX = {branch * 198.6:.1f} nA, diode at if = {core.diode1:.3f}")
+    assert core.if1 == pytest.approx(3.366, abs=0.002)
+    assert core.fraction == pytest.approx(0.578, abs=0.002)
+    assert branch * 198.6 == pytest.approx(209.9, abs=0.3)
+    assert core.clamp1 * 1.8 + core.diode1 * 0.2 == pytest.approx(branch, rel=1e-9)
+    assert core.clamp2 == pytest.approx(core.clamp1, rel=1e-9)
+    assert core.diode1 == pytest.approx(core.diode2, rel=1e-12)
+
+
+def test_tiny_clamp_diode_matches_unit_fraction():
+    plain = design.solve_balanced(built_sizes(), **BALANCED_SETUP)
+    tiny = design.solve_balanced(built_sizes(), diode=1e-9, **BALANCED_SETUP)
+    assert tiny.if1 == pytest.approx(plain.if1, rel=1e-6)
+    assert tiny.fraction == pytest.approx(1.0, abs=1e-6)
+
+
+def test_amplifier_offset_acts_as_a_diode_shift():
+    solved = design.balanced_numeric_factors(built_sizes(), diode=0.2, **BALANCED_SETUP)
+    print({name: round(value, 4) for name, value in solved.items()})
+    assert solved["amp"] == pytest.approx(-solved["dn2"], rel=1e-4)
+    assert solved["dn1"] < -3.0 and solved["dn2"] > 3.0
+    assert sum(solved[device] for device in design.CELL_DEVICES) == pytest.approx(1.0, abs=1e-4)
+
+
+def test_solved_vt_shift_moves_the_output():
+    sizes = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO).sizes
+    up = design.solve_balanced(sizes, shifts={"m2": 1e-3}, **BALANCED_SETUP)
+    down = design.solve_balanced(sizes, shifts={"m2": -1e-3}, **BALANCED_SETUP)
+    swing = (up.vout - down.vout) * 1e3 / 2.0
+    print(f"+1 mV on M2 moves the output by {(up.vout - 0.185) * 1e3:.3f} mV, -1 mV by {(down.vout - 0.185) * 1e3:.3f} mV")
+    assert swing == pytest.approx(3.766, abs=0.005)
+    assert up.vout - 0.185 == pytest.approx(3.70e-3, abs=0.02e-3)
+
+
+# Top drain followers
+@pytest.mark.parametrize("if3", [0.3, 0.52])
+def test_follower_difference_has_no_vt0_term(if3):
+    phi_t = thermal_voltage(27.0)
+    differences = []
+    for vt0 in (0.15, 0.24):
+        drain2, drain4 = design.follower_drains(vt0, 1.22, phi_t, 3.0, if3, 3.0, 10.0)
+        differences.append(drain2 - drain4)
+        print(f"VT0 = {vt0} V: nd2 = {drain2 * 1e3:.1f} mV, nd4 = {drain4 * 1e3:.1f} mV")
+    assert differences[0] == pytest.approx(differences[1], abs=1e-12)
+    assert differences[0] == pytest.approx(design.follower_difference(1.22, phi_t, if3, 3.0, 10.0), abs=1e-12)
+    assert abs(differences[0]) > 0.01
+
+
+def test_follower_level_equalises_the_drains():
+    phi_t = thermal_voltage(27.0)
+    level = design.balanced_follower_level(1.22, phi_t, 0.3)
+    drain2, drain4 = design.follower_drains(0.185, 1.22, phi_t, 3.0, 0.3, 3.0, level)
+    print(f"F2 level {level:.3f}, nd2 - nd4 = {(drain2 - drain4) * 1e6:.3f} uV")
+    assert level == pytest.approx(17.2, abs=0.05)
+    assert drain2 - drain4 == pytest.approx(0.0, abs=1e-12)
+    assert design.follower_difference(1.22, phi_t, 0.3, 3.0, level) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_follower_offset_moves_the_level():
+    phi_t = thermal_voltage(27.0)
+    plain = design.balanced_follower_level(1.22, phi_t, 0.3)
+    offset = design.balanced_follower_level(1.22, phi_t, 0.3, follower_offset=0.02)
+    drain2, drain4 = design.follower_drains(0.185, 1.22, phi_t, 3.0, 0.3, 3.0, offset, follower_shifts=(0.02, 0.0))
+    assert offset > plain
+    assert drain2 - drain4 == pytest.approx(0.0, abs=1e-12)
+
+
+# Balanced mismatch
+UNIT_AREA = 3.9**2
+PMOS_UNIT_AREA = 2.2**2
+
+
+def known_factors(**changes):
+    factors = dict.fromkeys(design.BALANCED_DEVICES + design.RATIOS + ("amp",), 0.0)
+    return factors | changes
+
+
+def test_balanced_mismatch_known_answer():
+    areas = dict.fromkeys(design.BALANCED_DEVICES, UNIT_AREA)
+    units = dict.fromkeys(design.RATIOS, 1)
+    spread = design.balanced_mismatch(known_factors(m1=-3.0, m2=4.0, k2=1.2), areas, PMOS_UNIT_AREA, 10.0, units)
+    print(spread["contributions"])
+    assert spread["sigma_vt"]["m1"] == pytest.approx(1.0, rel=1e-12)
+    assert spread["current_sigma"]["p2"] == pytest.approx(0.01, rel=1e-12)
+    assert spread["contributions"]["p2"] == pytest.approx(12.0, rel=1e-12)
+    assert spread["sigma_mv"] == pytest.approx(13.0, rel=1e-12)
+    assert spread["largest"] == "p2"
+
+
+def test_balanced_mismatch_of_worked_case():
+    plan = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO)
+    factors = design.balanced_numeric_factors(plan.sizes, **BALANCED_SETUP)
+    areas = {device: plan.sizes[device] * 400.0 for device in design.CELL_DEVICES}
+    areas |= dict.fromkeys(("mc1", "mc2"), plan.sizes["mc"] * 400.0)
+    gmid_p = design.pmos_gmid(7.86, 1.2, thermal_voltage(27.0))
+    spread = design.balanced_mismatch(factors, areas, 180.0, gmid_p, dict.fromkeys(design.RATIOS, 2))
+    print({name: round(value, 3) for name, value in spread["contributions"].items()}, spread["sigma_mv"])
+    assert spread["contributions"]["m1"] == pytest.approx(2.766 * 3.9 / math.sqrt(areas["m1"]), rel=1e-3)
+    assert spread["sigma_vt"]["pc1"] == pytest.approx(2.2 / math.sqrt(360.0), rel=1e-12)
+    assert spread["sigma_mv"] == pytest.approx(1.495, abs=0.003)
+    assert spread["largest"] == "m1"
+
+
+def test_balanced_mismatch_scales():
+    areas = dict.fromkeys(design.BALANCED_DEVICES, UNIT_AREA)
+    factors = known_factors(m2=4.0, mc2=5.0, kc2=0.3, amp=-2.0)
+    one = design.balanced_mismatch(factors, areas, PMOS_UNIT_AREA, 10.0, dict.fromkeys(design.RATIOS, 1), UNIT_AREA)
+    four = design.balanced_mismatch(factors, dict.fromkeys(design.BALANCED_DEVICES, 4 * UNIT_AREA),
+                                    PMOS_UNIT_AREA, 10.0, dict.fromkeys(design.RATIOS, 4), 4 * UNIT_AREA)
+    assert one["contributions"]["amp"] == pytest.approx(2.0 * math.sqrt(2.0), rel=1e-12)
+    assert one["contributions"]["pc2"] == pytest.approx(3.0, rel=1e-12)
+    assert four["sigma_mv"] == pytest.approx(one["sigma_mv"] / 2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("small, large", [("m3", "mc1"), ("mc1", "m3")])
+def test_balanced_largest_in_both_orders(small, large):
+    areas = dict.fromkeys(design.BALANCED_DEVICES, 1e6)
+    areas[large] = 10.0
+    areas[small] = 20.0
+    factors = known_factors(m3=4.0, mc1=-4.0)
+    spread = design.balanced_mismatch(factors, areas, 1e6, 10.0, dict.fromkeys(design.RATIOS, 1))
+    assert spread["largest"] == large
+
+
+@pytest.mark.parametrize("small, large", [("p2", "pc1"), ("pc1", "p2")])
+def test_balanced_largest_branch_in_both_orders(small, large):
+    ratio = {"p2": "k2", "pc1": "kc1"}
+    factors = known_factors(**{ratio[large]: 0.3, ratio[small]: -0.2})
+    areas = dict.fromkeys(design.BALANCED_DEVICES, 1e6)
+    spread = design.balanced_mismatch(factors, areas, PMOS_UNIT_AREA, 10.0, dict.fromkeys(design.RATIOS, 1))
+    assert spread["largest"] == large
+
+
+# Balanced inputs
+@pytest.mark.parametrize(
+    "levels, message",
+    [
+        ({"if1": 3.0, "if2": -0.45, "if3": 0.3}, "if2 = -0.45 must be a positive"),
+        ({"if1": 3.0, "if2": 0.45, "if3": 0.0}, "if3 = 0.0 must be a positive"),
+        ({"if1": 0.4, "if2": 0.45, "if3": 0.3}, "below if1"),
+        ({"if1": 3.0, "if2": 0.45, "if3": float("nan")}, "must be a positive"),
+    ],
+)
+def test_balanced_design_rejects_levels(levels, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.design_balanced(**levels, ix_ratio=UNIT_RATIO)
+
+
+def test_balanced_solve_rejects_sizes():
+    sizes = built_sizes() | {"m3": 0.0}
+    with pytest.raises(design.DesignError, match="size m3 = 0.0"):
+        design.solve_balanced(sizes, **BALANCED_SETUP)
+    with pytest.raises(design.DesignError, match="no size given for M4"):
+        design.solve_balanced({name: 1.0 for name in ("m1", "m2", "m3", "mc")}, **BALANCED_SETUP)
+    with pytest.raises(design.DesignError, match="4 finger counts"):
+        design.finger_sizes([2, 6, 12], 6, 6.0, 20.0)
+    with pytest.raises(design.DesignError, match="M2 needs a positive whole number"):
+        design.finger_sizes([2, 0, 12, 58], 6, 6.0, 20.0)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.5, -0.2])
+def test_balanced_rejects_clamp_fraction(fraction):
+    with pytest.raises(design.DesignError, match="clamp current fraction"):
+        design.solve_balanced(built_sizes(), fraction=fraction, **BALANCED_SETUP)
+
+
+def test_balanced_rejects_mixed_inputs():
+    with pytest.raises(design.DesignError, match="not both"):
+        design.solve_balanced(built_sizes(), fraction=0.6, diode=0.2, **BALANCED_SETUP)
+    with pytest.raises(design.DesignError, match="no device named m5"):
+        design.solve_balanced(built_sizes(), shifts={"m5": 1e-3}, **BALANCED_SETUP)
+    with pytest.raises(design.DesignError, match="mirror ratio k4"):
+        design.solve_balanced(built_sizes(), ratios={"k4": -1.0}, **BALANCED_SETUP)
+    with pytest.raises(design.DesignError, match="no output factor for Mc2"):
+        design.balanced_mismatch({"m1": 1.0}, {"m1": 10.0, "mc2": 10.0}, 10.0, 10.0, {})
+
+
+# Balanced command line
+def run_balanced(*arguments):
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "balanced", *arguments], capture_output=True, text=True, timeout=120
+    )
+    print(result.stdout)
+    print(result.stderr)
+    return result
+
+
+def test_cli_balanced_design():
+    result = run_balanced("--if2", "0.45", "--if3", "0.3")
+    assert result.returncode == 0, result.stderr
+    assert "uicm_design: solving for the IX" in result.stdout
+    assert re.search(r"^if4 = 0\.0294\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^if1 = 3\.0000$", result.stdout, re.MULTILINE)
+    assert re.search(r"^slope = 0\.3352$", result.stdout, re.MULTILINE)
+    assert re.search(r"^VT M2\s+3\.766\s+3\.766\s", result.stdout, re.MULTILINE)
+    assert re.search(r"^VT M1\s+-2\.766\s+-2\.766\s", result.stdout, re.MULTILINE)
+    assert re.search(r"^VT Mc2-1\s+4\.476\s+4\.476\s", result.stdout, re.MULTILINE)
+    assert re.search(r"^follower_f2_level = 17\.18$", result.stdout, re.MULTILINE)
+    assert re.search(r"^sigma_mv = 1\.49\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^largest = M1$", result.stdout, re.MULTILINE)
+
+
+def test_cli_balanced_built():
+    result = run_balanced("--fingers", "2,6,12,58")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^if1 = 3\.29\d\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^M4\s+0\.0487\s", result.stdout, re.MULTILINE)
+    assert re.search(r"^sigma_mv = \d+\.\d{3}$", result.stdout, re.MULTILINE)
+
+
+def test_cli_balanced_built_with_diodes():
+    result = run_balanced("--fingers", "2,6,12,58", "--clamp-diode", "4,20", "--amplifier-input", "6,22")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^clamp_fraction = 0\.57\d\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^Dn1\s", result.stdout, re.MULTILINE)
+    assert re.search(r"^Amp\s", result.stdout, re.MULTILINE)
+    assert "left out" not in result.stdout
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (["--fingers", "2,6,12"], "gives 3 finger counts"),
+        (["--fingers", "2,6,x,58"], "not a comma-separated list"),
+        (["--fingers", "2,0,12,58"], "not positive"),
+        (["--if2", "-0.45"], "must be a positive"),
+        (["--if3", "0"], "if3 = 0.0 must be a positive"),
+        (["--fingers", "2,6,12,58", "--clamp-fraction", "0.5", "--clamp-diode", "4,20"], "not allowed with"),
+        (["--fingers", "2,6,12,58", "--clamp-diode", "4"], "is not W,L"),
+        (["--fingers", "2,6,12,58", "--finger-width", "0"], "width = 0.0 must be a positive"),
+        (["--fingers", "2,6,12,58", "--if2", "0.45"], "--if2 sets a design"),
+        (["--clamp-diode", "4,20"], "--clamp-diode needs --fingers"),
+        (["--fingers", "2,6,12,58", "--pmos-level", "-3"], "PMOS level = -3.0 must be a positive"),
+    ],
+)
+def test_cli_balanced_rejects_inputs(arguments, message):
+    result = run_balanced(*arguments)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert message in result.stderr
