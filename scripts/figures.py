@@ -99,21 +99,16 @@ def live(supply_current, out, reference):
 
 
 def vt0_figures(values, reference):
-    out, high, low, current, voltage = need(
-        values, "raw_out", "raw_out_high", "raw_out_low", "raw_supply_current", "raw_supply_voltage")
+    out, current, voltage = need(values, "raw_out", "raw_supply_current", "raw_supply_voltage")
     branches = [value for name, value in values.items() if name.startswith("raw_branch_")]
     if not branches:
         raise FigureError("the run printed no raw_branch_ currents")
-    if out <= 0:
-        raise FigureError(f"final output {out} V is not positive")
 
-    # Print the settling error as a magnitude about the final value
-    settling = max(high - out, out - low) / out * 100.0
     figures = {
         "output_mv": out * 1e3,
         "reference_mv": reference * 1e3,
         "error_pct": (out - reference) / reference * 100.0,
-        "settling_pct": abs(settling),
+        "settling_pct": settling(values),
         "power_uw": abs(current * voltage) * 1e6,
         "branch_min_na": min(abs(value) for value in branches) * 1e9,
     }
@@ -136,6 +131,19 @@ def vt0_figures(values, reference):
             raise FigureError("the buffer pair carries no current")
         figures["pair_gm_id"] = abs(gm / ids)
     return figures
+
+
+def settling(values):
+    # Print the settling error as a magnitude about the final value
+    out, high, low = need(values, "raw_out", "raw_out_high", "raw_out_low")
+    if out <= 0:
+        raise FigureError(f"final output {out} V is not positive")
+    return abs(max(high - out, out - low) / out * 100.0)
+
+
+def supply_dip_figures(values):
+    before, dip = need(values, "raw_out_before", "raw_out_dip")
+    return {"settling_pct": settling(values), "dip_depth_mv": (before - dip) * 1e3}
 
 
 def line_figures(values):
@@ -231,6 +239,8 @@ def figures(bench, folder, temp_c):
         return vt0_figures(values, reference)
     if bench == "line":
         return line_figures(values)
+    if bench == "supply_dip":
+        return supply_dip_figures(values)
     if bench == "psrr":
         start, stop = need(values, "raw_window_start", "raw_window_stop")
         return psrr_figures(read_table(folder / "psrr.txt", 4)[:, [0, 1, 3]], start, stop)
@@ -246,7 +256,7 @@ def figures(bench, folder, temp_c):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder.")
-    parser.add_argument("bench", choices=["vt0", "line", "psrr", "buffer_loop", "core_loop"])
+    parser.add_argument("bench", choices=["vt0", "line", "psrr", "buffer_loop", "core_loop", "supply_dip"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"), help="temperature in C")
     args = parser.parse_args(argv)

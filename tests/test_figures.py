@@ -276,3 +276,28 @@ def test_vt0_headroom_needs_both_voltages():
         figures.vt0_figures(vt0_values() | {"raw_tail_vds": 0.35}, 0.2186)
     with pytest.raises(figures.FigureError, match="no current"):
         figures.vt0_figures(vt0_values() | {"raw_pair_gm": 3.9e-6, "raw_pair_ids": 0.0}, 0.2186)
+
+def dip_values(before=0.2027, dip=0.1200, out=0.2027, high=0.2030, low=0.2020):
+    return {"raw_out_before": before, "raw_out_dip": dip, "raw_out": out, "raw_out_high": high,
+            "raw_out_low": low, "raw_supply_current": -1.8e-6}
+
+
+def test_supply_dip_known_answer():
+    found = figures.supply_dip_figures(dip_values())
+    assert found["dip_depth_mv"] == pytest.approx(82.7)
+    assert found["settling_pct"] == pytest.approx(0.7 / 202.7 * 100)
+
+
+def test_supply_dip_settling_from_above_and_below():
+    above = figures.supply_dip_figures(dip_values(high=0.2047, low=0.2027))["settling_pct"]
+    below = figures.supply_dip_figures(dip_values(high=0.2027, low=0.2007))["settling_pct"]
+    assert above == pytest.approx(below) == pytest.approx(2.0 / 202.7 * 100)
+
+
+def test_supply_dip_needs_every_measure():
+    values = dip_values()
+    del values["raw_out_dip"]
+    with pytest.raises(figures.FigureError, match="raw_out_dip"):
+        figures.supply_dip_figures(values)
+    with pytest.raises(figures.FigureError, match="not positive"):
+        figures.supply_dip_figures(dip_values(out=0.0))

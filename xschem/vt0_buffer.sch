@@ -36,8 +36,32 @@ C {lab_pin.sym} 280 -590 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -530 0 1 {name=l6 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 240 -560 0 0 {name=l7 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 280 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {core mirror unit, about 150 nA each} 0 -500 0 0 0.3 0.3 {}
-T {Two separate copies of the core mirror unit make a 0.3 uA tail that tracks the core bias.} 0 -475 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -560 0 0 {name=MB5c
+l=30u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -590 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 -530 0 1 {name=l106 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 440 -560 0 0 {name=l107 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 480 -560 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -560 0 0 {name=MB5d
+l=30u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -590 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 -530 0 1 {name=l116 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 640 -560 0 0 {name=l117 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 -560 0 1 {name=l118 sig_type=std_logic lab=vdd}
+T {core mirror unit, about 85 nA each} 0 -500 0 0 0.3 0.3 {}
+T {Four separate copies of the core mirror unit make a 0.34 uA tail that tracks the core bias.} 0 -475 0 0 0.3 0.3 {}
 T {Input pair} 0 -410 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -330 0 0 {name=MB1
 l=2u
