@@ -2,10 +2,197 @@ Design notes
 ============
 
 Each entry is a design failure met while building lacvt, with its cause and
-the fix. Figures name the run that made them.
+the fix. Figures name the run that made them. Runs named "scratch" were made
+with throwaway decks that are not part of the project, and only their figures
+are kept here.
+
+Drain-induced shift of sg13_lv
+------------------------------
+
+The balanced core exists because of one property of the kit. One sg13_lv NMOS
+of M1's first size (W = 13.2 um in three fingers, L = 10 um) held at a fixed
+saturated current of 800 nA loses 20 to 22 mV of gate voltage per volt of
+drain voltage at every corner: 216.4 mV at VDS = 0.15 V and 209.3 mV at 0.5 V
+at tt and 27 C, 146.5 and 138.8 mV at ff and 85 C. At L = 20 um it is still
+17.6 mV/V, so a longer channel is no cure. For the unit finger of the balanced
+core (6 um by 20 um) the figure is 15 to 18 mV/V, and it differs by only about
+1 mV/V between the level of M2 (if about 0.45) and that of M4 (if about 0.03),
+from 0.15 V to 0.4 V at tt 27 C, tt 85 C, ff 85 C and ss 0 C (scratch
+sweeps). In the unbalanced first circuit M1, M2 and M6 sat at drains that fall
+with VT0 when hot while M5 was in triode, so nothing cancelled and the error
+row missed by -4.26 % at ff and 85 C. The balanced core puts every device
+whose threshold matters in a pair at equal drain voltages.
+
+VT0 follows the finger width
+----------------------------
+
+The first balanced netlist drew M4 as one finger 514 um wide and gave an
+equilibrium far from if1 = 3. At a fixed gate voltage in weak inversion the
+current per um of a 20 um long sg13_lv NMOS rises from 2.2e-8 A at 1 um
+fingers to 4.7e-8 A at 12 um and 8.7e-8 A at 50 um, and one 514 um finger
+carried 4.5 times the current of 51 fingers of 10 um (scratch sweeps at tt,
+27 C). VT0 in this kit therefore depends on the finger width as much as on the
+length.
+
+Fix: every matched NMOS of the core (M1 to M4, the clamp pair and D1) is built
+from one unit finger of 6 um by 20 um and differs only in its finger count,
+and the gm/ID reference device is M1 itself, two fingers of that unit. A 6 um
+finger also raises VT0 by about 10 mV against a 12 um one (201 mV at tt and
+27 C, 139 mV at ff and 85 C), which helps the headroom of cell 2.
+
+Attempts at the error row
+-------------------------
+
+The error row must hold within 2 % of VT0 at every corner at 0, 27 and 85 C.
+Each attempt is listed with its error at tt 27 C, tt 85 C and ff 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt, 27 C
+     - tt, 85 C
+     - ff, 85 C
+     - Result
+   * - 1: follower sizing of the plan, ideal unit currents and ideal clamp drain tie (scratch equilibrium sweep, 12 um fingers)
+     - -1.54 %
+     - -4.78 %
+     - no equilibrium
+     - the top drains differed by -13 to -60 mV, far from equal, because F1, F2, D1 and D2 had unequal widths and so unequal VT0
+   * - 2: top drains forced equal by an ideal source (scratch)
+     - -3.05 %
+     - -5.45 %
+     - -6.91 %
+     - the drift remained, but in mV it was nearly the same on every corner and nearly PTAT (-4.9, -5.7 and -8.0 mV at 0, 27 and 85 C at tt), so a cell 2 ratio can trim most of it
+   * - 3: cascodes K2 and K4 with a common gate on nd2, 6 um unit fingers, ideal unit currents (scratch, not trimmed)
+     - -1.91 %
+     - -3.67 %
+     - -4.71 %
+     - top drains equal within 0.5 to 2 mV at every corner; the residual in mV varied by only 0.6 mV between corners at one temperature
+   * - 4: transistor mirror, amplifier with a Miller capacitor, start-up, M4 trimmed to 58 fingers (scratch transients)
+     - +0.63 %
+     - +0.13 %
+     - -0.23 %
+     - met the row, but the supply rejection missed (see below)
+   * - 5: the core as built, M4 of 57 unit fingers and a 3 um trim finger (``signoff run signoff/lacvt.toml``, schematic)
+     - +0.16 %
+     - -0.34 %
+     - -0.52 % (1.32 V), -0.67 % (1.08 V)
+     - met at every corner and point, the stretch row of 1 % as well
+
+The remaining curvature comes mostly from the UICM approximation: n at the
+gate of cell 1 is 1.2 % to 2.0 % below the weak-inversion plateau that the
+gm/ID reference uses, which alone moves the reference by -0.8 mV at 0 C and
+-2.7 to -3.0 mV at 85 C (``make kit-uicm``). The trim finger of M4 cancels the
+PTAT part of it.
+
+Cell 2 gate near ground at the fast, hot corner
+-----------------------------------------------
+
+With VT0 at 0.12 to 0.14 V at ff and 85 C and cell 2 in weak inversion, vg2
+sits only 10 to 50 mV above ground. A follower F2 with a weak gate-source
+voltage then left nd4 below the drain that K4 needs to stay saturated, and
+with a diode sink on vg2 the follower current collapsed, so the loop had no
+equilibrium at ff and 85 C (scratch equilibrium sweeps). Fix: the followers
+are narrow, long devices in strong inversion (F1 0.3 um by 10 um, F2 0.3 um
+by 30 um) that keep nd4 at least 0.1 V above t4 at every corner, cell 2 runs
+at if3 about 0.47 instead of 0.3 to lift vg2 by about 20 mV, and D2 is a
+five-finger diode, so its current stays at 117 nA at ff and 85 C
+(``signoff run``, branch_min row; four fingers gave 97 nA).
+
+High-current latch after the start-up kick
+------------------------------------------
+
+The first start-up injected current into ncl2. The amplifier pulled vbp to
+0.06 V, the mirror delivered 27 uA, the followers saturated with nd2 at the
+supply, vx1 rose above vt0 and M2 turned off, and the clamp alone carried the
+current with ncl2 above ncl1, which held the amplifier at its rail (scratch
+transient at tt, 27 C, 10 us ramp). A fast supply ramp led to the same state
+on its own, because vbp lags vdd on the gate capacitance of the mirror.
+Fix: Mal, a small NMOS from vdd to vbp_amp with its gate on nd2, pulls vbp up
+as soon as nd2 rises a threshold above vbp, which happens only when F1
+saturates. In normal operation its gate-source voltage is at most 0.13 V with
+its source at 0.55 V, so it is off. The kick now pulls vbp_amp down through a
+weak device (Msu) instead of driving the amplifier input.
+
+Core loop oscillation and the Miller capacitor
+----------------------------------------------
+
+With vbp as its only compensation node, the core loop had 54 dB of gain and
+poles near 300 Hz and 3 kHz, the second one set by the 6,900 um2 gate of M4 on
+vg2. It relaxed between 34 uA and 0.8 uA with a period of about 1 ms (scratch
+transient). A Miller capacitor of 9.6 pF from vbp_amp to ncl2 gave 91 degrees,
+but it tied vbp to ground through the amplifier, so vbp followed the supply
+only partly and the supply rejection at 1 kHz was -21 dB against the -30 dB
+limit (``signoff sim signoff/lacvt.toml psrr --corner tt``), and the design
+review reached the same figure by hand (N1 in the design review table).
+
+Fix: a diode load on each clamp drain (Dn1, Dn2) makes ncl2 a fast node, Cb
+from vdd to vbp is the dominant pole and keeps vbp on the supply, and NMOS
+cascodes on the amplifier inputs (Ka, Kb) restore the loop gain to 40 to 48 dB.
+The margin is 70 to 77 degrees and the rejection is -52 dB at 1 kHz at the
+worst corner (``signoff run``).
+
+Low loop gain at 1.08 V on the slow, cold corner
+------------------------------------------------
+
+With mirror units of 6 um by 30 um the loop gain fell from 47 dB at 1.32 V to
+27 dB at ss, 0 C and 1.08 V, and the line sensitivity reached 9 mV/V there
+against the 10 mV/V limit (scratch AC and DC sweeps). The units ran with nd2
+at 0.72 V, close to the edge of saturation. Fix: each mirror branch is two
+units of 6 um by 30 um, so the gate-source voltage and the saturation voltage
+fall, the loop gain stays at 40 dB at ss, 0 C and 1.08 V, and the worst line
+sensitivity is 0.8 mV/V (``signoff run``).
+
+Start-up on slow ramps
+----------------------
+
+With the capacitor to ground and a mirror unit charging it, as in the thesis,
+a 10 ms ramp left the core in a state of a few nanoamps at tt, 27 C. The mirror
+conducted a subthreshold current while the supply rose, which charged Cs along
+with vdd, so the kick never armed, and in that state the amplifier inputs sit
+at 10 to 20 mV and the loop has no gain to escape (scratch transients). Fix:
+the kick latches. Pk pulls nsu up while ncs is low, nsu turns on Mdn, which
+holds Cs empty, and only Mk, gated by vt0, releases the latch once vt0 is close
+to VT0. A first latch released too early at low supply, when Pk was still weak,
+and Cs then charged at full unit current before the core had settled. Pch is
+therefore a twelfth of a unit, so Cs charges slowly and a core that falls
+back is kicked again. The 10 us, 1 ms and 10 ms ramps now settle at every
+corner (``signoff run``, settling and settling_slow_ramp rows).
+
+Mismatch from the amplifier and the diode loads
+-----------------------------------------------
+
+With the diode loads on the clamp drains, an offset between ncl1 and ncl2
+becomes a current imbalance in the clamp, so the amplifier inputs and the
+diodes enter the output with factors of 5 to 6. With inputs of 6 um by 22 um
+and diodes of 4 um by 20 um the 30-sample sigma was 1.26 % of the output
+(``signoff run``), and VT steps on each device gave 2.0 and 1.8 mV from the
+inputs and 1.2 mV from each diode (``scripts/mismatch_budget.py``). A longer
+input (24 um by 80 um) lowered VT0 by the short-channel effect and raised the
+amplifier current, so the power reached 2.93 uW (``signoff sim ... vt0``).
+Fix: the inputs and the diodes are stacks of four devices of four unit-width
+fingers each, 1,920 um2 and 1,280 um2 at the unit length, and the sigma is now
+0.83 % (``signoff run``, mismatch row).
+
+Planted fault with a missing mirror unit
+----------------------------------------
+
+With each mirror branch made of two units, leaving one of the pair that feeds
+cell 1 out of the schematic halved the current of M2, and the core fell to
+0.66 uA, where the vt0 bench prints no figures. The fault is therefore one unit
+finger missing from M2, the device that those units feed, which moves the
+output by +13.6 % at tt and fails function_tt with a measured figure
+(``signoff run``, faults check).
+
+First circuit (unbalanced core)
+-------------------------------
+
+The notes below belong to the unbalanced core of the first circuit, which the
+balanced core replaced.
 
 Diode-connected M2 and M6 leave saturation at hot, fast corners
----------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first core wired M2 and M6 as diodes, as in the thesis. The sg13_lv NMOS
 VT0 is only 0.2 V at L = 10 um (0.16 V at ff and 85 C), so a diode in weak
@@ -21,7 +208,7 @@ and the devices stay saturated at every corner. ``scripts/uicm_design.py``
 models this with ``--drain-shift``.
 
 Miller capacitor across M3 and an unlimited amplifier
------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A compensation capacitor from vbp to nd1 gave a positive feedback path
 around the non-inverting amplifier. In the start-up transient the amplifier,
@@ -36,7 +223,7 @@ which the followers lift to about 0.45 V. The capacitor across M3 was
 removed.
 
 Zero-current operating point in small-signal analyses
-------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice's operating point falls into the zero-current state of the
 self-biased core, and node sets on four nodes did not pull it out. Small-signal
@@ -44,7 +231,7 @@ benches therefore take their operating point from a transient start-up
 (``optran``), and print figures only when the bias is live.
 
 Reference extraction disturbed by the monitor
----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The reference sweep first ran with the monitor powered, so every point also
 solved the whole monitor and the reference moved by 0.5 mV between supply
@@ -54,7 +241,7 @@ reltol to 1e-6 (abstol = 1e-15 made the sweep hang), and ``scripts/gmid.py``
 finds the plateau on a five-point median-filtered gm/ID.
 
 ISQ rises with temperature in this kit
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan expected ISQ to fall with temperature, so that the lowest branch
 current would be at ss and 85 C. The kit sweeps show the opposite: at
@@ -64,7 +251,7 @@ core current is a multiple of ISQ, so the branch rule of 100 nA is tightest
 at ss and 0 C.
 
 Output falls at 85 C
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 With the follower-lifted drains the loop still drifted with temperature:
 trimmed to zero at tt and 27 C, the equilibrium error was +1.6 % at 0 C and
@@ -109,7 +296,7 @@ The last attempt is in the schematic. The remaining error at the fast corner
 at 85 C keeps the error row on the pending list.
 
 Core at zero current after start-up at the fast corner
-------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ff the core started, overshot when the start-up released, and fell back to
 zero current (vt0 transient of the vt0 bench at ff, 0 C and 27 C). The sink
@@ -122,7 +309,7 @@ Fix: the sink MS6 is a diode at ng, so its current follows the self-cascode
 level rather than vt0, and ng discharges with the loop.
 
 Core loop rings at 2.2 MHz
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The core_loop bench gave a phase margin of -15 degrees, while the vt0
 transient looked settled. A transient with a 5 ns step showed a sustained
@@ -143,7 +330,7 @@ The phase-margin measure also took only the first unity crossing, which gave
 smallest margin of every crossing.
 
 Supply power over 3 uW
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 With the extra follower branches the monitor drew 3.04 uW at tt, 27 C and
 1.2 V (vt0 bench). The buffer tail was cut from four mirror units to two
@@ -151,7 +338,7 @@ With the extra follower branches the monitor drew 3.04 uW at tt, 27 C and
 85 degrees. The power is now 2.69 uW.
 
 Start-up fails on slow supply ramps at the fast, hot corner
------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 1 ms and 10 ms supply ramps the core started at tt and at ss_cold but
 stayed at zero current at ff_hot, 85 C (vt0 bench, ``settling_slow_ramp``

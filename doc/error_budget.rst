@@ -2,18 +2,20 @@ Error budget
 ============
 
 The output of lacvt is the gate voltage of M1, buffered. It equals the gm/ID
-reference VT0 of one sg13_lv NMOS of M1's size (W = 13.2 um in three fingers,
-L = 10 um) when the loop holds M1 at forward inversion level 3. Every error
-below moves that level or adds a voltage in the buffer. The limit is 2 % of
-VT0 at every corner without mismatch, and a mismatch sigma of 1.5 % at the
-typical corner. Figures are from the schematic with estimated wire loads.
+reference VT0 of one sg13_lv NMOS of M1's size (two fingers of 6 um by
+20 um) when the balanced loop holds M1 at forward inversion level 3. Every
+error below moves that level or adds a voltage in the buffer. The limit is
+2 % of VT0 at every corner without mismatch, and a mismatch sigma of 1.5 % at
+the typical corner. Figures are from the schematic with estimated wire loads.
 
 Kit and channel length
 ----------------------
 
 VT0 of the sg13_lv NMOS falls with channel length (reverse short-channel
-effect), so M1, M2 and the self-cascode M5/M6 all use L = 10 um: any VT0
-difference between M1 and M2 is multiplied by the loop factor of M2. ISQ is
+effect) and with finger width, so every matched NMOS of the core (M1 to M4,
+the clamp pair, D1) is built from one unit finger of 6 um by 20 um and differs
+only in its finger count: any VT0 difference between them is multiplied by
+its loop factor. ISQ is
 almost independent of L and rises slightly with temperature. The tables
 below were made by ``make kit`` (``scripts/kit_table.py``, VDS = phi_t/2,
 W = 10 um).
@@ -30,9 +32,10 @@ Fast, 85 C:
 
 .. include:: ../runs/kit_ff_85.rst
 
-The lowest reference VT0 of M1's own size is 152.5 mV at ff and 85 C
-(``make hot-corners``, ``runs/hot_corners.txt``), where 2 % is 3.05 mV. The
-budget is therefore set in millivolts at that point.
+The tables were made for the first core at W = 10 um. The reference VT0 of
+M1's own size (two fingers of the unit) is lowest at ff and 85 C, 139.0 mV
+(``signoff run signoff/lacvt.toml``), where 2 % is 2.78 mV. The budget is
+therefore set in millivolts at that point.
 
 UICM approximation
 ------------------
@@ -77,7 +80,7 @@ loop.
      - First-cut figure at ff and 85 C
    * - UICM approximation (n and ISQ at the cells' gate voltages against the values of the gm/ID reference)
      - 0.8 mV
-     - -3.03 mV (``make kit-uicm``); not met
+     - -3.02 mV before the trim (``make kit-uicm``), cancelled with the rest by the trim of M4; the total is met
 
 The error grows with temperature on every corner, from -0.8 mV at 0 C to
 between -2.7 and -3.0 mV at 85 C, and most of it comes from n. The drain-induced
@@ -86,83 +89,111 @@ reference's own drain voltage. Note that the sources sit at ground here, as
 those of M1 and M3 do. M2 and M4 share those gates with their sources on VX,
 and their n and ISQ are not measured.
 
+The run above is made on two fingers of the unit, the size of M1 and of the
+reference device. Because the error is close to PTAT on every corner (-0.8 mV
+at 0 C, -1.3 mV at 27 C, -2.7 to -3.0 mV at 85 C), the cell 2 ratio, which sets
+a PTAT term, cancels most of it: M4 has 57 unit fingers and a trim finger of
+3 um, chosen for the least error from 0 to 85 C on the three corners. What the
+trim leaves is part of the total below.
+
 Loop factors
 ------------
 
-The core runs at if1 = 3, if2 = 0.3, if5 = 0.314 and if6 = 0.02 with K1 = 6
-and K2 = 1. ``scripts/uicm_design.py`` gives the loop slope and the output
-shift for a 1 mV VT step on each device (run with ``--k1 6 --if2 0.3 --if5
-0.314 --if6 0.02 --n 1.22 --isq 198e-9 --iu 150e-9 --vt0 0.219 --drain1 0.46
---drain-shift 0.25 --pmos-area 20 --pmos-level 13 --pmos-n 1.2``).
-``make loop-factor`` measures two of them on the transistors with
-``scripts/shift_run.py`` (vt0 bench at tt, 27 C, 1.2 V, ``runs/loop_factor.txt``).
+The loop settles where the two cells' VX agree. Its slope per unit of ln IX
+is g(if1) - g(if2) - g(if3) + g(if4) with g(i) = (sqrt(1+i) + 1)/2, 0.326 for
+the built sizes (if1 = 3.30, if2 = 0.47, if3 = 0.52, if4 = 0.049 in UICM, from
+``python3 scripts/uicm_design.py balanced --fingers 2,6,12,58``). A VT step
+on a core device moves the output by the factors below. The measured factors
+come from the vt0 bench with the device's VT raised by 1 mV at tt, 27 C and
+1.2 V (``make mismatch-budget``, ``runs/mismatch_budget.rst``).
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - UICM prediction
-     - Measured
-   * - Loop slope G'
-     - 0.121
-     -
-   * - Output per mV of VT on M2
-     - +4.15 mV
-     - +3.91 mV
-   * - Output per mV of VT on M1
-     - -3.15 mV
-     - -2.97 mV
-   * - Output per mV of VT on M5, M6
-     - +3.87 mV, -3.87 mV
-     -
-   * - Output per unit of dK1/K1
-     - -0.149 V
-     -
+   * - Device
+     - UICM (mV per mV)
+     - Measured (mV per mV)
+   * - M1
+     - -2.98
+     - -3.31
+   * - M2
+     - +3.98
+     - +4.12
+   * - M3
+     - +4.23
+     - +4.42
+   * - M4
+     - -4.23
+     - -4.52
+   * - Mc1, Mc2
+     - -4.72, +4.72
+     - -5.19, +5.02
 
-The measured factors are 6 % below the prediction, because the drain of M1
-moves with its current and PSP's slope factor is not constant.
+The four cell factors add up to one, so a VT0 shift common to the unit
+follows the output one to one, which is what the monitor measures. The
+measured factors are 4 % to 10 % above UICM, because PSP's n falls towards
+threshold.
 
 Allocations at ff and 85 C
 --------------------------
 
-Each allocation is in millivolts at ff and 85 C and the total leaves about
-20 % of the 3.05 mV limit as margin. The first-cut figure beside each item
-names the run that made it.
+Each allocation is in millivolts at ff and 85 C, where 2 % is 2.78 mV. The
+first-cut figure beside each names its run; the vt0 bench prints the drain
+pair differences and the buffer's in-to-out difference at every corner and
+point, and ``signoff run signoff/lacvt.toml`` made the figures below.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Allocation
-     - First-cut figure
-   * - UICM approximation and drain-induced shift of M1, M2, M6
-     - 1.2 mV
-     - -6.3 mV at ff, 85 C, 1.32 V (total systematic error, ``make hot-corners``); not met
-   * - Mirror ratio (PMOS drain voltages, channel-length modulation)
+     - First-cut figure at ff and 85 C
+   * - UICM approximation
+     - 0.8 mV
+     - -3.0 mV before the trim (``make kit-uicm``); trimmed, inside the total
+   * - Drain-induced shift with every pair equal
+     - 0.6 mV
+     - not separated, inside the total
+   * - Top drain pair (t2 against t4)
      - 0.3 mV
-     - included in the systematic error above, not separated
-   * - Amplifier offset (nd1 against nd2)
+     - t2 - t4 = +0.83 mV, which moves the output by about 0.05 mV (16 mV/V on M2 and M4 times their factor of about 4)
+   * - Clamp drain pair (ncl1 against ncl2)
      - 0.3 mV
-     - 3.1 mV between the mirror drains at ff, 85 C, which moves the output by about 0.2 mV through M1's drain sensitivity (``make hot-corners``)
-   * - Buffer offset
-     - 0.5 mV
-     - -0.23 mV at ff, 85 C (``make hot-corners``)
-   * - Supply, 1.08 V to 1.32 V
+     - ncl1 - ncl2 = -0.16 mV, under 0.02 mV of output
+   * - Mirror ratio
      - 0.2 mV
-     - 0.15 mV at tt (0.63 mV/V, line bench of ``signoff run``)
+     - not separated, inside the total
+   * - Buffer in-to-out difference
+     - 0.2 mV
+     - +0.73 mV, over its allocation; on ff_hot it grows from +0.31 mV at 0 C to +0.73 mV at 85 C
+   * - Supply, 1.08 V to 1.32 V
+     - 0.1 mV
+     - 0.19 mV (0.81 mV/V, line bench at ff_hot); over its allocation
    * - Total systematic
      - 2.5 mV
-     - 6.5 mV
-   * - Mismatch sigma at tt (limit 1.5 %, target 0.75 %)
-     - 1.6 mV (0.75 %)
-     - 2.41 mV (1.10 %, 30 samples, ``signoff run``); the design script predicts 2.18 mV for the core alone with M4 as the largest term. Two earlier netlists gave 0.94 % and 1.37 % on the same seeds, but every added instance changes the draws of the others, so these are different samples; 30 samples give the sigma to about 13 %
+     - -0.72 mV at 1.32 V and -0.93 mV at 1.08 V (-0.52 % and -0.67 %); met
+
+Mismatch
+--------
+
+VT steps on every device give the sigma below (``make mismatch-budget``),
+which adds the terms as independent draws with AVT of 3.9 mV um (NMOS) and
+2.2 mV um (PMOS). The 30 fixed-seed samples of the mismatch row give
+0.83 % (``signoff run``), and ``make mismatch-200`` records 200 samples
+(``runs/mismatch_200.txt``). The limit is 1.5 % and the target 1.0 %.
+
+.. include:: ../runs/mismatch_budget.rst
+
+M1, the clamp pair and M2 lead, as the plan expected. The buffer's mirror
+(MB3, MB4, 3 um by 10 um) is next at 0.49 mV each and is the cheapest term to
+cut if more margin is needed.
 
 Systematic error over corners
 -----------------------------
 
-Errors of the vt0 bench at every corner and temperature of the error row, from
-``signoff run signoff/lacvt.toml`` (schematic). The supply changes the figure
-by less than 0.1 %, and each cell gives the larger error of 1.08 V and 1.32 V.
+Errors of the vt0 bench at every corner and temperature of the error row
+(``signoff run signoff/lacvt.toml``, schematic). Each cell gives the figure at
+1.08 V and at 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -172,26 +203,21 @@ by less than 0.1 %, and each cell gives the larger error of 1.08 V and 1.32 V.
      - 27 C
      - 85 C
    * - tt
-     - +0.29 %
-     - -0.39 %
-     - -2.43 %
+     - +0.25 %, +0.25 %
+     - +0.15 %, +0.16 %
+     - -0.36 %, -0.32 %
    * - ss_cold
-     - +0.59 %
-     - +0.05 %
-     - -1.76 %
+     - +0.39 %, +0.41 %
+     - +0.34 %, +0.37 %
+     - -0.08 %, -0.03 %
    * - ff_hot
-     - -0.17 %
-     - -0.89 %
-     - -4.26 %
+     - -0.06 %, -0.04 %
+     - -0.29 %, -0.27 %
+     - -0.67 %, -0.52 %
 
-The error falls with temperature. The loop compares M1, whose source is
-grounded, with M2 and the self-cascode, whose sources sit on vx. The sg13_lv
-devices have a drain-induced threshold shift of about 20 mV/V even at
-L = 10 um, and the drain voltages of M1, M2 and M6 fall as VT0 falls, so the
-loop settles at a lower inversion level when hot. The cascode MC6 holds M6's
-drain near the mirror drains and removed most of this drift (-7.8 % to
--2.4 % at tt and 85 C), but the fast corner at 85 C is still outside the
-limit. The row stays on the pending list with its best figure.
+The error falls by about 0.6 % to 0.8 % from 0 C to 85 C on every corner, the
+curvature that the PTAT trim cannot remove. The supply changes it by less
+than 0.15 %.
 
 Recorded runs
 -------------
@@ -201,10 +227,13 @@ Recorded runs
 
    * - Command
      - What it shows
-     - Result
+   * - ``make kit``
+     - VT0, n and ISQ of the kit against channel length at three corners (``runs/kit_*.rst``)
+   * - ``make kit-uicm``
+     - n and ISQ at the cells' gate voltages against the gm/ID reference (``runs/kit_uicm.rst``)
+   * - ``make mismatch-budget``
+     - Output per mV of VT on every device and the sigma from them (``runs/mismatch_budget.rst``)
+   * - ``make mismatch-200``
+     - 200 fixed-seed mismatch samples at tt (``runs/mismatch_200.txt``)
    * - ``make loop-factor``
-     - Output shift for a 1 mV VT step on M2 and on M1 against the predicted factor (design review R1)
-     - +3.91 and -2.97 mV/mV against +4.15 and -3.15
-   * - ``make hot-corners``
-     - vt0 at ff_hot and ss_cold with temp = 85 C (design review R3)
-     - -4.26 % at ff_hot, 1.32 V and -1.76 % at ss_cold, 1.32 V
+     - Output shift for a 1 mV VT step on M2 and on M1 (``runs/loop_factor.txt``)
