@@ -172,8 +172,10 @@ inputs and 1.2 mV from each diode (``scripts/mismatch_budget.py``). A longer
 input (24 um by 80 um) lowered VT0 by the short-channel effect and raised the
 amplifier current, so the power reached 2.93 uW (``signoff sim ... vt0``).
 Fix: the inputs and the diodes are stacks of four devices of four unit-width
-fingers each, 1,920 um2 and 1,280 um2 at the unit length, and the sigma is now
-0.83 % (``signoff run``, mismatch row).
+fingers each, 1,920 um2 and 1,280 um2 at the unit length. Their terms fell to
+0.2 mV each, the sum of all terms to 2.17 mV (1.08 %, ``make mismatch-budget``)
+and the 200-sample sigma is 1.16 % (``make mismatch-200``), under the 1.5 %
+limit but above the 1.0 % target. M1, the clamp pair and M2 now lead.
 
 Planted fault with a missing mirror unit
 ----------------------------------------

@@ -178,9 +178,13 @@ Mismatch
 
 VT steps on every device give the sigma below (``make mismatch-budget``),
 which adds the terms as independent draws with AVT of 3.9 mV um (NMOS) and
-2.2 mV um (PMOS). The 30 fixed-seed samples of the mismatch row give
-0.83 % (``signoff run``), and ``make mismatch-200`` records 200 samples
-(``runs/mismatch_200.txt``). The limit is 1.5 % and the target 1.0 %.
+2.2 mV um (PMOS): 2.17 mV, 1.08 % of the output. The 30 fixed-seed samples of
+the mismatch row give 1.19 % (``signoff run``). The 200 samples of
+``make mismatch-200`` give 2.34 mV, 1.16 %, with the largest deviation
+-6.1 mV (-3.0 %, 2.6 sigma) in sample 130 (``runs/mismatch_200.txt``). The
+limit is 1.5 % and the target 1.0 %, which both miss. Note that every added
+instance changes the draws of the others: the same seeds gave 0.83 % over 30
+samples before the trim finger of M4 was added.
 
 .. include:: ../runs/mismatch_budget.rst
 
