@@ -24,6 +24,19 @@ def shifted_netlist(text, device, shift):
     return text[: match.start()] + replacement + text[match.end():]
 
 
+def write_shifted(folder, device, shift, cell="vt0_core"):
+    # Copy every netlist into a fresh folder, with the device shifted in its own cell
+    shutil.rmtree(folder, ignore_errors=True)
+    netlists = Path(folder) / "netlist"
+    netlists.mkdir(parents=True)
+    for path in NETLISTS.glob("*.spice"):
+        text = path.read_text()
+        if path.stem == cell:
+            text = shifted_netlist(text, device, shift)
+        (netlists / path.name).write_text(text)
+    return netlists
+
+
 def output_mv(netlists, out, corner):
     command = ["signoff", "sim", "signoff/lacvt.toml", "vt0", "--corner", corner, "--samples", "0",
                "--at", "temp=27", "--at", "vdd=1.2", "--at", "ramp=10u", "-D", f"netlists={netlists}", "--out", str(out)]
@@ -42,14 +55,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path("build/runs") / f"shift_{args.device.lower()}"
-    shutil.rmtree(folder, ignore_errors=True)
-    netlists = folder / "netlist"
-    netlists.mkdir(parents=True)
-    for path in NETLISTS.glob("*.spice"):
-        text = path.read_text()
-        if path.stem == "vt0_core":
-            text = shifted_netlist(text, args.device, args.shift)
-        (netlists / path.name).write_text(text)
+    netlists = write_shifted(folder, args.device, args.shift)
 
     print(f"shift_run: vt0 bench at {args.corner}, 27 C, 1.2 V, nominal", file=sys.stderr, flush=True)
     nominal = output_mv(NETLISTS, folder / "nominal", args.corner)

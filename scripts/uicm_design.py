@@ -299,6 +299,16 @@ def largest_contribution(contributions):
     return max(contributions, key=lambda device: abs(contributions[device]))
 
 
+def print_spread(spread, heading, label, output_v):
+    print(f"{heading:<8}{'sigma_vt_mV':>12}{'output_mV':>11}")
+    for name, value in sorted(spread["contributions"].items(), key=lambda item: -item[1]):
+        print(f"{label(name):<8}{spread['sigma_vt'][name]:>12.3f}{value:>11.3f}")
+    print()
+    print(f"sigma_mv = {spread['sigma_mv']:.3f}")
+    print(f"sigma_pct = {100 * spread['sigma_mv'] * 1e-3 / output_v:.2f}")
+    print(f"largest = {label(spread['largest'])}")
+
+
 def level_or_balanced(text):
     if text == "balanced":
         return None
@@ -898,13 +908,7 @@ def balanced_main(argv):
         if diode is None and fraction < 1.0:
             print("uicm_design: the clamp-side diodes are left out; --clamp-diode W,L with --fingers adds them")
         print()
-        print(f"{'term':<8}{'sigma_vt_mV':>12}{'output_mV':>11}")
-        for name, value in sorted(spread["contributions"].items(), key=lambda item: -item[1]):
-            print(f"{device_label(name):<8}{spread['sigma_vt'][name]:>12.3f}{value:>11.3f}")
-        print()
-        print(f"sigma_mv = {spread['sigma_mv']:.3f}")
-        print(f"sigma_pct = {100 * spread['sigma_mv'] * 1e-3 / core.vout:.2f}")
-        print(f"largest = {device_label(spread['largest'])}")
+        print_spread(spread, 'term', device_label, core.vout)
     except (DesignError, SweepError, ValueError) as error:
         print(f"uicm_design: error: {error}", file=sys.stderr)
         return 1
@@ -1002,13 +1006,7 @@ def main(argv=None):
         print(f"uicm_design: PMOS gm/ID = {pmos_gmid(args.pmos_level, args.pmos_n, phi_t):.2f} /V, "
               f"unit current sigma = {spread['current_sigma'] * 100:.3f} %")
         print()
-        print(f"{'device':<8}{'sigma_vt_mV':>12}{'output_mV':>11}")
-        for device, value in sorted(spread["contributions"].items(), key=lambda item: -item[1]):
-            print(f"{device.upper():<8}{spread['sigma_vt'][device]:>12.3f}{value:>11.3f}")
-        print()
-        print(f"sigma_mv = {spread['sigma_mv']:.3f}")
-        print(f"sigma_pct = {100 * spread['sigma_mv'] * 1e-3 / solved.vg:.2f}")
-        print(f"largest = {spread['largest'].upper()}")
+        print_spread(spread, 'device', str.upper, solved.vg)
     except (DesignError, SweepError, ValueError) as error:
         print(f"uicm_design: error: {error}", file=sys.stderr)
         return 1
