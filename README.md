@@ -4,7 +4,8 @@ lacvt is an always-on NMOS threshold-voltage monitor for IHP SG13G2. Its
 buffered output equals the zero-bias threshold voltage VT0 of a sg13_lv NMOS,
 as defined by the unified current-control model (UICM), and drives the 2 pF
 sampling capacitor of a housekeeping ADC. It runs from 1.08 V to 1.32 V over
-0 C to 85 C, draws 2.2 uW at 1.2 V and 27 C, and contains no resistor, trim
+0 C to 85 C, draws 2.2 uW at 1.2 V and 27 C (schematic, sign-off run in the
+Results table), and contains no resistor, trim
 or external bias.
 
 The core is the balanced monitor. Two self-cascode cells are clamped at one
