@@ -14,11 +14,29 @@ CELLS := vt0_core vt0_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist vt0 test check pending kit loop-factor plots clean
+.PHONY: all venv netlist layout layout-pictures vt0 test check pending kit loop-factor plots clean
 
 all: vt0
 
 netlist: $(NETLISTS)
+
+# Leaves and the top cell drawn from the kit's PCells; the GDS is never committed.
+# The PCell library writes its preprocessed modules to TMPDIR and deletes them, so
+# each checkout keeps its own to let fault copies draw at the same time.
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS := build/gds/vt0_core.gds build/gds/vt0_buffer.gds build/gds/lacvt.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/draw.py layout/arrays.py
+	@mkdir -p build/gds build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd out=build/gds
+	@for file in $(LAYOUTS); do test -s $$file || { echo "$$file: not written"; exit 1; }; done
+
+# Pictures of the three layouts for the documents
+layout-pictures: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/snapshot.py -rd gds=build/gds -rd out=doc \
+	  -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 venv: $(VENV)/.installed
 
@@ -35,13 +53,13 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-vt0: netlist venv
+vt0: netlist layout venv
 	signoff sim signoff/lacvt.toml vt0 --corner tt --samples 0 --at temp=27 --at vdd=1.2 --at ramp=10u
 
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: netlist venv test
+check: netlist layout venv test
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

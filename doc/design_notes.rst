@@ -187,6 +187,36 @@ finger missing from M2, the device that those units feed, which moves the
 output by +13.6 % at tt and fails function_tt with a measured figure
 (``signoff run``, faults check).
 
+Supply rejection lost to the bottom plate of Cb
+-----------------------------------------------
+
+The first drawing of the core put the bottom plates of Cb (Metal5) on vbp, as
+the schematic's terminal order gave. The extracted top cell then had 198 fF
+from vbp to the substrate, and supply rejection at 1 kHz fell from -68.3 dB on
+the schematic without wire loads to -56.8 dB at tt (``signoff sim
+signoff/lacvt_top.toml psrr --corner tt``). That is more than a quarter of the
+row's margin. Scratch runs of the extracted netlist found the cause: with
+every wiring capacitor removed the figure was -69.9 dB, with only the 198 fF
+from vbp to vss it was -55.3 dB. vbp must follow vdd through Cb, and a
+capacitor to ground turns part of each supply tone into a change of every
+mirror current.
+
+Fix: the schematic and the drawing put Cb's top plate on vbp, so the bottom
+plate's substrate capacitance sits on vdd. The core's port trunks now end at
+the edge that the top cell reaches, and the vdd wells of the PMOS rows reach
+under their gate channels and under the capacitor channel. vbp now has 84 fF
+to the substrate, which is mostly its Metal3 tracks, and the tt figure is
+-63.3 dB. Removing that last 84 fF in a scratch run gave -85 dB, so a shield
+under the vbp tracks is the next step if the row ever needs it.
+
+The stretch row at 100 kHz fell from -47.9 dB on the schematic to -40.9 dB at
+tt, more than a quarter of its margin. Removing single capacitors from the
+extracted netlist in scratch runs pointed at 42 fF from vdd to nd2, the gate
+of the cascodes and followers (-46.3 dB without it). In the mirror row's
+channel the nd2 track ran next to the vdd track. Every channel now puts vdd at
+the bottom with vss or an empty track beside it, which left 17 fF and gave
+-43.5 dB at tt.
+
 First circuit (unbalanced core)
 -------------------------------
 

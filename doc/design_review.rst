@@ -71,8 +71,9 @@ and the item is listed in ``signoff/pending``.
      - Unit current of about 150 nA at typical. In this kit ISQ rises with
        temperature, so the smallest branch is at the cold end unless the
        loop error moves it.
-     - The vt0 bench prints branch_min_na; the project row ``branch_min``
-       holds it at 100 nA or more at every corner and at 0 C and 85 C
+     - The bias bench prints branch_min_na from the schematic, because
+       device currents cannot be probed in an extracted netlist; the project
+       row ``branch_min`` of ``signoff/lacvt_schematic.toml`` holds it at 100 nA or more at every corner and at 0 C and 85 C
        (smallest 117 nA at ff_hot, 85 C, in D2; see N2).
      - covered
    * - R6
@@ -154,7 +155,7 @@ and the item is listed in ``signoff/pending``.
      - The pseudo-differential common-source amplifier compares the clamp
        drains, which sit near VT0 (0.13 to 0.23 V), so its grounded-source
        inputs run near if = 3.
-     - The amplifier branch currents in the vt0 bench (branch_min row);
+     - The amplifier branch currents in the bias bench (branch_min row);
        core_loop margin 70 to 77 degrees (``signoff run``).
      - covered
    * - R14
@@ -164,9 +165,10 @@ and the item is listed in ``signoff/pending``.
      - medium
      - A configuration of its own for the drawn top cell, with those four
        rows on its extracted netlist at every corner.
-     - Not built yet: no layout exists (``layout_lacvt`` in
-       ``signoff/pending``).
-     - open
+     - The rows error, error_1pct, line_sensitivity, psrr_1khz and
+       settling of ``signoff/lacvt_top.toml`` run on the extracted top cell
+       at every corner (``make check``).
+     - covered
    * - R15
      - No budget line for the UICM approximation, where 0.4 % of n uses the
        whole margin at ff and 85 C.

@@ -19,6 +19,10 @@ import gmid  # noqa: E402
 LIVE_CURRENT = 0.9e-6
 LIVE_FRACTION = 0.2
 
+# The buffer alone draws five units of about 100 nA (tail and bench bias),
+# and its out is compared with the bench's drive level, not the reference.
+BUFFER_LIVE_CURRENT = 0.25e-6
+
 LINE_LOW = 1.08
 LINE_HIGH = 1.32
 TONES = {"at_1khz_db": 1.0e3, "at_100khz_db": 100.0e3}
@@ -89,20 +93,17 @@ def reference_vt0(folder, values, temp_c):
         raise FigureError(f"reference extraction: {error}") from None
 
 
-def live(supply_current, out, reference):
+def live(supply_current, out, reference, least=LIVE_CURRENT, against="the reference"):
     current = abs(supply_current)
-    if current < LIVE_CURRENT:
-        return f"supply current {current * 1e6:.3f} uA is below {LIVE_CURRENT * 1e6:.1f} uA"
+    if current < least:
+        return f"supply current {current * 1e6:.3f} uA is below {least * 1e6:.2f} uA"
     if not abs(out - reference) <= LIVE_FRACTION * abs(reference):
-        return f"out {out * 1e3:.1f} mV is more than {LIVE_FRACTION:.0%} from the reference {reference * 1e3:.1f} mV"
+        return f"out {out * 1e3:.1f} mV is more than {LIVE_FRACTION:.0%} from {against} {reference * 1e3:.1f} mV"
     return ""
 
 
 def vt0_figures(values, reference):
     out, current, voltage = need(values, "raw_out", "raw_supply_current", "raw_supply_voltage")
-    branches = [value for name, value in values.items() if name.startswith("raw_branch_")]
-    if not branches:
-        raise FigureError("the run printed no raw_branch_ currents")
 
     figures = {
         "output_mv": out * 1e3,
@@ -110,7 +111,6 @@ def vt0_figures(values, reference):
         "error_pct": (out - reference) / reference * 100.0,
         "settling_pct": settling(values),
         "power_uw": abs(current * voltage) * 1e6,
-        "branch_min_na": min(abs(value) for value in branches) * 1e9,
     }
 
     # Split the error where the run probed the core
@@ -120,17 +120,34 @@ def vt0_figures(values, reference):
         first, second = f"raw_{pair}_1", f"raw_{pair}_2"
         if first in values and second in values:
             figures[f"{pair}_mv"] = (values[first] - values[second]) * 1e3
-
-    # Report the buffer tail margin beside the input pair level
-    if "raw_tail_vds" in values or "raw_tail_vdss" in values:
-        vds, vdss = need(values, "raw_tail_vds", "raw_tail_vdss")
-        figures["headroom_mv"] = (abs(vds) - abs(vdss)) * 1e3
-    if "raw_pair_gm" in values or "raw_pair_ids" in values:
-        gm, ids = need(values, "raw_pair_gm", "raw_pair_ids")
-        if not abs(ids) > 0:
-            raise FigureError("the buffer pair carries no current")
-        figures["pair_gm_id"] = abs(gm / ids)
     return figures
+
+
+def bias_figures(values):
+    branches = {name[len("raw_branch_"):]: value for name, value in values.items() if name.startswith("raw_branch_")}
+    if not branches:
+        raise FigureError("the run printed no raw_branch_ currents")
+    vds, vdss, gm, ids = need(values, "raw_tail_vds", "raw_tail_vdss", "raw_pair_gm", "raw_pair_ids")
+    if not abs(ids) > 0:
+        raise FigureError("the buffer pair carries no current")
+
+    # Name the smallest branch in the log
+    smallest = min(branches, key=lambda name: abs(branches[name]))
+    print(f"figures: smallest branch is {smallest}")
+    return {
+        "branch_min_na": abs(branches[smallest]) * 1e9,
+        "headroom_mv": (abs(vds) - abs(vdss)) * 1e3,
+        "pair_gm_id": abs(gm / ids),
+    }
+
+
+def core_figures(values, reference):
+    (out,) = need(values, "raw_out")
+    return {
+        "core_vt0_mv": out * 1e3,
+        "reference_mv": reference * 1e3,
+        "core_error_pct": (out - reference) / reference * 100.0,
+    }
 
 
 def settling(values):
@@ -226,17 +243,27 @@ def phase_margin(frequency, gain):
 def figures(bench, folder, temp_c):
     folder = Path(folder)
     values = read_values(folder / "run.log")
-    reference = reference_vt0(folder, values, temp_c)
-    print(f"figures: {bench} in {folder}, reference {reference * 1e3:.2f} mV", flush=True)
-
     out, current = need(values, "raw_out", "raw_supply_current")
-    reason = live(current, out, reference)
+
+    # Hold the buffer alone to its drive, every other bench to the reference device
+    if bench == "buffer_alone_loop":
+        (drive,) = need(values, "raw_drive")
+        print(f"figures: {bench} in {folder}, drive {drive * 1e3:.2f} mV", flush=True)
+        reason = live(current, out, drive, least=BUFFER_LIVE_CURRENT, against="the drive")
+    else:
+        reference = reference_vt0(folder, values, temp_c)
+        print(f"figures: {bench} in {folder}, reference {reference * 1e3:.2f} mV", flush=True)
+        reason = live(current, out, reference)
     if reason:
         print(f"figures: no figures, the bias is not live: {reason}")
         return {}
 
     if bench == "vt0":
         return vt0_figures(values, reference)
+    if bench == "bias":
+        return bias_figures(values)
+    if bench == "core_alone":
+        return core_figures(values, reference)
     if bench == "line":
         return line_figures(values)
     if bench == "supply_dip":
@@ -244,7 +271,7 @@ def figures(bench, folder, temp_c):
     if bench == "psrr":
         start, stop = need(values, "raw_window_start", "raw_window_stop")
         return psrr_figures(read_table(folder / "psrr.txt", 4)[:, [0, 1, 3]], start, stop)
-    if bench in ("buffer_loop", "core_loop"):
+    if bench in ("buffer_loop", "core_loop", "buffer_alone_loop"):
         # wrdata gives x with each vector, so keep every other column
         voltage_run = read_table(folder / "voltage_injection.txt", 6)[:, [0, 1, 2, 4, 5]]
         current_run = read_table(folder / "current_injection.txt", 3)
@@ -256,7 +283,8 @@ def figures(bench, folder, temp_c):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder.")
-    parser.add_argument("bench", choices=["vt0", "line", "psrr", "buffer_loop", "core_loop", "supply_dip"])
+    parser.add_argument("bench", choices=["vt0", "bias", "core_alone", "line", "psrr", "buffer_loop", "core_loop",
+                                          "buffer_alone_loop", "supply_dip"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"), help="temperature in C")
     args = parser.parse_args(argv)

@@ -120,9 +120,14 @@ def test_psrr_needs_a_tone_and_a_window():
         figures.psrr_figures(flat, 8e-3, 9e-3)
 
 
-def vt0_values(out=0.2200, high=0.2201, low=0.2199, branches=(150e-9, 120e-9)):
-    values = {"raw_out": out, "raw_out_high": high, "raw_out_low": low,
-              "raw_supply_current": -2.0e-6, "raw_supply_voltage": 1.2}
+def vt0_values(out=0.2200, high=0.2201, low=0.2199):
+    return {"raw_out": out, "raw_out_high": high, "raw_out_low": low,
+            "raw_supply_current": -2.0e-6, "raw_supply_voltage": 1.2}
+
+
+def bias_values(branches=(150e-9, 120e-9), vds=0.350, vdss=0.120, gm=3.9e-6, ids=1.5e-7):
+    values = {"raw_out": 0.2200, "raw_supply_current": -2.0e-6,
+              "raw_tail_vds": vds, "raw_tail_vdss": vdss, "raw_pair_gm": gm, "raw_pair_ids": ids}
     values.update({f"raw_branch_{k}": value for k, value in enumerate(branches)})
     return values
 
@@ -133,7 +138,7 @@ def test_vt0_figures_known_answer():
     assert found["reference_mv"] == pytest.approx(218.6)
     assert found["error_pct"] == pytest.approx((0.22 - 0.2186) / 0.2186 * 100)
     assert found["power_uw"] == pytest.approx(2.4)
-    assert found["branch_min_na"] == pytest.approx(120.0)
+    assert not {"branch_min_na", "headroom_mv", "pair_gm_id"} & found.keys()
 
 
 def test_vt0_error_sign_follows_output():
@@ -147,9 +152,21 @@ def test_settling_is_a_magnitude_from_above_and_below(high, low):
     assert found["settling_pct"] == pytest.approx(0.001 / 0.22 * 100)
 
 
+def test_bias_figures_known_answer():
+    found = figures.bias_figures(bias_values())
+    assert found["branch_min_na"] == pytest.approx(120.0)
+    assert found["headroom_mv"] == pytest.approx(230.0)
+    assert found["pair_gm_id"] == pytest.approx(26.0)
+
+
 @pytest.mark.parametrize("branches", [(150e-9, 101e-9, 300e-9), (101e-9, 300e-9, 150e-9)])
 def test_branch_minimum_in_any_order(branches):
-    assert figures.vt0_figures(vt0_values(branches=branches), 0.2186)["branch_min_na"] == pytest.approx(101.0)
+    assert figures.bias_figures(bias_values(branches=branches))["branch_min_na"] == pytest.approx(101.0)
+
+
+@pytest.mark.parametrize("branches", [(-150e-9, 110e-9), (110e-9, -150e-9)])
+def test_branch_minimum_is_taken_on_magnitudes(branches):
+    assert figures.bias_figures(bias_values(branches=branches))["branch_min_na"] == pytest.approx(110.0)
 
 
 @pytest.mark.parametrize("low, high", [(0.2200, 0.2202), (0.2202, 0.2200)])
@@ -169,6 +186,14 @@ def test_live_gate():
     assert "below" in figures.live(-0.2e-6, 0.22, 0.2186)
     assert "from the reference" in figures.live(-2.0e-6, 0.01, 0.2186)
     assert "from the reference" in figures.live(-2.0e-6, 0.30, 0.2186)
+
+
+def test_live_gate_of_the_buffer_alone():
+    least = figures.BUFFER_LIVE_CURRENT
+    assert figures.live(-0.5e-6, 0.2004, 0.2, least=least, against="the drive") == ""
+    assert "below 0.25 uA" in figures.live(-0.1e-6, 0.2004, 0.2, least=least, against="the drive")
+    assert "from the drive" in figures.live(-0.5e-6, 0.05, 0.2, least=least, against="the drive")
+    assert "below 0.90 uA" in figures.live(-0.5e-6, 0.2004, 0.2)
 
 
 def test_read_values_rejects_garbled_and_missing(tmp_path):
@@ -262,20 +287,97 @@ def test_vt0_error_split_into_buffer_and_drain_pairs():
     assert "buffer_offset_mv" not in figures.vt0_figures(vt0_values(), 0.2186)
 
 
-def test_vt0_headroom_and_pair_level():
-    values = vt0_values() | {"raw_tail_vds": 0.350, "raw_tail_vdss": 0.120, "raw_pair_gm": 3.9e-6, "raw_pair_ids": 1.5e-7}
-    found = figures.vt0_figures(values, 0.2186)
-    assert found["headroom_mv"] == pytest.approx(230.0)
-    assert found["pair_gm_id"] == pytest.approx(26.0)
-    tight = values | {"raw_tail_vds": 0.120, "raw_tail_vdss": 0.350}
-    assert figures.vt0_figures(tight, 0.2186)["headroom_mv"] == pytest.approx(-230.0)
+@pytest.mark.parametrize("vds, vdss, headroom", [(0.350, 0.120, 230.0), (0.120, 0.350, -230.0), (-0.350, -0.120, 230.0)])
+def test_bias_headroom_in_both_orders(vds, vdss, headroom):
+    assert figures.bias_figures(bias_values(vds=vds, vdss=vdss))["headroom_mv"] == pytest.approx(headroom)
 
 
-def test_vt0_headroom_needs_both_voltages():
+def test_bias_needs_every_measure():
+    values = bias_values()
+    del values["raw_tail_vdss"]
     with pytest.raises(figures.FigureError, match="raw_tail_vdss"):
-        figures.vt0_figures(vt0_values() | {"raw_tail_vds": 0.35}, 0.2186)
+        figures.bias_figures(values)
+    no_branches = {name: value for name, value in bias_values().items() if not name.startswith("raw_branch_")}
+    with pytest.raises(figures.FigureError, match="no raw_branch_"):
+        figures.bias_figures(no_branches)
     with pytest.raises(figures.FigureError, match="no current"):
-        figures.vt0_figures(vt0_values() | {"raw_pair_gm": 3.9e-6, "raw_pair_ids": 0.0}, 0.2186)
+        figures.bias_figures(bias_values(ids=0.0))
+
+
+def test_core_figures_known_answer_and_sign():
+    found = figures.core_figures({"raw_out": 0.2200}, 0.2186)
+    assert found["core_vt0_mv"] == pytest.approx(220.0)
+    assert found["reference_mv"] == pytest.approx(218.6)
+    assert found["core_error_pct"] == pytest.approx((0.22 - 0.2186) / 0.2186 * 100)
+    assert figures.core_figures({"raw_out": 0.2150}, 0.2186)["core_error_pct"] < 0
+    with pytest.raises(figures.FigureError, match="raw_out"):
+        figures.core_figures({"raw_core_vt0": 0.22}, 0.2186)
+
+
+def printed_figures(done):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in done.stdout.splitlines() if " = " in line)}
+
+
+def test_cli_splits_vt0_and_bias_figures(tmp_path):
+    print("vt0 and bias figures from one synthetic run folder")
+    values = vt0_values() | bias_values()
+    write_run(tmp_path, [f"{name} = {value!r}" for name, value in values.items()])
+    vt0_run = run_cli(tmp_path, "vt0")
+    assert vt0_run.returncode == 0, vt0_run.stderr
+    assert "error_pct" in printed_figures(vt0_run)
+    assert "branch_min_na" not in printed_figures(vt0_run)
+    bias_run = run_cli(tmp_path, "bias")
+    assert bias_run.returncode == 0, bias_run.stderr
+    assert printed_figures(bias_run) == pytest.approx({"branch_min_na": 120.0, "headroom_mv": 230.0, "pair_gm_id": 26.0})
+    assert "smallest branch is 1" in bias_run.stdout
+
+
+def test_cli_bias_fails_on_a_garbled_branch(tmp_path):
+    lines = [f"{name} = {value!r}" for name, value in bias_values().items()] + ["raw_branch_9 = nan"]
+    write_run(tmp_path, lines)
+    done = run_cli(tmp_path, "bias")
+    assert done.returncode != 0
+    assert "raw_branch_9" in done.stderr
+
+
+def test_cli_prints_core_alone_figures(tmp_path):
+    write_run(tmp_path, ["raw_out = 0.2190", "raw_supply_current = -1.4e-6"])
+    done = run_cli(tmp_path, "core_alone")
+    assert done.returncode == 0, done.stderr
+    assert printed_figures(done)["core_error_pct"] == pytest.approx((219.0 - 218.6) / 218.6 * 100, abs=0.05)
+
+
+def write_buffer_run(folder, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    for name in ("voltage_injection.txt", "current_injection.txt"):
+        (folder / name).write_text((CASES / f"loop_{name}").read_text())
+
+
+def test_cli_prints_buffer_alone_margin(tmp_path):
+    print("buffer alone margin from the probe case, live against the drive level, with no reference sweep")
+    write_buffer_run(tmp_path, ["raw_drive = 0.2", "raw_out = 0.2004", "raw_supply_current = -5e-7"])
+    done = run_cli(tmp_path, "buffer_alone_loop")
+    assert done.returncode == 0, done.stderr
+    voltage_run = figures.read_table(CASES / "loop_voltage_injection.txt", 6)[:, [0, 1, 2, 4, 5]]
+    current_run = figures.read_table(CASES / "loop_current_injection.txt", 3)
+    margin, _ = figures.phase_margin(*figures.loop_gain(voltage_run, current_run))
+    assert printed_figures(done)["phase_margin_deg"] == pytest.approx(margin, abs=1e-3)
+
+
+def test_cli_buffer_alone_refuses_dead_bias_and_missing_drive(tmp_path):
+    write_buffer_run(tmp_path, ["raw_drive = 0.2", "raw_out = 0.2004", "raw_supply_current = -2e-8"])
+    done = run_cli(tmp_path, "buffer_alone_loop")
+    assert done.returncode == 0
+    assert "not live" in done.stdout
+    assert " = " not in done.stdout
+
+    write_buffer_run(tmp_path, ["raw_out = 0.2004", "raw_supply_current = -5e-7"])
+    done = run_cli(tmp_path, "buffer_alone_loop")
+    assert done.returncode != 0
+    assert "raw_drive" in done.stderr
+
 
 def dip_values(before=0.2027, dip=0.1200, out=0.2027, high=0.2030, low=0.2020):
     return {"raw_out_before": before, "raw_out_dip": dip, "raw_out": out, "raw_out_high": high,

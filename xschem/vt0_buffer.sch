@@ -118,25 +118,3 @@ C {lab_pin.sym} 340 -50 0 0 {name=l31 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 380 -50 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {VGS tracks vt0, equal drain voltages} 0 10 0 0 0.3 0.3 {}
 T {mirror pole above 4x GBW} 0 35 0 0 0.3 0.3 {}
-T {Estimated wire loads} 620 -130 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 640 -50 0 0 {name=CWmir
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 640 -80 0 1 {name=l33 sig_type=std_logic lab=mir}
-C {lab_pin.sym} 640 -20 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 -50 0 0 {name=CWcs
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 760 -80 0 1 {name=l35 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 760 -20 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 -50 0 0 {name=CWout
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 880 -80 0 1 {name=l37 sig_type=std_logic lab=out}
-C {lab_pin.sym} 880 -20 0 1 {name=l38 sig_type=std_logic lab=vss}

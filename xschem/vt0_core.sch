@@ -662,16 +662,34 @@ C {lab_pin.sym} 660 1530 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1500 0 1 {name=l202 sig_type=std_logic lab=vdd}
 T {drains Cs when vdd dips, so the start-up re-arms} 600 1550 0 0 0.22 0.22 {}
 T {Compensation} 0 1800 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1900 0 0 {name=Cb
+C {sg13g2_pr/cap_cmim.sym} 640 1900 0 0 {name=Cba
 model=cap_cmim
-w=115u
-l=115u
+w=66.4u
+l=66.4u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 640 1870 0 1 {name=l203 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 1930 0 1 {name=l204 sig_type=std_logic lab=vbp}
-T {20 pF dominant pole of the core loop, tied to vdd so vbp follows the supply} 600 1950 0 0 0.22 0.22 {}
+C {lab_pin.sym} 640 1870 0 1 {name=l203 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 640 1930 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 800 1900 0 0 {name=Cbb
+model=cap_cmim
+w=66.4u
+l=66.4u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 800 1870 0 1 {name=l243 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 800 1930 0 1 {name=l244 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 960 1900 0 0 {name=Cbc
+model=cap_cmim
+w=66.4u
+l=66.4u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 960 1870 0 1 {name=l245 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 960 1930 0 1 {name=l246 sig_type=std_logic lab=vdd}
+T {20 pF dominant pole of the core loop in three plates under the MIM area limit, tied to vdd so vbp follows the supply; top plate on vbp, so the bottom plate's substrate capacitance sits on vdd} 600 1950 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 1900 0 0 {name=Cc1
 model=cap_cmim
 w=30u
@@ -692,123 +710,3 @@ spiceprefix=X
 C {lab_pin.sym} 1920 1870 0 1 {name=l207 sig_type=std_logic lab=nd4}
 C {lab_pin.sym} 1920 1930 0 1 {name=l208 sig_type=std_logic lab=vg2}
 T {follower loop of cell 2} 1880 1950 0 0 0.22 0.22 {}
-T {Estimated wire loads} 0 2200 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2300 0 0 {name=Cw1
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2270 0 1 {name=l209 sig_type=std_logic lab=vt0}
-C {lab_pin.sym} 0 2330 0 1 {name=l210 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 2300 0 0 {name=Cw2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 200 2270 0 1 {name=l211 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 200 2330 0 1 {name=l212 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 2300 0 0 {name=Cw3
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 400 2270 0 1 {name=l213 sig_type=std_logic lab=vg2}
-C {lab_pin.sym} 400 2330 0 1 {name=l214 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 2300 0 0 {name=Cw4
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 2270 0 1 {name=l215 sig_type=std_logic lab=vx1}
-C {lab_pin.sym} 600 2330 0 1 {name=l216 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 2300 0 0 {name=Cw5
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 2270 0 1 {name=l217 sig_type=std_logic lab=vx2}
-C {lab_pin.sym} 800 2330 0 1 {name=l218 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 2300 0 0 {name=Cw6
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 2270 0 1 {name=l219 sig_type=std_logic lab=nd2}
-C {lab_pin.sym} 1000 2330 0 1 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2300 0 0 {name=Cw7
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 2270 0 1 {name=l221 sig_type=std_logic lab=nd4}
-C {lab_pin.sym} 1200 2330 0 1 {name=l222 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 2300 0 0 {name=Cw8
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 2270 0 1 {name=l223 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 1400 2330 0 1 {name=l224 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2300 0 0 {name=Cw9
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 2270 0 1 {name=l225 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 1600 2330 0 1 {name=l226 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 2300 0 0 {name=Cw10
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1800 2270 0 1 {name=l227 sig_type=std_logic lab=ncl1}
-C {lab_pin.sym} 1800 2330 0 1 {name=l228 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2300 0 0 {name=Cw11
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 2270 0 1 {name=l229 sig_type=std_logic lab=ncl2}
-C {lab_pin.sym} 2000 2330 0 1 {name=l230 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 2300 0 0 {name=Cw12
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2200 2270 0 1 {name=l231 sig_type=std_logic lab=na}
-C {lab_pin.sym} 2200 2330 0 1 {name=l232 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 2300 0 0 {name=Cw13
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2400 2270 0 1 {name=l233 sig_type=std_logic lab=vbp_amp}
-C {lab_pin.sym} 2400 2330 0 1 {name=l234 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 2300 0 0 {name=Cw14
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2600 2270 0 1 {name=l235 sig_type=std_logic lab=ncs}
-C {lab_pin.sym} 2600 2330 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 2300 0 0 {name=Cw15
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2800 2270 0 1 {name=l237 sig_type=std_logic lab=nsu}
-C {lab_pin.sym} 2800 2330 0 1 {name=l238 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 2300 0 0 {name=Cw16
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3000 2270 0 1 {name=l239 sig_type=std_logic lab=nma}
-C {lab_pin.sym} 3000 2330 0 1 {name=l240 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3200 2300 0 0 {name=Cw17
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3200 2270 0 1 {name=l241 sig_type=std_logic lab=nmb}
-C {lab_pin.sym} 3200 2330 0 1 {name=l242 sig_type=std_logic lab=vss}

@@ -4,9 +4,9 @@ lacvt is an always-on NMOS threshold-voltage monitor for IHP SG13G2. Its
 buffered output equals the zero-bias threshold voltage VT0 of a sg13_lv NMOS,
 as defined by the unified current-control model (UICM), and drives the 2 pF
 sampling capacitor of a housekeeping ADC. It runs from 1.08 V to 1.32 V over
-0 C to 85 C, draws 2.2 uW at 1.2 V and 27 C (schematic, sign-off run in the
-Results table), and contains no resistor, trim
-or external bias.
+0 C to 85 C, draws 2.2 uW at 1.2 V and 27 C (extracted layout, sign-off run
+in the Results table), and contains no resistor, trim or external bias. The
+drawn monitor is 480 um by 414 um.
 
 The core is the balanced monitor. Two self-cascode cells are clamped at one
 intermediate voltage VX: cell 1 (M1 in triode with its source grounded, M2 on
@@ -28,7 +28,7 @@ buffers vt0 into the load.
  | cell 1: M1 (2 fingers) under M2 (6), K2, F1     |  vt0  | MB1 (inp) MB2 (inn) |--+-- out
  | cell 2: M3 (12) under M4 (57 + trim), K4, F2    |------>| MB3/MB4 mirror      |  |
  | clamp Mc1/Mc2 (6 each), diode loads Dn1/Dn2     |       +---------------------+  = 2 pF
- | amplifier Ma/Mb, Ka/Kb, Pa/Pb; Cb on vbp        |           inn tied to out      |
+ | amplifier Ma/Mb, Ka/Kb, Pa/Pb; Cb on vbp (3 MIM)|           inn tied to out      |
  | start-up Pk, Mk, Mdn, Msu, Cs (no static current)|
  +-------------------------------------------------+
   NMOS unit finger 6 um by 20 um; the gm/ID reference device is M1's size
@@ -36,36 +36,57 @@ buffers vt0 into the load.
 
 ## Results
 
-The table is the sign-off run's own (`signoff run signoff/lacvt.toml`, file
-`spec/table.md` of its report). Every figure is from the schematic with
-estimated wire loads, because no layout is drawn yet, and the model row has
-no bench yet. Corners: tt at 1.2 V and 27 C, ss_cold at 1.08 V and 0 C,
-ff_hot at 1.32 V and 85 C, with the temperature and supply points each row
-names. The last five rows are the project's own.
+Every row is from one `make check` run, which runs `signoff run` on each
+configuration in `signoff/`. Corners: tt at 1.2 V and 27 C, ss_cold at 1.08 V
+and 0 C, ff_hot at 1.32 V and 85 C, with the temperature, supply, ramp and
+load points each row names. The Source column says what was simulated:
+"extracted top" is the Magic extraction of the drawn `lacvt` cell
+(`signoff/lacvt_top.toml`), "extracted leaves" the extractions of the drawn
+`vt0_core` and `vt0_buffer` joined by `spice/lacvt.spice`
+(`signoff/lacvt.toml`), and "schematic" the xschem netlists
+(`signoff/lacvt_schematic.toml`, for the rows that read device currents,
+which an extracted netlist cannot give). The specification's rows on
+extracted layout (error, line sensitivity, supply rejection at 1 kHz,
+settling) are judged on both extractions; the table gives the top cell's.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Buffered output minus reference VT0, typical corner alone | at least -2, at most 2 | 0.15631 | % | tt | 0.15631 | 0.15631 | met on the schematic |
-| Buffered output minus reference VT0, without mismatch | at least -2, at most 2 | -0.66673 | % | ff_hot temp=85 vdd=1.08 | -0.66673 | 0.40959 | met on the schematic |
-| Buffered output minus reference VT0, stretch | at least -1, at most 1 | -0.66673 | % | ff_hot temp=85 vdd=1.08 | -0.66673 | 0.40959 | met on the schematic (stretch) |
-| Mismatch sigma of the buffered output over its mean, typical corner | at most 0.015 | 0.011946 |  | tt, sigma/mean of 30 samples | 0.011946 | 0.011946 | met on the schematic |
-| Line sensitivity from 1.08 to 1.32 V | at most 10 | 0.8425 | mV/V | ff_hot | 0.074583 | 0.8425 | met on the schematic |
-| Supply rejection at the buffered output, 1 kHz | at most -30 | -54.314 | dB | ss_cold | -65.555 | -54.314 | met on the schematic |
-| Supply rejection at the buffered output, 100 kHz, stretch | at most -25 | -47.181 | dB | ss_cold | -47.927 | -47.181 | met on the schematic (stretch) |
-| Supply power at 1.2 V and 27 C | at most 3 | 2.1775 | uW | tt | 2.1775 | 2.1775 | met on the schematic |
-| Output error from its final value 5 ms after a 10 us supply ramp | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Buffer phase margin into 2 pF | at least 55 | 84.805 | deg | tt | 84.805 | 85.69 | met on the schematic |
-| Phase margin of the core loop around the mirror amplifier | at least 45 | 70.145 | deg | tt | 70.145 | 77.222 | met on the schematic |
-| Verilog-A model against the transistors from 0 to 85 C | at most 0.5 |  | % |  |  |  | not measured |
-| Smallest branch current, so that leakage stays small at 85 C | at least 100 | 117.29 | nA | ff_hot temp=85 | 117.29 | 138.87 | met on the schematic |
-| Buffer phase margin with the ADC switch open (50 fF) | at least 45 | 65.293 | deg | ss_cold cload=50f | 65.293 | 69.505 | met on the schematic |
-| Output error from its final value 5 ms after a 1 ms or 10 ms supply ramp | at most 1 | 0 | % | tt ramp=1m | 0 | 0 | met on the schematic |
-| Output error from its final value 5 ms after a 100 us supply dip to 0.6 V | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Buffer tail VSD above its saturation voltage at 1.08 V | at least 100 | 344.68 | mV | ss_cold vdd=1.08 | 344.68 | 585.21 | met on the schematic |
+| Row | Limit | Worst | Where | Range | Source | Status |
+|---|---|---|---|---|---|---|
+| Output minus reference VT0, tt alone | -2 to 2 % | 0.157 % | tt | | extracted leaves | met |
+| Output minus reference VT0, without mismatch | -2 to 2 % | -0.672 % | ff_hot 85 C 1.08 V | -0.672 to 0.410 % | extracted top | met |
+| Same, stretch | -1 to 1 % | -0.672 % | ff_hot 85 C 1.08 V | | extracted top | met |
+| Mismatch sigma over mean, 30 samples | at most 1.5 % | 1.08 % | tt | | extracted leaves | met |
+| Line sensitivity, 1.08 to 1.32 V | at most 10 mV/V | 0.719 mV/V | ff_hot | 0.062 to 0.719 | extracted top | met |
+| Supply rejection at 1 kHz | at most -30 dB | -54.2 dB | ss_cold | -63.7 to -54.2 | extracted top | met |
+| Supply rejection at 100 kHz, stretch | at most -25 dB | -43.4 dB | ff_hot | -43.8 to -43.4 | extracted leaves | met |
+| Supply power, 1.2 V and 27 C | at most 3 uW | 2.18 uW | tt | | extracted leaves | met |
+| Settling 5 ms after a 10 us ramp | at most 1 % | 0 % | every corner | | extracted top | met |
+| Buffer phase margin into 2 pF | at least 55 deg | 84.5 deg | tt | 84.5 to 85.4 | extracted leaves | met |
+| Core loop phase margin | at least 45 deg | 68.3 deg | tt | 68.3 to 75.8 | extracted leaves | met |
+| Verilog-A model against the transistors | at most 0.5 % | | | | model | not built (pending) |
+| Buffer phase margin at 50 fF (project) | at least 45 deg | 67.7 deg | ss_cold | 67.7 to 71.8 | extracted leaves | met |
+| Settling after 1 ms and 10 ms ramps (project) | at most 1 % | 0.00007 % | ff_hot 10 ms | | extracted leaves | met |
+| Settling after a 100 us dip to 0.6 V (project) | at most 1 % | 0 % | every corner | | extracted leaves | met |
+| Smallest branch current (project) | at least 100 nA | 117.3 nA | ff_hot 85 C | 117.3 to 138.9 | schematic | met |
+| Buffer tail headroom at 1.08 V (project) | at least 100 mV | 345 mV | ss_cold | 345 to 585 | schematic | met |
+| Core alone, vt0 minus reference (project) | -2 to 2 % | -0.377 % | tt 85 C 1.08 V | -0.377 to 0.291 % | extracted core | met |
+| Buffer alone, phase margin into 2 pF (project) | at least 55 deg | 83.2 deg | ff_hot | 83.2 to 84.2 | extracted buffer | met |
+
+The schematic figures of the same rows, before the drawing, were: error -0.667
+to +0.410 %, mismatch 1.19 %, line sensitivity 0.84 mV/V, supply rejection
+-65.6 to -54.3 dB at 1 kHz and -47.2 dB at 100 kHz, buffer margin 84.8 deg and
+core margin 70.1 deg. In the first drawing the supply rejection at 1 kHz and at
+100 kHz moved by more than a quarter of their margins, through the vbp wiring
+and a vdd track beside nd2. Both were mended in the drawing (design notes,
+"Supply rejection lost to the bottom plate of Cb"), and no row now moves by
+more than a quarter of its margin. The mismatch
+figure is a different draw of 30 samples from the schematic's, because the
+extracted netlist numbers its devices otherwise, and a sigma from 30 samples
+is only known to about 13 %.
 
 ![Error against temperature](doc/error_vs_temperature.png)
 
-The plot is made by `make plots` (`scripts/plot_error.py`) from the same run.
+The plot is made by `make plots` (`scripts/plot_error.py`) from the schematic
+sign-off run made before the drawing.
 
 The buffer tail keeps 345 mV above its saturation voltage at 1.08 V on the
 slow, cold corner, where the input pair runs at a gm/ID of 32 /V, in weak
@@ -81,7 +102,8 @@ The 200-sample mismatch record gives a sigma of 1.16 % of the output
 | Command | What it does |
 |---|---|
 | `make` | Builds `build/venv`, netlists the leaf cells and runs the vt0 bench at the typical corner, printing the output, the reference VT0 and the error |
-| `make check` | Runs the tests, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | Draws both leaves and the top cell into `build/gds` |
+| `make check` | Runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 Runs made outside CI are make targets whose results are committed under
 `runs/`:
@@ -98,6 +120,7 @@ Runs made outside CI are make targets whose results are committed under
 | `make adc-reconnect` | Recovery after a discharged 2 pF cap_cmim is switched onto out through a kit NMOS switch |
 | `make crossings` | The shortest benches at the range crossings: ss at 0 C and 1.08 V, ff at 85 C and 1.08 V, and passives against transistors |
 | `make plots` | The error plot from the last sign-off run |
+| `make layout-pictures` | The layout pictures in `doc/` |
 
 `python3 scripts/uicm_design.py balanced --fingers 2,6,12,58` gives the levels,
 loop factors and mismatch estimate of the core from its sizes, and
@@ -106,7 +129,8 @@ design review table and the design notes are in `doc/`.
 
 ## Tools
 
-The project needs ngspice, xschem, the IHP SG13G2 PDK under `PDK_ROOT`,
+The project needs ngspice, xschem, KLayout, Magic and netgen (both called by
+`signoff`), the IHP SG13G2 PDK under `PDK_ROOT`,
 Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`.
 `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is on the pending
@@ -114,21 +138,20 @@ list, `signoff/pending`. The Makefile builds `build/venv` from `requirements.txt
 `make` and `make check` work on a fresh clone; `.ci/run` installs the Debian
 packages it needs and calls `make check`.
 
-## Layout
+## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells `vt0_core` and `vt0_buffer` |
 | `spice/lacvt.spice` | Top level |
+| `layout/` | `draw.py`, which draws both leaves and the top cell from the kit's PCells, `arrays.py`, the device arrangement of every array, and `snapshot.py`, which makes the layout pictures |
 | `benches/` | ngspice benches of the sign-off rows |
 | `scripts/` | gm/ID reference extraction, bench figures, core design script, kit measurements, mismatch budget, recorded-run scripts |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | Unit tests, test cases and planted faults |
-| `doc/` | Error budget, design review table and design notes |
+| `doc/` | Layout guide, error budget, design review table and design notes |
 | `runs/` | Recorded runs made outside CI, and `runs/records.toml`, the configuration they use |
 
-No layout is drawn yet. When it is, `layout/draw.py` must place and route both
-leaves in a `lacvt` top cell, which gets DRC and LVS against
-`spice/lacvt.spice`, and the rows that ask for the extracted layout must run
-on that cell's extraction, so that the wiring between the leaves (vt0, vbp,
-the out to inn tie and the supplies) is part of what is signed off.
+`make layout` writes `build/gds/vt0_core.gds`, `build/gds/vt0_buffer.gds` and
+`build/gds/lacvt.gds`; the GDS is never committed. `doc/layout.rst` gives the
+floorplan, the arrangement of every matched array and the cell areas.
