@@ -36,8 +36,9 @@ buffers vt0 into the load.
 
 ## Results
 
-Every row is from one `make check` run, which runs `signoff run` on each
-configuration in `signoff/`. Corners: tt at 1.2 V and 27 C, ss_cold at 1.08 V
+Every row is from the `make check` that `.ci/run` made on a clean clone of the
+commit that drew the layout (14 min 20 s on 8 cores); it runs `signoff run` on
+each configuration in `signoff/`. Corners: tt at 1.2 V and 27 C, ss_cold at 1.08 V
 and 0 C, ff_hot at 1.32 V and 85 C, with the temperature, supply, ramp and
 load points each row names. The Source column says what was simulated:
 "extracted top" is the Magic extraction of the drawn `lacvt` cell
@@ -55,7 +56,7 @@ settling) are judged on both extractions; the table gives the top cell's.
 | Output minus reference VT0, without mismatch | -2 to 2 % | -0.672 % | ff_hot 85 C 1.08 V | -0.672 to 0.410 % | extracted top | met |
 | Same, stretch | -1 to 1 % | -0.672 % | ff_hot 85 C 1.08 V | | extracted top | met |
 | Mismatch sigma over mean, 30 samples | at most 1.5 % | 1.08 % | tt | | extracted leaves | met |
-| Line sensitivity, 1.08 to 1.32 V | at most 10 mV/V | 0.719 mV/V | ff_hot | 0.062 to 0.719 | extracted top | met |
+| Line sensitivity, 1.08 to 1.32 V | at most 10 mV/V | 0.719 mV/V | ff_hot | 0.063 to 0.719 | extracted top | met |
 | Supply rejection at 1 kHz | at most -30 dB | -54.2 dB | ss_cold | -63.7 to -54.2 | extracted top | met |
 | Supply rejection at 100 kHz, stretch | at most -25 dB | -43.4 dB | ff_hot | -43.8 to -43.4 | extracted leaves | met |
 | Supply power, 1.2 V and 27 C | at most 3 uW | 2.18 uW | tt | | extracted leaves | met |
