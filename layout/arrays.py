@@ -59,15 +59,11 @@ def framed(units, kind="nmos", net="vss"):
     return [dummy(kind, first[2], first[3], net), *units, dummy(kind, last[2], last[3], net)]
 
 
-def stack(prefix, gate, top, bottom, inner, w, fingers):
-    """Four series devices of a stack, named a to d or 1 to 4, each of parallel fingers."""
+def stack(prefix, suffixes, gate, top, bottom, inner, w, fingers):
+    """Series devices of a stack, top first, one suffix each, each of parallel fingers."""
     nodes = [top, *inner, bottom]
-    return [[nmos(f"{prefix}{index}", w, 20, nodes[position], gate, nodes[position + 1]) for _ in range(fingers)]
-            for position, index in enumerate(prefix_names(prefix))]
-
-
-def prefix_names(prefix):
-    return ["a", "b", "c", "d"] if prefix.startswith("Dn") else ["1", "2", "3", "4"]
+    return [[nmos(f"{prefix}{suffix}", w, 20, nodes[position], gate, nodes[position + 1]) for _ in range(fingers)]
+            for position, suffix in enumerate(suffixes)]
 
 
 def abba(first, second):
@@ -95,10 +91,10 @@ def cell2_row(m3_slots, trim_slot=None):
     return row("n", "vss", framed(units))
 
 
-amplifier_a = stack("Ma", "ncl1", "nma", "vss", ["nsa1", "nsa2", "nsa3"], 6, 4)
-amplifier_b = stack("Mb", "ncl2", "nmb", "vss", ["nsb1", "nsb2", "nsb3"], 6, 4)
-diodes_1 = stack("Dn1", "ncl1", "ncl1", "vss", ["nda1", "nda2", "nda3"], 4, 4)
-diodes_2 = stack("Dn2", "ncl2", "ncl2", "vss", ["ndb1", "ndb2", "ndb3"], 4, 4)
+amplifier_a = stack("Ma", "1234", "ncl1", "nma", "vss", ["nsa1", "nsa2", "nsa3"], 6, 4)
+amplifier_b = stack("Mb", "1234", "ncl2", "nmb", "vss", ["nsb1", "nsb2", "nsb3"], 6, 4)
+diodes_1 = stack("Dn1", "abcd", "ncl1", "ncl1", "vss", ["nda1", "nda2", "nda3"], 4, 4)
+diodes_2 = stack("Dn2", "abcd", "ncl2", "ncl2", "vss", ["ndb1", "ndb2", "ndb3"], 4, 4)
 
 
 def mirror_pair(name, drain, gate="vbp"):

@@ -88,14 +88,13 @@ class Block:
     def __init__(self, layout, plan):
         self.plan = plan
         self.draw = Drawing(layout, plan["name"])
-        self.tracks = {}    # net -> list of (y, x_max)
+        self.tracks = {}    # net -> {track y: farthest stub x}
         self.trunk_x = {}
         nets = plan["trunks"]
         for index, net in enumerate(nets):
             self.trunk_x[net] = 1.0 + index * TRACK_PITCH
         self.x0 = 1.0 + len(nets) * TRACK_PITCH + TRUNK_CLEARANCE
         self.y = 0.0
-        self.width = self.x0
         self.well_top = None
 
     def channel(self, stubs):
@@ -109,7 +108,8 @@ class Block:
             self.draw.box(metal, x - STUB_WIDTH / 2, min(y, y_from) - 0.2, x + STUB_WIDTH / 2, max(y, y_from) + 0.2)
             # M2 stubs drop onto M3 with via2; M4 stubs from the capacitors with via3
             self.draw.via(2 if lower == 1 else 3, x, y)
-            self.tracks.setdefault(net, []).append((y, x))
+            reach = self.tracks.setdefault(net, {})
+            reach[y] = max(reach.get(y, x), x)
         self.y = base + len(slots) * TRACK_PITCH + MARGIN
         return track_y
 
@@ -143,7 +143,6 @@ class Block:
                 draw.via(1, strip, pad_y)
                 sd_stubs.append((net, strip, pad_y, 1))
         x_end = slots[-1] + units[-1][3] + 0.68
-        self.width = max(self.width, x_end)
 
         # Tie along the row, in the row's own well
         tie_y0 = y0 + height + TIE_OFFSET
@@ -205,13 +204,12 @@ class Block:
         if self.well_top is not None:
             draw.box("nwell", self.x0 - 1.0, self.well_top - 0.5, end, channel_y + MARGIN + channel_nets * TRACK_PITCH + 0.5)
         self.y = plate_y + max(size for _, _, size, _, _ in placed) + 1.0
-        self.width = max(self.width, end)
 
     def trunks(self):
         draw = self.draw
         top = self.y + 1.0
         for net, x in self.trunk_x.items():
-            ys = [y for y, _ in self.tracks.get(net, [])]
+            ys = list(self.tracks.get(net, {}))
             if not ys:
                 raise SystemExit(f"{self.plan['name']}: net {net} has a trunk but no track")
             # Ports run on to the edge that the level above reaches them from
@@ -220,7 +218,7 @@ class Block:
             y0 = 0.0 if port and below else min(ys) - 0.5
             y1 = top if port and not below else max(ys) + 0.5
             draw.box("metal4", x - TRACK_WIDTH / 2, y0, x + TRACK_WIDTH / 2, y1)
-            for y, x_far in self.tracks[net]:
+            for y, x_far in self.tracks[net].items():
                 draw.box("metal3", x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, x_far + 0.2, y + TRACK_WIDTH / 2)
                 draw.via(3, x, y)
             if port:
