@@ -217,6 +217,29 @@ channel the nd2 track ran next to the vdd track. Every channel now puts vdd at
 the bottom with vss or an empty track beside it, which left 17 fF and gave
 -43.5 dB at tt.
 
+Drawing faults caught by DRC and LVS
+------------------------------------
+
+The first runs of ``signoff run --only drc,lvs`` on the drawn leaves found
+four faults of the drawing script, each mended in the script:
+
+- The tie's via sat on the first dummy's source strip, and the two Via2 cuts
+  overlapped into one that was not square (V2.a). The tie now joins its track
+  at the middle of the first gate, where no source or drain stub runs.
+- The capacitor tabs had two Via4 cuts with a Metal4 pad each, and the stub
+  did not reach the pads (M4.b, M4.d), so LVS found every plate open. A Metal4
+  bar now joins both pads to the stub.
+- The buffer mirror was drawn as two fingers of MB3 and MB4, each 3 um wide,
+  against one 3 um device each in the schematic. Each is now one finger.
+- Cb as one 115 um plate breaks the largest MIM device the kit allows
+  (5625 um^2), so it is three plates of 66.4 um in the schematic and the
+  drawing.
+
+The planted faults then failed to build when signoff built two fault copies
+at once, because the kit's PCell library writes and deletes its preprocessed
+modules under one name in the temporary folder. ``make layout`` now gives
+each checkout its own folder under ``build/tmp``.
+
 First circuit (unbalanced core)
 -------------------------------
 

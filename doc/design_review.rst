@@ -126,8 +126,11 @@ and the item is listed in ``signoff/pending``.
      - The layout script places and routes both leaves in a ``lacvt`` top
        cell, which gets DRC and LVS against ``spice/lacvt.spice``, and the
        extracted rows run on its netlist.
-     - Not built yet: no layout exists.
-     - open
+     - ``signoff/lacvt_top.toml`` passes DRC and LVS of the drawn top cell
+       against ``spice/lacvt.spice`` and both leaves' netlists, and runs the
+       error, line sensitivity, supply rejection and settling rows on its
+       extraction at every corner (``make check``).
+     - covered
    * - R11
      - The buffer's static error was taken as -Vin/(1+A0), -1.4 % to -2.9 %
        at ff and 85 C. For a five-transistor follower it is

@@ -89,14 +89,16 @@ is only known to about 13 %.
 The plot is made by `make plots` (`scripts/plot_error.py`) from the schematic
 sign-off run made before the drawing.
 
-The buffer tail keeps 345 mV above its saturation voltage at 1.08 V on the
-slow, cold corner, where the input pair runs at a gm/ID of 32 /V, in weak
+The figures of this paragraph are from the schematic. The buffer tail keeps
+345 mV above its saturation voltage at 1.08 V on the slow, cold corner
+(`signoff/lacvt_schematic.toml`), where the input pair runs at a gm/ID of 32 /V, in weak
 inversion. When the ADC switches a discharged 2 pF capacitor onto out, the
 output is back within 1 % of its final value after 1.7 us at tt, 2.1 us at
 ss_cold and 1.4 us at ff_hot (`make adc-reconnect`, `runs/adc_reconnect.txt`).
 The 200-sample mismatch record gives a sigma of 1.16 % of the output
 (`make mismatch-200`), and the range crossings meet every row they run
-(`make crossings`).
+(`make crossings`). These records were made before the drawing and were not
+run again on the extracted layout.
 
 ## Use
 
