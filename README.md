@@ -104,7 +104,7 @@ run again on the extracted layout.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds `build/venv`, netlists the leaf cells and runs the vt0 bench at the typical corner, printing the output, the reference VT0 and the error |
+| `make` | Builds `build/venv`, netlists and draws the leaf cells and runs the vt0 bench on their extractions at the typical corner, printing the output, the reference VT0 and the error |
 | `make layout` | Draws both leaves and the top cell into `build/gds` |
 | `make check` | Runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
