@@ -14,7 +14,7 @@ CELLS := vt0_core vt0_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv netlist layout layout-pictures vt0 test check pending kit loop-factor plots clean
+.PHONY: all venv netlist layout layout-pictures model vt0 test check pending kit loop-factor plots clean
 
 all: vt0
 
@@ -38,6 +38,15 @@ layout-pictures: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/snapshot.py -rd gds=build/gds -rd out=doc \
 	  -rd lyp=$(KLAYOUT_PATH)/tech/sg13g2.lyp
 
+# Behavioural model for ngspice
+MODEL := build/model/lacvt.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/lacvt.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
@@ -53,13 +62,13 @@ build/netlist/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-vt0: netlist layout venv
+vt0: netlist layout model venv
 	signoff sim signoff/lacvt.toml vt0 --corner tt --samples 0 --at temp=27 --at vdd=1.2 --at ramp=10u
 
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: netlist layout venv test
+check: netlist layout model venv test
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
