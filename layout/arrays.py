@@ -80,7 +80,7 @@ D1 = nmos("D1", 6, 20, "vt0", "vt0", "vss")
 D2 = nmos("D2", 6, 20, "vg2", "vg2", "vss")
 M3 = nmos("M3", 6, 20, "vx2", "vg2", "vss")
 M4 = nmos("M4", 6, 20, "t4", "vg2", "vx2")
-M4T = nmos("M4t", 3, 20, "t4", "vg2", "vx2")
+M4T = nmos("M4t", 4.5, 20, "t4", "vg2", "vx2")
 MC1 = nmos("Mc1", 6, 20, "ncl1", "ncl1", "vx1")
 MC2 = nmos("Mc2", 6, 20, "ncl2", "ncl1", "vx2")
 

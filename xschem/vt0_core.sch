@@ -107,7 +107,7 @@ C {lab_pin.sym} 660 -900 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {deep weak inversion, about if = 0.045; one finger moves the output by about 2 mV} 600 -850 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -900 0 0 {name=M4t
 l=20u
-w=3u
+w=4.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -117,7 +117,7 @@ C {lab_pin.sym} 960 -930 0 1 {name=l29 sig_type=std_logic lab=t4}
 C {lab_pin.sym} 920 -900 0 0 {name=l30 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 960 -870 0 1 {name=l31 sig_type=std_logic lab=vx2}
 C {lab_pin.sym} 960 -900 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {trim finger, about 0.4 of a unit finger, centres the error from 0 to 85 C} 900 -850 0 0 0.22 0.22 {}
+T {trim finger of 0.75 unit, holds the relative error flat within 0.4 % from 0 to 85 C at tt} 900 -850 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -900 0 0 {name=K4
 l=4u
 w=1u
