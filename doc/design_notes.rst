@@ -240,6 +240,59 @@ at once, because the kit's PCell library writes and deletes its preprocessed
 modules under one name in the temporary folder. ``make layout`` now gives
 each checkout its own folder under ``build/tmp``.
 
+Model error at the hot end
+--------------------------
+
+The model row holds the Verilog-A model within 0.5 % of the transistors from
+0 to 85 C at tt. The model takes VT0(T) from the reference device and only e,
+S and Vos from the circuit at 27 C, so any change of the circuit's relative
+error with temperature is a model error. With the 3 um trim finger of M4,
+chosen for the least error row figure over the three corners, the relative
+error at tt fell from +0.15 % at 27 C to -0.36 % at 85 C, and the model missed.
+The fall comes mostly from n, which sits further below its weak-inversion
+value at the hot end (see the error budget). The trim finger sets the PTAT
+part of the output, so it tilts the relative error against temperature.
+
+Attempts, each judged by the model bench at tt on the extracted leaves
+(``signoff sim signoff/lacvt.toml model --corner tt``), with the error row at
+its two corner ends from the vt0 bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model error, worst
+     - Error row, ss_cold 0 C and ff_hot 85 C at 1.08 V
+     - Result
+   * - 1: M4t 3 um, as drawn (at de80645)
+     - 0.554 % at 85 C, 1.08 V
+     - +0.39 % and -0.67 % (``make check`` of the drawing)
+     - missed
+   * - 2: M4t 4.5 um (at f857317)
+     - 0.400 % at 85 C, 1.08 V
+     - +0.66 % and -0.12 %
+     - met, with the error row and its 1 % stretch row still met
+   * - scratch: M4t 6 um
+     - 0.226 % at 85 C, 1.08 V
+     - not run; +0.95 % at tt 27 C
+     - rejected, because the 1 % stretch row would have no margin at ss_cold
+
+The trim is now 0.75 of a unit finger. It moves the error row towards
+positive values, and its worst magnitude stays near 0.7 %.
+
+Core block loaded by the buffer
+-------------------------------
+
+The model bench first took e from the core alone, loaded by a capacitor in
+place of the buffer input. The model was then 0.17 % above the transistors at
+27 C, where it should agree exactly. The core's vt0 was 0.37 mV higher alone
+than inside lacvt, because the gate leakage of the buffer tail MB5 (0.32 nA on
+vbp at 27 C, read from the bias source of a buffer operating point) loads the
+amplifier output, and the core loop turns that current into a shift of its
+output. Fix: the bench runs the core with the buffer as its load, and the
+buffer alone, biased at the core's vt0 and vbp, gives Vos. The model now
+agrees within 0.01 % at 27 C.
+
 First circuit (unbalanced core)
 -------------------------------
 

@@ -93,8 +93,10 @@ The run above is made on two fingers of the unit, the size of M1 and of the
 reference device. Because the error is close to PTAT on every corner (-0.8 mV
 at 0 C, -1.3 mV at 27 C, -2.7 to -3.0 mV at 85 C), the cell 2 ratio, which sets
 a PTAT term, cancels most of it: M4 has 57 unit fingers and a trim finger of
-3 um, chosen for the least error from 0 to 85 C on the three corners. What the
-trim leaves is part of the total below.
+4.5 um. The trim was first 3 um, chosen for the least error from 0 to 85 C on
+the three corners, and was widened so that the relative error at tt stays
+flat enough for the model row (design notes, "Model error at the hot end").
+What the trim leaves is part of the total below.
 
 Loop factors
 ------------

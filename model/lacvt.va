@@ -8,21 +8,23 @@ module lacvt(vdd, vss, out);
     electrical vdd, vss, out;
     electrical settled;
 
+    // Defaults are the model bench's fit at tt (extracted leaves)
+
     // VT0 of the gm/ID reference device at tnom, and its temperature law
-    parameter real vt0_nom = 0.2014 from (0:inf);
-    parameter real kt = -0.66e-3;
-    parameter real kt2 = 0.0;
+    parameter real vt0_nom = 0.20138 from (0:inf);
+    parameter real kt = -612.7e-6;
+    parameter real kt2 = -0.854e-6;
     parameter real tnom = 27.0;
 
     // Circuit terms at 27 C: relative error, supply slope and offset
-    parameter real e = 0.0 from (-1:inf);
-    parameter real s = 0.0;
-    parameter real vos = 0.0;
+    parameter real e = 3.0e-3 from (-1:inf);
+    parameter real s = 62.6e-6;
+    parameter real vos = 0.414e-3;
     parameter real vdd_nom = 1.2 from (0:inf);
 
-    // Settling pole and supply current
-    parameter real tau = 10e-6 from (0:inf);
-    parameter real idd = 1.8e-6 from [0:inf);
+    // Buffer loop unity crossing into 2 pF at tt is 425 kHz, so tau = 1/(2 pi 425 kHz)
+    parameter real tau = 0.374e-6 from (0:inf);
+    parameter real idd = 1.842e-6 from [0:inf);
 
     real dt, vt0, target;
 
