@@ -78,12 +78,17 @@ def main(argv=None):
 
     print(f"mismatch_record: {args.bench}.{args.figure} over {args.samples} samples in {args.folder}", flush=True)
     try:
-        found = summary(collect(args.folder, args.bench, args.figure, args.samples))
+        values = collect(args.folder, args.bench, args.figure, args.samples)
+        found = summary(values)
     except RecordError as error:
         print(f"mismatch_record: {error}", file=sys.stderr)
         return 1
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+
+    # Every sample, in sample order, for the histogram
+    for sample in sorted(values):
+        print(f"sample {sample} = {values[sample]:.6g}")
     return 0
 
 

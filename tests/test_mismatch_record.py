@@ -72,6 +72,19 @@ def test_cli_prints_the_spread(tmp_path):
     assert int(printed["largest_deviation_sample"]) == 4
 
 
+def test_cli_prints_every_sample_in_order(tmp_path):
+    values = [100.0, 103.0, 99.0, 106.0, 101.5, 98.25, 102.0, 100.5, 97.0, 104.125, 99.5]
+    print(f"{len(values)} samples, so that sample 10 sorts after sample 9")
+    done = run_cli(write_samples(tmp_path, values), len(values))
+    assert done.returncode == 0, done.stderr
+    samples = [line for line in done.stdout.splitlines() if line.startswith("sample ")]
+    assert samples == [f"sample {k} = {v:g}" for k, v in enumerate(values, start=1)]
+
+    # The samples come after the summary, which ends with the largest deviation
+    lines = done.stdout.splitlines()
+    assert lines.index(samples[0]) > lines.index(next(line for line in lines if line.startswith("largest_deviation_sample")))
+
+
 def test_cli_fails_on_garbled_and_absent_runs(tmp_path):
     write_samples(tmp_path, [100.0, 102.0])
     (tmp_path / "spec" / "vt0" / f"{POINT}_sample_1" / "post.log").write_text("output_mv = 1O0.0\n")
