@@ -94,8 +94,11 @@ and the item is listed in ``signoff/pending``.
      - medium
      - VT0(T) and KT come from the gm/ID reference device, and only e, S and
        Vos from the circuit at 27 C.
-     - The self-cascode fault's own signoff run.
-     - open
+     - The fault ``self_cascode_units`` in ``signoff/lacvt.toml`` draws M4
+       one unit finger short. The model bench then gives 0.975 % at 85 C and
+       1.08 V against 0.400 % on the clean circuit, and the fault fails
+       spec:model (CI run of fe3fdf3).
+     - covered
    * - R8
      - The buffer had no bias port, so its tail gate would float.
      - medium

@@ -173,7 +173,7 @@ point, and ``signoff run signoff/lacvt.toml`` made the figures below.
      - 0.19 mV (0.81 mV/V, line bench at ff_hot); over its allocation
    * - Total systematic
      - 2.5 mV
-     - -0.72 mV at 1.32 V and -0.93 mV at 1.08 V (-0.52 % and -0.67 %); met
+     - -0.72 mV at 1.32 V and -0.93 mV at 1.08 V (-0.52 % and -0.67 %) with the 3 um trim finger; with the 4.5 um finger 0.00 mV and -0.16 mV (+0.00 % and -0.12 %, extracted top cell, CI run of fe3fdf3); met
 
 Mismatch
 --------
@@ -181,10 +181,11 @@ Mismatch
 VT steps on every device give the sigma below (``make mismatch-budget``),
 which adds the terms as independent draws with AVT of 3.9 mV um (NMOS) and
 2.2 mV um (PMOS): 2.17 mV, 1.08 % of the output. The 30 fixed-seed samples of
-the mismatch row give 1.19 % (``signoff run``). The 200 samples of
-``make mismatch-200`` give 2.34 mV, 1.16 %, with the largest deviation
--6.1 mV (-3.0 %, 2.6 sigma) in sample 130 (``runs/mismatch_200.txt``). The
-limit is 1.5 % and the target 1.0 %, which both miss. Note that every added
+the mismatch row give 1.19 % on the schematic and 1.07 % on the extracted
+leaves (CI run of fe3fdf3). The 200 samples of ``make mismatch-200`` on the
+extracted leaves give 2.02 mV, 0.997 %, with the largest deviation -6.45 mV
+(-3.2 %, 3.2 sigma) in sample 151 (``runs/mismatch_200.txt``, circuit at
+f857317). The limit is 1.5 % and the target 1.0 %, which both meet. Note that every added
 instance changes the draws of the others: the same seeds gave 0.83 % over 30
 samples before the trim finger of M4 was added.
 
@@ -197,9 +198,10 @@ cut if more margin is needed.
 Systematic error over corners
 -----------------------------
 
-Errors of the vt0 bench at every corner and temperature of the error row
-(``signoff run signoff/lacvt.toml``, schematic). Each cell gives the figure at
-1.08 V and at 1.32 V.
+Errors of the vt0 bench at every corner and temperature of the error row on
+the extracted top cell (``signoff run signoff/lacvt_top.toml`` in the CI run
+of fe3fdf3, trim finger of 4.5 um). Each cell gives the figure at 1.08 V and
+at 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -209,20 +211,22 @@ Errors of the vt0 bench at every corner and temperature of the error row
      - 27 C
      - 85 C
    * - tt
-     - +0.25 %, +0.25 %
-     - +0.15 %, +0.16 %
-     - -0.36 %, -0.32 %
+     - +0.54 %, +0.55 %
+     - +0.50 %, +0.51 %
+     - +0.15 %, +0.18 %
    * - ss_cold
-     - +0.39 %, +0.41 %
-     - +0.34 %, +0.37 %
-     - -0.08 %, -0.03 %
+     - +0.66 %, +0.68 %
+     - +0.66 %, +0.69 %
+     - +0.37 %, +0.42 %
    * - ff_hot
-     - -0.06 %, -0.04 %
-     - -0.29 %, -0.27 %
-     - -0.67 %, -0.52 %
+     - +0.27 %, +0.28 %
+     - +0.10 %, +0.12 %
+     - -0.12 %, +0.00 %
 
-The error falls by about 0.6 % to 0.8 % from 0 C to 85 C on every corner, the
-curvature that the PTAT trim cannot remove. The supply changes it by less
+The error falls by about 0.3 % to 0.4 % from 0 C to 85 C on every corner, the
+curvature that the PTAT trim cannot remove. With the first trim finger of
+3 um, chosen for the least error row figure, the schematic run gave -0.67 %
+to +0.41 % and a fall of 0.6 % to 0.8 %. The supply changes the error by less
 than 0.15 %.
 
 Recorded runs

@@ -36,69 +36,70 @@ buffers vt0 into the load.
 
 ## Results
 
-Every row is from the `make check` that `.ci/run` made on a clean clone of the
-commit that drew the layout (14 min 20 s on 8 cores); it runs `signoff run` on
-each configuration in `signoff/`. Corners: tt at 1.2 V and 27 C, ss_cold at 1.08 V
-and 0 C, ff_hot at 1.32 V and 85 C, with the temperature, supply, ramp and
-load points each row names. The Source column says what was simulated:
-"extracted top" is the Magic extraction of the drawn `lacvt` cell
-(`signoff/lacvt_top.toml`), "extracted leaves" the extractions of the drawn
-`vt0_core` and `vt0_buffer` joined by `spice/lacvt.spice`
-(`signoff/lacvt.toml`), and "schematic" the xschem netlists
+The datasheet, `doc/datasheet.rst`, is the user guide: ports, use, the
+electrical characteristics with their sources and runs, the curves, the
+Verilog-A model and the layout.
+
+Every row below is from the `make check` that `.ci/run` made on a clean clone
+of fe3fdf3 (14 min 44 s on 8 cores, every configuration SIGNOFF PASS); it runs
+`signoff run` on each configuration in `signoff/`. Corners: tt at 1.2 V and
+27 C, ss_cold at 1.08 V and 0 C, ff_hot at 1.32 V and 85 C, with the
+temperature, supply, ramp and load points each row names. The Source column
+says what was simulated: "extracted top" is the Magic extraction of the drawn
+`lacvt` cell (`signoff/lacvt_top.toml`), "extracted leaves" the extractions of
+the drawn `vt0_core` and `vt0_buffer` joined by `spice/lacvt.spice`
+(`signoff/lacvt.toml`), "schematic" the xschem netlists
 (`signoff/lacvt_schematic.toml`, for the rows that read device currents,
-which an extracted netlist cannot give). The specification's rows on
+which an extracted netlist cannot give), and "model" the Verilog-A model
+`model/lacvt.va` against the extracted leaves. The specification's rows on
 extracted layout (error, line sensitivity, supply rejection at 1 kHz,
 settling) are judged on both extractions; the table gives the top cell's.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
-| Output minus reference VT0, tt alone | -2 to 2 % | 0.157 % | tt | | extracted leaves | met |
-| Output minus reference VT0, without mismatch | -2 to 2 % | -0.672 % | ff_hot 85 C 1.08 V | -0.672 to 0.410 % | extracted top | met |
-| Same, stretch | -1 to 1 % | -0.672 % | ff_hot 85 C 1.08 V | | extracted top | met |
-| Mismatch sigma over mean, 30 samples | at most 1.5 % | 1.08 % | tt | | extracted leaves | met |
-| Line sensitivity, 1.08 to 1.32 V | at most 10 mV/V | 0.719 mV/V | ff_hot | 0.063 to 0.719 | extracted top | met |
-| Supply rejection at 1 kHz | at most -30 dB | -54.2 dB | ss_cold | -63.7 to -54.2 | extracted top | met |
+| Output minus reference VT0, tt alone | -2 to 2 % | 0.506 % | tt | | extracted leaves | met |
+| Output minus reference VT0, without mismatch | -2 to 2 % | 0.691 % | ss_cold 27 C 1.32 V | -0.118 to 0.691 % | extracted top | met |
+| Same, stretch | -1 to 1 % | 0.691 % | ss_cold 27 C 1.32 V | | extracted top | met |
+| Mismatch sigma over mean, 30 samples | at most 1.5 % | 1.07 % | tt | | extracted leaves | met |
+| Line sensitivity, 1.08 to 1.32 V | at most 10 mV/V | 0.704 mV/V | ff_hot | 0.064 to 0.704 | extracted top | met |
+| Supply rejection at 1 kHz | at most -30 dB | -53.4 dB | ss_cold | -63.9 to -53.4 | extracted top | met |
 | Supply rejection at 100 kHz, stretch | at most -25 dB | -43.4 dB | ff_hot | -43.8 to -43.4 | extracted leaves | met |
-| Supply power, 1.2 V and 27 C | at most 3 uW | 2.18 uW | tt | | extracted leaves | met |
+| Supply power, 1.2 V and 27 C | at most 3 uW | 2.21 uW | tt | | extracted leaves | met |
 | Settling 5 ms after a 10 us ramp | at most 1 % | 0 % | every corner | | extracted top | met |
-| Buffer phase margin into 2 pF | at least 55 deg | 84.5 deg | tt | 84.5 to 85.4 | extracted leaves | met |
-| Core loop phase margin | at least 45 deg | 68.3 deg | tt | 68.3 to 75.8 | extracted leaves | met |
-| Verilog-A model against the transistors | at most 0.5 % | | | | model | not built (pending) |
-| Buffer phase margin at 50 fF (project) | at least 45 deg | 67.7 deg | ss_cold | 67.7 to 71.8 | extracted leaves | met |
-| Settling after 1 ms and 10 ms ramps (project) | at most 1 % | 0.00007 % | ff_hot 10 ms | | extracted leaves | met |
+| Buffer phase margin into 2 pF | at least 55 deg | 84.4 deg | tt | 84.4 to 85.3 | extracted leaves | met |
+| Core loop phase margin | at least 45 deg | 68.2 deg | tt | 68.2 to 75.6 | extracted leaves | met |
+| Verilog-A model against the transistors, 0 to 85 C | at most 0.5 % | 0.400 % | tt 85 C 1.08 V | | model | met |
+| Buffer phase margin at 50 fF (project) | at least 45 deg | 67.7 deg | ss_cold | 67.7 to 71.7 | extracted leaves | met |
+| Settling after 1 ms and 10 ms ramps (project) | at most 1 % | 0 % | every corner | | extracted leaves | met |
 | Settling after a 100 us dip to 0.6 V (project) | at most 1 % | 0 % | every corner | | extracted leaves | met |
-| Smallest branch current (project) | at least 100 nA | 117.3 nA | ff_hot 85 C | 117.3 to 138.9 | schematic | met |
-| Buffer tail headroom at 1.08 V (project) | at least 100 mV | 345 mV | ss_cold | 345 to 585 | schematic | met |
-| Core alone, vt0 minus reference (project) | -2 to 2 % | -0.377 % | tt 85 C 1.08 V | -0.377 to 0.291 % | extracted core | met |
+| Smallest branch current (project) | at least 100 nA | 119.4 nA | ff_hot 85 C | 119.4 to 141.0 | schematic | met |
+| Buffer tail headroom at 1.08 V (project) | at least 100 mV | 343 mV | ss_cold | 343 to 583 | schematic | met |
+| Core alone, vt0 minus reference (project) | -2 to 2 % | 0.563 % | ss_cold 0 C 1.32 V | 0.124 to 0.563 % | extracted core | met |
 | Buffer alone, phase margin into 2 pF (project) | at least 55 deg | 83.2 deg | ff_hot | 83.2 to 84.2 | extracted buffer | met |
 
-The schematic figures of the same rows, before the drawing, were: error -0.667
-to +0.410 %, mismatch 1.19 %, line sensitivity 0.84 mV/V, supply rejection
--65.6 to -54.3 dB at 1 kHz and -47.2 dB at 100 kHz, buffer margin 84.8 deg and
-core margin 70.1 deg. In the first drawing the supply rejection at 1 kHz and at
-100 kHz moved by more than a quarter of their margins, through the vbp wiring
-and a vdd track beside nd2. Both were mended in the drawing (design notes,
-"Supply rejection lost to the bottom plate of Cb"), and no row now moves by
-more than a quarter of its margin. The mismatch
-figure is a different draw of 30 samples from the schematic's, because the
-extracted netlist numbers its devices otherwise, and a sigma from 30 samples
-is only known to about 13 %.
+The planted faults fail their rows in the same run: one M2 finger missing
+fails function_tt (13.3 %), the start-up capacitor on the wrong node fails
+settling (no live output at ss_cold), M4 one unit finger short fails the
+model row (0.975 % at 85 C), and the buffer pair's well tied to vdd fails lvs.
 
-![Error against temperature](doc/error_vs_temperature.png)
+The M4 trim finger was widened from 3 um to 4.5 um for the model row, which
+tilts the error row towards positive values (design notes, "Model error at
+the hot end"). Before that change the error row ran from -0.672 % to
++0.410 % and the model missed with 0.554 %.
 
-The plot is made by `make plots` (`scripts/plot_error.py`) from the schematic
-sign-off run made before the drawing.
+![Error against temperature](doc/datasheet_error.png)
 
-The figures of this paragraph are from the schematic. The buffer tail keeps
-345 mV above its saturation voltage at 1.08 V on the slow, cold corner
-(`signoff/lacvt_schematic.toml`), where the input pair runs at a gm/ID of 32 /V, in weak
-inversion. When the ADC switches a discharged 2 pF capacitor onto out, the
-output is back within 1 % of its final value after 1.7 us at tt, 2.1 us at
-ss_cold and 1.4 us at ff_hot (`make adc-reconnect`, `runs/adc_reconnect.txt`).
-The 200-sample mismatch record gives a sigma of 1.16 % of the output
-(`make mismatch-200`), and the range crossings meet every row they run
-(`make crossings`). These records were made before the drawing and were not
-run again on the extracted layout.
+`make plots` draws this plot and the other datasheet curves
+(`scripts/datasheet_plots.py`) from the last `make check`, from
+`make datasheet-runs` and from the mismatch record.
+
+The 200-sample mismatch record gives a sigma of 1.00 % of the output on the
+extracted leaves (`make mismatch-200`, circuit at f857317). When the ADC
+switches a discharged 2 pF capacitor onto out, the output is back within 1 %
+of its final value after 1.7 us at tt, 2.1 us at ss_cold and 1.4 us at ff_hot
+(`make adc-reconnect`, schematic, circuit at f857317). The records of the
+range crossings, loop steps and dip depths were made on the schematic before
+the drawing and the present trim, and were not run again.
 
 ## Use
 
@@ -107,6 +108,7 @@ run again on the extracted layout.
 | `make` | Builds `build/venv`, netlists and draws the leaf cells and runs the vt0 bench on their extractions at the typical corner, printing the output, the reference VT0 and the error |
 | `make layout` | Draws both leaves and the top cell into `build/gds` |
 | `make check` | Runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make model` | Compiles the Verilog-A model with OpenVAF into `build/model/lacvt.osdi` |
 
 Runs made outside CI are make targets whose results are committed under
 `runs/`:
@@ -122,7 +124,8 @@ Runs made outside CI are make targets whose results are committed under
 | `make dip-depths` | Restart after supply dips to 0.3 to 0.7 V for 100 us and 1 ms at ss_cold and ff_hot |
 | `make adc-reconnect` | Recovery after a discharged 2 pF cap_cmim is switched onto out through a kit NMOS switch |
 | `make crossings` | The shortest benches at the range crossings: ss at 0 C and 1.08 V, ff at 85 C and 1.08 V, and passives against transistors |
-| `make plots` | The error plot from the last sign-off run |
+| `make datasheet-runs` | Supply sweep, supply rejection sweep and start-up waveforms on the extracted leaves at three corners (`runs/datasheet.toml`), into `build/datasheet` |
+| `make plots` | The datasheet plots in `doc/` from the last `make check`, the datasheet runs and the mismatch record |
 | `make layout-pictures` | The layout pictures in `doc/` |
 
 `python3 scripts/uicm_design.py balanced --fingers 2,6,12,58` gives the levels,
@@ -132,8 +135,8 @@ design review table and the design notes are in `doc/`.
 
 ## Tools
 
-The project needs ngspice, xschem, KLayout, Magic and netgen (both called by
-`signoff`), the IHP SG13G2 PDK under `PDK_ROOT`,
+The project needs ngspice, OpenVAF, xschem, KLayout, Magic and netgen (both
+called by `signoff`), the IHP SG13G2 PDK under `PDK_ROOT`,
 Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`.
 `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item is on the pending
@@ -147,12 +150,13 @@ packages it needs and calls `make check`.
 |---|---|
 | `xschem/` | Leaf cells `vt0_core` and `vt0_buffer` |
 | `spice/lacvt.spice` | Top level |
+| `model/lacvt.va` | Verilog-A model for OpenVAF |
 | `layout/` | `draw.py`, which draws both leaves and the top cell from the kit's PCells, `arrays.py`, the device arrangement of every array, and `snapshot.py`, which makes the layout pictures |
 | `benches/` | ngspice benches of the sign-off rows |
 | `scripts/` | gm/ID reference extraction, bench figures, core design script, kit measurements, mismatch budget, recorded-run scripts |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `tests/` | Unit tests, test cases and planted faults |
-| `doc/` | Layout guide, error budget, design review table and design notes |
+| `doc/` | Datasheet, layout guide, error budget, design review table and design notes |
 | `runs/` | Recorded runs made outside CI, and `runs/records.toml`, the configuration they use |
 
 `make layout` writes `build/gds/vt0_core.gds`, `build/gds/vt0_buffer.gds` and
