@@ -11,7 +11,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
-import gmid  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_DEVICE = ROOT / "benches" / "reference_device.spice"
@@ -143,38 +142,35 @@ def pwl(steps):
     return " ".join(f"{time:g}m {level:g}" for time, level in points)
 
 
-def plateau_measures(steps, signals):
-    lines = []
-    for index, (end, _) in enumerate(steps[1:], start=1):
-        if steps[index - 1][1] != steps[index][1]:
-            continue
-        start = end - WINDOW_MS
-        for name, signal in signals.items():
-            lines.append(f"meas tran raw_{name}_{index} avg {signal} from={start:g}m to={end:g}m")
-    return "\n".join(lines)
-
-
 def plateau_levels(steps):
     return {index: steps[index][1] for index in range(1, len(steps)) if steps[index - 1][1] == steps[index][1]}
 
 
+def plateau_measures(steps, signals):
+    lines = []
+    for index in plateau_levels(steps):
+        end = steps[index][0]
+        for name, signal in signals.items():
+            lines.append(f"meas tran raw_{name}_{index} avg {signal} from={end - WINDOW_MS:g}m to={end:g}m")
+    return "\n".join(lines)
+
+
 def reference_vt0(setup, temp_c):
-    name = f"reference_{temp_c:g}c"
-    log = run_deck(setup["dir"], name, header(setup, f"reference device at {temp_c:g} C", temp_c) + f"""
+    # Sweep each temperature in its own folder, where the benches' reader expects reference.txt
+    folder = setup["dir"] / f"reference_{temp_c:g}c"
+    log = run_deck(folder, "reference", header(setup, f"reference device at {temp_c:g} C", temp_c) + f"""
 .include {REFERENCE_DEVICE}
 .control
 option reltol=1e-6
 dc vgate -0.2 1.0 1m
 meas dc raw_reference_vds avg v(dref)
-wrdata {name}.txt i(vref)
+wrdata reference.txt i(vref)
 .endc
 .end
 """)
-    (vds,) = values_of(log, "raw_reference_vds")
     try:
-        gate, current = gmid.read_sweep(setup["dir"] / f"{name}.txt")
-        return gmid.extract(gate, current, temp_c, vds=vds).vt0
-    except gmid.SweepError as error:
+        return figures.reference_vt0(folder, figures.read_values(log), temp_c)
+    except figures.FigureError as error:
         raise ModelError(f"reference at {temp_c:g} C: {error}") from None
 
 
@@ -202,7 +198,7 @@ tran 1u {end:g}m 0 1u uic
         vt0, vbp, voltage, current = values_of(log, *(f"raw_{name}_{index}" for name in signals))
         if abs(current) < LIVE_CURRENT:
             raise ModelError(f"the monitor draws {abs(current) * 1e6:.3f} uA at {supply:g} V, so its bias is not live")
-        core[supply] = {"vt0": vt0, "vsg": voltage - vbp, "supply": voltage, "current": abs(current)}
+        core[supply] = {"vt0": vt0, "vsg": voltage - vbp, "current": abs(current)}
     return core
 
 
