@@ -127,16 +127,12 @@ def settle_time(time, out, final, band=BAND):
         raise FigureError("the record's time does not rise monotonically")
     if not final > 0:
         raise FigureError(f"the final output {final * 1e3:.3f} mV is not positive")
-    limit = band * final
-    deviation = np.abs(out - final)
-    outside = np.nonzero(deviation > limit)[0]
-    if len(outside) == 0:
+    settled = figures.band_exit(time, np.abs(out - final), band * final)
+    if settled is None:
         raise FigureError(f"out is within {band:.0%} of its final value from the start")
-    last = outside[-1]
-    if last == len(time) - 1:
+    if math.isinf(settled):
         raise FigureError(f"out is not within {band:.0%} of its final value at the end of the record")
-    fraction = (deviation[last] - limit) / (deviation[last] - deviation[last + 1])
-    return time[last] + fraction * (time[last + 1] - time[last])
+    return settled
 
 
 def run_figures(bench, folder, temp_c):

@@ -158,6 +158,21 @@ def settling(values):
     return abs(max(high - out, out - low) / out * 100.0)
 
 
+def band_exit(x, deviation, limit):
+    """Interpolated x where the deviation last falls within its limit.
+
+    None when it never leaves the band, and infinity when the record ends outside it.
+    """
+    outside = np.nonzero(deviation > limit)[0]
+    if len(outside) == 0:
+        return None
+    last = outside[-1]
+    if last == len(x) - 1:
+        return math.inf
+    fraction = (deviation[last] - limit) / (deviation[last] - deviation[last + 1])
+    return x[last] + fraction * (x[last + 1] - x[last])
+
+
 def supply_dip_figures(values):
     before, dip = need(values, "raw_out_before", "raw_out_dip")
     return {"settling_pct": settling(values), "dip_depth_mv": (before - dip) * 1e3}

@@ -46,12 +46,9 @@ def recovery(time, out, edge, band=BAND):
         raise FigureError(f"out does not stay within {band:.0%} of its final value by the end of the record")
 
     # Find the last sample outside the band and interpolate its exit
-    outside = np.nonzero(deviation > limit)[0]
-    if len(outside) == 0:
+    exit_time = figures.band_exit(time[after], deviation, limit)
+    if exit_time is None:
         raise FigureError(f"out never leaves the {band:.0%} band after the edge, so no load was switched on")
-    last = outside[-1]
-    fraction = (deviation[last] - limit) / (deviation[last] - deviation[last + 1])
-    exit_time = time[after][last] + fraction * (time[after][last + 1] - time[after][last])
 
     dip = out[before[-1]] - out[after].min()
     return exit_time - edge, dip, final
