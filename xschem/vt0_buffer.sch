@@ -12,54 +12,150 @@ C {ipin.sym} -360 -480 0 0 {name=p4 lab=inp}
 C {ipin.sym} -360 -440 0 0 {name=p5 lab=inn}
 C {opin.sym} -360 -400 0 0 {name=p6 lab=out}
 T {Tail from vbp} 0 -640 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -560 0 0 {name=MB5a
-l=30u
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -560 0 0 {name=MB5a_1
+l=10u
 w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 -590 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 -530 0 1 {name=l2 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 40 -560 0 0 {name=l3 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 80 -560 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -560 0 0 {name=MB5b
-l=30u
+C {lab_pin.sym} 80 -590 0 1 {name=lMB5a_1d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 -560 0 0 {name=lMB5a_1g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 80 -530 0 1 {name=lMB5a_1s sig_type=std_logic lab=mb5a_n1}
+C {lab_pin.sym} 80 -560 0 1 {name=lMB5a_1b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -490 0 0 {name=MB5a_2
+l=10u
 w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 280 -590 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 -530 0 1 {name=l6 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 240 -560 0 0 {name=l7 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 280 -560 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -560 0 0 {name=MB5c
-l=30u
+C {lab_pin.sym} 80 -520 0 1 {name=lMB5a_2d sig_type=std_logic lab=mb5a_n1}
+C {lab_pin.sym} 40 -490 0 0 {name=lMB5a_2g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 80 -460 0 1 {name=lMB5a_2s sig_type=std_logic lab=mb5a_n2}
+C {lab_pin.sym} 80 -490 0 1 {name=lMB5a_2b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -420 0 0 {name=MB5a_3
+l=10u
 w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 480 -590 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 -530 0 1 {name=l106 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 440 -560 0 0 {name=l107 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 480 -560 0 1 {name=l108 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -560 0 0 {name=MB5d
-l=30u
+C {lab_pin.sym} 80 -450 0 1 {name=lMB5a_3d sig_type=std_logic lab=mb5a_n2}
+C {lab_pin.sym} 40 -420 0 0 {name=lMB5a_3g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 80 -390 0 1 {name=lMB5a_3s sig_type=std_logic lab=cs}
+C {lab_pin.sym} 80 -420 0 1 {name=lMB5a_3b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -560 0 0 {name=MB5b_1
+l=10u
 w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 680 -590 0 1 {name=l115 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 -530 0 1 {name=l116 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 640 -560 0 0 {name=l117 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 680 -560 0 1 {name=l118 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 -590 0 1 {name=lMB5b_1d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 -560 0 0 {name=lMB5b_1g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 -530 0 1 {name=lMB5b_1s sig_type=std_logic lab=mb5b_n1}
+C {lab_pin.sym} 280 -560 0 1 {name=lMB5b_1b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -490 0 0 {name=MB5b_2
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 -520 0 1 {name=lMB5b_2d sig_type=std_logic lab=mb5b_n1}
+C {lab_pin.sym} 240 -490 0 0 {name=lMB5b_2g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 -460 0 1 {name=lMB5b_2s sig_type=std_logic lab=mb5b_n2}
+C {lab_pin.sym} 280 -490 0 1 {name=lMB5b_2b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -420 0 0 {name=MB5b_3
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 -450 0 1 {name=lMB5b_3d sig_type=std_logic lab=mb5b_n2}
+C {lab_pin.sym} 240 -420 0 0 {name=lMB5b_3g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 -390 0 1 {name=lMB5b_3s sig_type=std_logic lab=cs}
+C {lab_pin.sym} 280 -420 0 1 {name=lMB5b_3b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -560 0 0 {name=MB5c_1
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -590 0 1 {name=lMB5c_1d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 -560 0 0 {name=lMB5c_1g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 480 -530 0 1 {name=lMB5c_1s sig_type=std_logic lab=mb5c_n1}
+C {lab_pin.sym} 480 -560 0 1 {name=lMB5c_1b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -490 0 0 {name=MB5c_2
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -520 0 1 {name=lMB5c_2d sig_type=std_logic lab=mb5c_n1}
+C {lab_pin.sym} 440 -490 0 0 {name=lMB5c_2g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 480 -460 0 1 {name=lMB5c_2s sig_type=std_logic lab=mb5c_n2}
+C {lab_pin.sym} 480 -490 0 1 {name=lMB5c_2b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -420 0 0 {name=MB5c_3
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -450 0 1 {name=lMB5c_3d sig_type=std_logic lab=mb5c_n2}
+C {lab_pin.sym} 440 -420 0 0 {name=lMB5c_3g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 480 -390 0 1 {name=lMB5c_3s sig_type=std_logic lab=cs}
+C {lab_pin.sym} 480 -420 0 1 {name=lMB5c_3b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -560 0 0 {name=MB5d_1
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -590 0 1 {name=lMB5d_1d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 -560 0 0 {name=lMB5d_1g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 -530 0 1 {name=lMB5d_1s sig_type=std_logic lab=mb5d_n1}
+C {lab_pin.sym} 680 -560 0 1 {name=lMB5d_1b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -490 0 0 {name=MB5d_2
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -520 0 1 {name=lMB5d_2d sig_type=std_logic lab=mb5d_n1}
+C {lab_pin.sym} 640 -490 0 0 {name=lMB5d_2g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 -460 0 1 {name=lMB5d_2s sig_type=std_logic lab=mb5d_n2}
+C {lab_pin.sym} 680 -490 0 1 {name=lMB5d_2b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -420 0 0 {name=MB5d_3
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -450 0 1 {name=lMB5d_3d sig_type=std_logic lab=mb5d_n2}
+C {lab_pin.sym} 640 -420 0 0 {name=lMB5d_3g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 -390 0 1 {name=lMB5d_3s sig_type=std_logic lab=cs}
+C {lab_pin.sym} 680 -420 0 1 {name=lMB5d_3b sig_type=std_logic lab=vdd}
 T {core mirror unit, about 85 nA each} 0 -500 0 0 0.3 0.3 {}
 T {Four separate copies of the core mirror unit make a 0.34 uA tail that tracks the core bias.} 0 -475 0 0 0.3 0.3 {}
 T {Input pair} 0 -410 0 0 0.4 0.4 {}
