@@ -14,7 +14,7 @@ C {opin.sym} -360 -400 0 0 {name=p6 lab=out}
 T {Tail from vbp} 0 -640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -560 0 0 {name=MB5a_1
 l=10u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -26,7 +26,7 @@ C {lab_pin.sym} 80 -530 0 1 {name=lMB5a_1s sig_type=std_logic lab=mb5a_n1}
 C {lab_pin.sym} 80 -560 0 1 {name=lMB5a_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -490 0 0 {name=MB5a_2
 l=10u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -38,7 +38,7 @@ C {lab_pin.sym} 80 -460 0 1 {name=lMB5a_2s sig_type=std_logic lab=mb5a_n2}
 C {lab_pin.sym} 80 -490 0 1 {name=lMB5a_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -420 0 0 {name=MB5a_3
 l=10u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -50,7 +50,7 @@ C {lab_pin.sym} 80 -390 0 1 {name=lMB5a_3s sig_type=std_logic lab=cs}
 C {lab_pin.sym} 80 -420 0 1 {name=lMB5a_3b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -560 0 0 {name=MB5b_1
 l=10u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -62,7 +62,7 @@ C {lab_pin.sym} 280 -530 0 1 {name=lMB5b_1s sig_type=std_logic lab=mb5b_n1}
 C {lab_pin.sym} 280 -560 0 1 {name=lMB5b_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -490 0 0 {name=MB5b_2
 l=10u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -74,7 +74,7 @@ C {lab_pin.sym} 280 -460 0 1 {name=lMB5b_2s sig_type=std_logic lab=mb5b_n2}
 C {lab_pin.sym} 280 -490 0 1 {name=lMB5b_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -420 0 0 {name=MB5b_3
 l=10u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -86,7 +86,7 @@ C {lab_pin.sym} 280 -390 0 1 {name=lMB5b_3s sig_type=std_logic lab=cs}
 C {lab_pin.sym} 280 -420 0 1 {name=lMB5b_3b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -560 0 0 {name=MB5c_1
 l=10u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -98,7 +98,7 @@ C {lab_pin.sym} 480 -530 0 1 {name=lMB5c_1s sig_type=std_logic lab=mb5c_n1}
 C {lab_pin.sym} 480 -560 0 1 {name=lMB5c_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -490 0 0 {name=MB5c_2
 l=10u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -110,7 +110,7 @@ C {lab_pin.sym} 480 -460 0 1 {name=lMB5c_2s sig_type=std_logic lab=mb5c_n2}
 C {lab_pin.sym} 480 -490 0 1 {name=lMB5c_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -420 0 0 {name=MB5c_3
 l=10u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -120,49 +120,13 @@ C {lab_pin.sym} 480 -450 0 1 {name=lMB5c_3d sig_type=std_logic lab=mb5c_n2}
 C {lab_pin.sym} 440 -420 0 0 {name=lMB5c_3g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 480 -390 0 1 {name=lMB5c_3s sig_type=std_logic lab=cs}
 C {lab_pin.sym} 480 -420 0 1 {name=lMB5c_3b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -560 0 0 {name=MB5d_1
-l=10u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 680 -590 0 1 {name=lMB5d_1d sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 640 -560 0 0 {name=lMB5d_1g sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 680 -530 0 1 {name=lMB5d_1s sig_type=std_logic lab=mb5d_n1}
-C {lab_pin.sym} 680 -560 0 1 {name=lMB5d_1b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -490 0 0 {name=MB5d_2
-l=10u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 680 -520 0 1 {name=lMB5d_2d sig_type=std_logic lab=mb5d_n1}
-C {lab_pin.sym} 640 -490 0 0 {name=lMB5d_2g sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 680 -460 0 1 {name=lMB5d_2s sig_type=std_logic lab=mb5d_n2}
-C {lab_pin.sym} 680 -490 0 1 {name=lMB5d_2b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -420 0 0 {name=MB5d_3
-l=10u
-w=6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 680 -450 0 1 {name=lMB5d_3d sig_type=std_logic lab=mb5d_n2}
-C {lab_pin.sym} 640 -420 0 0 {name=lMB5d_3g sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 680 -390 0 1 {name=lMB5d_3s sig_type=std_logic lab=cs}
-C {lab_pin.sym} 680 -420 0 1 {name=lMB5d_3b sig_type=std_logic lab=vdd}
-T {core mirror unit, about 85 nA each} 0 -500 0 0 0.3 0.3 {}
-T {Four separate copies of the core mirror unit make a 0.34 uA tail that tracks the core bias.} 0 -475 0 0 0.3 0.3 {}
+T {5 um copies of the 6 um core mirror unit, about 83 nA each} 0 -500 0 0 0.3 0.3 {}
+T {Three copies make a 0.25 uA tail that tracks the core bias and still recovers a sampling kick.} 0 -475 0 0 0.3 0.3 {}
 T {Input pair} 0 -410 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -330 0 0 {name=MB1
-l=2u
-w=20u
-ng=2
+l=4u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -172,9 +136,9 @@ C {lab_pin.sym} 80 -300 0 1 {name=l18 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 40 -330 0 0 {name=l19 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 80 -330 0 1 {name=l20 sig_type=std_logic lab=cs}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -330 0 0 {name=MB2
-l=2u
-w=20u
-ng=2
+l=4u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -183,34 +147,83 @@ C {lab_pin.sym} 380 -360 0 1 {name=l21 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 380 -300 0 1 {name=l22 sig_type=std_logic lab=out}
 C {lab_pin.sym} 340 -330 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 380 -330 0 1 {name=l24 sig_type=std_logic lab=cs}
-T {weak inversion, 0.15 uA each} 0 -270 0 0 0.3 0.3 {}
-T {40 um2 each for offset} 0 -245 0 0 0.3 0.3 {}
+T {weak inversion, 0.12 uA each} 0 -270 0 0 0.3 0.3 {}
+T {160 um2 each for offset} 0 -245 0 0 0.3 0.3 {}
 T {Wells are tied to the common source to remove body effect.} 0 -220 0 0 0.3 0.3 {}
 T {This keeps the tail saturated with a 0.32 V input at 1.08 V.} 0 -195 0 0 0.3 0.3 {}
 T {Mirror load} 0 -130 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -50 0 0 {name=MB3
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -50 0 0 {name=MB3_1
 l=10u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 80 -80 0 1 {name=l25 sig_type=std_logic lab=mir}
-C {lab_pin.sym} 80 -20 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 40 -50 0 0 {name=l27 sig_type=std_logic lab=mir}
-C {lab_pin.sym} 80 -50 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -50 0 0 {name=MB4
+C {lab_pin.sym} 80 -80 0 1 {name=lMB3_1d sig_type=std_logic lab=mir}
+C {lab_pin.sym} 40 -50 0 0 {name=lMB3_1g sig_type=std_logic lab=mir}
+C {lab_pin.sym} 80 -20 0 1 {name=lMB3_1s sig_type=std_logic lab=mb3_n1}
+C {lab_pin.sym} 80 -50 0 1 {name=lMB3_1b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 20 0 0 {name=MB3_2
 l=10u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 -80 0 1 {name=l29 sig_type=std_logic lab=out}
-C {lab_pin.sym} 380 -20 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 -50 0 0 {name=l31 sig_type=std_logic lab=mir}
-C {lab_pin.sym} 380 -50 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {VGS tracks vt0, equal drain voltages} 0 10 0 0 0.3 0.3 {}
-T {mirror pole above 4x GBW} 0 35 0 0 0.3 0.3 {}
+C {lab_pin.sym} 80 -10 0 1 {name=lMB3_2d sig_type=std_logic lab=mb3_n1}
+C {lab_pin.sym} 40 20 0 0 {name=lMB3_2g sig_type=std_logic lab=mir}
+C {lab_pin.sym} 80 50 0 1 {name=lMB3_2s sig_type=std_logic lab=mb3_n2}
+C {lab_pin.sym} 80 20 0 1 {name=lMB3_2b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 90 0 0 {name=MB3_3
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 60 0 1 {name=lMB3_3d sig_type=std_logic lab=mb3_n2}
+C {lab_pin.sym} 40 90 0 0 {name=lMB3_3g sig_type=std_logic lab=mir}
+C {lab_pin.sym} 80 120 0 1 {name=lMB3_3s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 90 0 1 {name=lMB3_3b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -50 0 0 {name=MB4_1
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -80 0 1 {name=lMB4_1d sig_type=std_logic lab=out}
+C {lab_pin.sym} 340 -50 0 0 {name=lMB4_1g sig_type=std_logic lab=mir}
+C {lab_pin.sym} 380 -20 0 1 {name=lMB4_1s sig_type=std_logic lab=mb4_n1}
+C {lab_pin.sym} 380 -50 0 1 {name=lMB4_1b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 20 0 0 {name=MB4_2
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 -10 0 1 {name=lMB4_2d sig_type=std_logic lab=mb4_n1}
+C {lab_pin.sym} 340 20 0 0 {name=lMB4_2g sig_type=std_logic lab=mir}
+C {lab_pin.sym} 380 50 0 1 {name=lMB4_2s sig_type=std_logic lab=mb4_n2}
+C {lab_pin.sym} 380 20 0 1 {name=lMB4_2b sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 90 0 0 {name=MB4_3
+l=10u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 380 60 0 1 {name=lMB4_3d sig_type=std_logic lab=mb4_n2}
+C {lab_pin.sym} 340 90 0 0 {name=lMB4_3g sig_type=std_logic lab=mir}
+C {lab_pin.sym} 380 120 0 1 {name=lMB4_3s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 90 0 1 {name=lMB4_3b sig_type=std_logic lab=vss}
+T {VGS tracks vt0, equal drain voltages} 0 150 0 0 0.3 0.3 {}
+T {three 6 x 10 um units in series hold if = 3 at the tail current, as M1 does; 180 um2 each for offset} 0 175 0 0
+T {mirror pole above 4x GBW} 0 200 0 0 0.3 0.3 {}
