@@ -53,7 +53,8 @@ BRANCHES = {"k2": "p2", "kc1": "pc1", "kc2": "pc2", "k4": "p4"}
 CELL_DEVICES = ("m1", "m2", "m3", "m4")
 BUILT_FINGERS = (2, 6, 12, 58)
 
-# VT0, n and ISQ are the tt 27 C values of one 12 um by 20 um sg13_lv NMOS.
+# VT0 is that of two 6 um by 10 um units in series at tt 27 C, while n and ISQ are still
+# the figures of one 6 um by 20 um device (make kit-uicm).
 # The PMOS ISQ is the kit table's value at L = 10 um, the longest length it lists.
 BALANCED_DEFAULTS = {
     "if1": 3.0,
@@ -63,17 +64,23 @@ BALANCED_DEFAULTS = {
     "isq": 198.6e-9,
     "ix": 150e-9,
     "temp": 27.0,
-    "vt0": 0.185,
+    "vt0": 0.213,
     "finger_width_um": 6.0,
-    "finger_length_um": 20.0,
+    "unit_length_um": 10.0,
+    "series": 2,
     "clamp_fingers": 6,
-    "pmos_width_um": 6.0,
-    "pmos_length_um": 30.0,
-    "pmos_units": 2,
+    "mirror_units": 2,
     "pmos_isq": 47.7e-9,
     "pmos_n": 1.2,
     "follower_level": 3.0,
 }
+
+# Branch floor
+# ISQ at ss 0 C is 0.939 of its tt 27 C value, and every path current scales with it.
+BRANCH_FLOOR = 100e-9
+SLOW_COLD_SCALE = 0.939
+TT_FLOOR = math.ceil(BRANCH_FLOOR / SLOW_COLD_SCALE * 1e9) * 1e-9
+UNIT_LIMIT_UM = 10.0
 
 LOG_X_LOW = math.log(1e-6)
 LOG_X_HIGH = math.log(1e4)
@@ -140,6 +147,61 @@ def check_fraction(fraction):
         raise DesignError(f"clamp current fraction {fraction} must lie in (0, 1]")
 
 
+@dataclass(frozen=True)
+class Stack:
+    fingers: int
+    finger_width_um: float
+    length_um: float
+    series: int = 1
+
+    def __post_init__(self):
+        for name in ("fingers", "series"):
+            count = getattr(self, name)
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise DesignError(f"a stack needs a positive whole number of {name}, got {count}")
+        dimensions = {"finger W": self.finger_width_um, "unit L": self.length_um}
+        check_positive("stack", dimensions)
+        for name, value in dimensions.items():
+            if value > UNIT_LIMIT_UM:
+                raise DesignError(f"stack {name} of {value:g} um is over the {UNIT_LIMIT_UM:g} um limit of a unit; "
+                                  "put more units in series or more fingers in parallel")
+
+    @property
+    def width_um(self):
+        return self.fingers * self.finger_width_um
+
+    @property
+    def size(self):
+        return self.width_um / (self.length_um * self.series)
+
+    @property
+    def area_um2(self):
+        return self.width_um * self.length_um * self.series
+
+    def schematic(self):
+        return f"w={self.width_um:g}u l={self.length_um:g}u ng={self.fingers}"
+
+
+def fingers_for(size, finger_width_um, length_um, series):
+    check_positive("value", {"W/L": size})
+    return size * length_um * series / finger_width_um
+
+
+def stack_for(size, finger_width_um, length_um, series):
+    count = max(1, round(fingers_for(size, finger_width_um, length_um, series)))
+    return Stack(count, finger_width_um, length_um, series)
+
+
+# Schematic stacks outside the cells
+STACKS = {
+    "dn": Stack(4, 4.0, 10.0, 8),
+    "amplifier": Stack(4, 6.0, 10.0, 8),
+    "d1": Stack(1, 6.0, 10.0, 2),
+    "d2": Stack(5, 6.0, 10.0, 2),
+    "pmos": Stack(1, 6.0, 10.0, 3),
+}
+
+
 def balanced_if4(if1, if2, if3):
     check_positive("level", {"if1": if1, "if2": if2, "if3": if3})
     return uicm_level(uicm_f(if3) - uicm_f(if1) + uicm_f(if2))
@@ -184,15 +246,30 @@ def design_balanced(if1, if2, if3, ix_ratio, ratios=None, fraction=1.0, clamp_le
                           vx_over_phi=vx_over_phi, diode_size=diode_size)
 
 
-def finger_sizes(fingers, clamp_fingers, width_um, length_um):
+def cell_stacks(fingers, clamp_fingers, finger_width_um, length_um, series, trim_width_um=None):
     if len(fingers) != len(CELL_DEVICES):
         raise DesignError(f"expected {len(CELL_DEVICES)} finger counts (M1, M2, M3, M4), got {len(fingers)}")
     counts = dict(zip(CELL_DEVICES, fingers)) | {"mc": clamp_fingers}
     for name, count in counts.items():
-        if not (isinstance(count, int) and count > 0):
+        if isinstance(count, bool) or not (isinstance(count, int) and count > 0):
             raise DesignError(f"{device_label(name)} needs a positive whole number of fingers, got {count}")
-    check_positive("finger size", {"width": width_um, "length": length_um})
-    return {name: count * width_um / length_um for name, count in counts.items()}
+    stacks = {name: Stack(count, finger_width_um, length_um, series) for name, count in counts.items()}
+
+    # Take the trim as one finger of its own width beside M4
+    if trim_width_um is not None:
+        stacks["m4t"] = Stack(1, trim_width_um, length_um, series)
+    return stacks
+
+
+def stack_sizes(stacks):
+    sizes = {name: stack.size for name, stack in stacks.items() if name != "m4t"}
+    if "m4t" in stacks:
+        sizes["m4"] += stacks["m4t"].size
+    return sizes
+
+
+def finger_sizes(fingers, clamp_fingers, finger_width_um, length_um, series=1, trim_width_um=None):
+    return stack_sizes(cell_stacks(fingers, clamp_fingers, finger_width_um, length_um, series, trim_width_um))
 
 
 def check_sizes(sizes):
@@ -276,7 +353,7 @@ def _balanced_setup(sizes, ratios, fraction, diode, vt0, shifts):
     return ratios, thresholds, shifts.get(AMPLIFIER, 0.0)
 
 
-def solve_balanced(sizes, ratios=None, fraction=1.0, diode=None, n=1.22, temp=27.0, vt0=0.185, shifts=None,
+def solve_balanced(sizes, ratios=None, fraction=1.0, diode=None, n=1.22, temp=27.0, vt0=0.213, shifts=None,
                    near=None):
     ratios, thresholds, offset = _balanced_setup(sizes, ratios, fraction, diode, vt0, shifts)
     phi_t = thermal_voltage(temp)
@@ -347,7 +424,7 @@ def balanced_closed_form(if1, if2, if3, if4, clamp_level, n, phi_t, ratios=None,
     return factors
 
 
-def balanced_numeric_factors(sizes, ratios=None, fraction=1.0, diode=None, n=1.22, temp=27.0, vt0=0.185,
+def balanced_numeric_factors(sizes, ratios=None, fraction=1.0, diode=None, n=1.22, temp=27.0, vt0=0.213,
                              step=1e-4, ratio_step=1e-4):
     ratios = unit_ratios(ratios)
     nominal = solve_balanced(sizes, ratios, fraction, diode, n, temp, vt0)
@@ -404,9 +481,9 @@ def balanced_follower_level(n, phi_t, if3, follower1=3.0, if1=3.0, follower_offs
     return uicm_level(terms)
 
 
-def pmos_level_for(ix, units, width_um, length_um, pmos_isq):
-    check_positive("PMOS value", {"IX": ix, "units": units, "width": width_um, "length": length_um, "ISQ": pmos_isq})
-    return ix / units / (width_um / length_um * pmos_isq)
+def pmos_level_for(unit_current, unit_size, pmos_isq):
+    check_positive("PMOS value", {"unit current": unit_current, "W/L": unit_size, "ISQ": pmos_isq})
+    return unit_current / (unit_size * pmos_isq)
 
 
 def balanced_mismatch(factors, areas_um2, pmos_area_um2, pmos_gmid_value, pmos_units, amplifier_area_um2=None):
@@ -448,6 +525,44 @@ def balanced_mismatch(factors, areas_um2, pmos_area_um2, pmos_gmid_value, pmos_u
     }
 
 
+def path_currents(core, sizes, ratios, isq, n, temp, vt0, amplifier_size, sink_sizes, diodes):
+    check_positive("value", {"ISQ": isq, "n": n, "amplifier W/L": amplifier_size, "D1 W/L": sink_sizes[0],
+                             "D2 W/L": sink_sizes[1]})
+    ratios = unit_ratios(ratios)
+    phi_t = thermal_voltage(temp)
+    ix = core.ix_ratio * isq
+
+    # Split each clamp branch
+    paths = {"cell 1": ratios["k2"] * ix, "cell 2": ratios["k4"] * ix}
+    for side, level in (("1", core.clamp1), ("2", core.clamp2)):
+        clamp = level * sizes["mc"] * isq
+        paths[f"Mc{side}"] = clamp
+        if diodes:
+            paths[f"Dn{side}"] = ratios[f"kc{side}"] * ix - clamp
+
+    # Add followers and amplifier
+    # D1 shares the gate of M1 and D2 that of M3, and the amplifier inputs sit on the clamp gate.
+    # All of them are taken as saturated, with the amplifier offset at zero.
+    paths["F1"] = sink_sizes[0] * isq * core.if1
+    paths["F2"] = sink_sizes[1] * isq * core.if3
+    paths["Ma"] = paths["Mb"] = amplifier_size * isq * uicm_level((core.ncl - vt0) / (n * phi_t))
+    return paths
+
+
+def smallest_path(paths):
+    if not paths:
+        raise DesignError("no branch paths to compare")
+    check_positive("path current", paths)
+    return min(paths, key=paths.get)
+
+
+def print_paths(paths):
+    print(f"{'path':<8}{'tt_nA':>9}{'ss_0C_nA':>10}{'margin_nA':>11}")
+    for name, current in paths.items():
+        print(f"{name:<8}{current * 1e9:>9.1f}{current * SLOW_COLD_SCALE * 1e9:>10.1f}"
+              f"{(current - TT_FLOOR) * 1e9:>+11.1f}")
+
+
 def finger_list(text):
     try:
         counts = [int(field) for field in text.split(",")]
@@ -462,46 +577,70 @@ def finger_list(text):
     return counts
 
 
-def geometry(text):
+def stack_text(text):
+    fields = text.split(",")
     try:
-        width, length = (float(field) for field in text.split(","))
+        if len(fields) != 4:
+            raise ValueError
+        width, length = float(fields[0]), float(fields[1])
+        fingers, series = int(fields[2]), int(fields[3])
     except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not W,L in um") from None
-    if not (width > 0 and length > 0):
-        raise argparse.ArgumentTypeError(f"'{text}' needs a positive W and L")
-    return width, length
+        raise argparse.ArgumentTypeError(
+            f"'{text}' is not W,L,NG,SERIES (unit W and L in um, fingers per unit, units in series)"
+        ) from None
+    if fingers < 1:
+        raise argparse.ArgumentTypeError(f"'{text}' needs at least one finger per unit")
+    try:
+        return Stack(fingers, width / fingers, length, series)
+    except DesignError as error:
+        raise argparse.ArgumentTypeError(f"'{text}': {error}") from None
+
+
+def stack_option(stack):
+    return f"{stack.width_um:g},{stack.length_um:g},{stack.fingers},{stack.series}"
 
 
 def balanced_parser():
     defaults = BALANCED_DEFAULTS
     parser = argparse.ArgumentParser(
         prog="uicm_design.py",
-        description="Design the balanced core from inversion levels, or solve it for given finger counts.",
+        description="Design the balanced lacvt core from inversion levels, or solve it for given finger counts. "
+                    "A stack is given as W,L,NG,SERIES, the schematic's w, l and ng of one unit and the units "
+                    "in series.",
     )
+    stack = {"type": stack_text, "metavar": "W,L,NG,SERIES"}
     parser.add_argument("--if1", type=float, help=f"forward level of M1 (default {defaults['if1']:g})")
     parser.add_argument("--if2", type=float, help=f"forward level of M2 (default {defaults['if2']:g})")
     parser.add_argument("--if3", type=float, help=f"forward level of M3 (default {defaults['if3']:g})")
     parser.add_argument("--clamp-level", type=float, help="forward level of the clamp pair (default if2)")
+    parser.add_argument("--ix", type=float, help=f"cell 1 current in A when designing (default {defaults['ix']:g})")
     parser.add_argument("--fingers", type=finger_list, help="unit fingers of M1,M2,M3,M4; solves instead of designing")
+    parser.add_argument("--trim-width", type=float, help="W in um of the one-finger trim M4t beside M4")
     parser.add_argument("--clamp-fingers", type=int, default=defaults["clamp_fingers"], help="unit fingers per clamp")
-    parser.add_argument("--finger-width", type=float, default=defaults["finger_width_um"], help="unit finger W in um")
-    parser.add_argument("--finger-length", type=float, default=defaults["finger_length_um"], help="unit finger L in um")
-    parser.add_argument("--k2", type=int, default=1, help="mirror units into M2")
-    parser.add_argument("--kc", type=int, default=1, help="mirror units into each clamp drain")
-    parser.add_argument("--k4", type=int, default=1, help="mirror units into M4")
+    parser.add_argument("--finger-width", type=float, default=defaults["finger_width_um"],
+                        help="finger W of the cell and clamp units in um")
+    parser.add_argument("--unit-length", type=float, default=defaults["unit_length_um"],
+                        help="L of the cell and clamp units in um")
+    parser.add_argument("--series", type=int, default=defaults["series"], help="cell and clamp units in series")
+    parser.add_argument("--p2-units", type=int, default=defaults["mirror_units"], help="mirror units into cell 1")
+    parser.add_argument("--pc-units", type=int, default=defaults["mirror_units"], help="mirror units into each clamp")
+    parser.add_argument("--p4-units", type=int, default=defaults["mirror_units"], help="mirror units into cell 2")
     clamp = parser.add_mutually_exclusive_group()
     clamp.add_argument("--clamp-fraction", type=float, default=1.0, help="share of the clamp branch in the clamp device")
-    clamp.add_argument("--clamp-diode", type=geometry, help="W,L in um of the diode on each clamp drain")
-    parser.add_argument("--amplifier-input", type=geometry, help="W,L in um of each amplifier input device")
-    parser.add_argument("--ix", type=float, help=f"unit current in A when designing (default {defaults['ix']:g})")
+    clamp.add_argument("--clamp-diode", **stack, help="diode stack on each clamp drain (Dn1, Dn2)")
+    parser.add_argument("--amplifier-input", **stack, default=STACKS["amplifier"],
+                        help=f"stack of each amplifier input (default {stack_option(STACKS['amplifier'])})")
+    parser.add_argument("--d1", **stack, default=STACKS["d1"],
+                        help=f"diode under F1 (default {stack_option(STACKS['d1'])})")
+    parser.add_argument("--d2", **stack, default=STACKS["d2"],
+                        help=f"diode under F2 (default {stack_option(STACKS['d2'])})")
+    parser.add_argument("--pmos-unit", **stack, default=STACKS["pmos"],
+                        help=f"PMOS mirror unit (default {stack_option(STACKS['pmos'])})")
     parser.add_argument("--isq", type=float, default=defaults["isq"], help="NMOS sheet specific current in A")
     parser.add_argument("--n", type=float, default=defaults["n"], help="NMOS slope factor")
     parser.add_argument("--temp", type=float, default=defaults["temp"], help="temperature in C")
     parser.add_argument("--vt0", type=float, default=defaults["vt0"], help="NMOS VT0 in V")
     parser.add_argument("--follower-level", type=float, default=defaults["follower_level"], help="level of F1")
-    parser.add_argument("--pmos-width", type=float, default=defaults["pmos_width_um"], help="mirror unit W in um")
-    parser.add_argument("--pmos-length", type=float, default=defaults["pmos_length_um"], help="mirror unit L in um")
-    parser.add_argument("--pmos-units", type=int, default=defaults["pmos_units"], help="mirror units per IX")
     parser.add_argument("--pmos-isq", type=float, default=defaults["pmos_isq"], help="PMOS sheet specific current in A")
     parser.add_argument("--pmos-level", type=float, help="mirror unit level (default from IX and --pmos-isq)")
     parser.add_argument("--pmos-n", type=float, default=defaults["pmos_n"], help="PMOS slope factor")
@@ -523,23 +662,33 @@ def print_factor_table(closed, solved, names):
         print(f"{label:<9}{closed_text}{solved[name]:>10.3f}  {unit}")
 
 
+def print_device(label, forward, reverse, size, fingers, stack):
+    area = size * (stack.length_um * stack.series) ** 2
+    print(f"{label:<8}{forward:>9.4f}{reverse:>10.4f}{size:>9.4f}{fingers:>9.2f}{area:>10.1f}  "
+          f"{stack.schematic():<24}{stack.series:>6}")
+
+
 def balanced_main(argv):
     args = balanced_parser().parse_args(argv)
     try:
         phi_t = thermal_voltage(args.temp)
-        check_positive("value", {"ISQ": args.isq, "n": args.n, "k2": args.k2, "kc": args.kc, "k4": args.k4,
-                                 "PMOS units": args.pmos_units})
-        ratios = {"k2": args.k2, "kc1": args.kc, "kc2": args.kc, "k4": args.k4}
-        unit_size = args.finger_width / args.finger_length
+        units = {"k2": args.p2_units, "kc1": args.pc_units, "kc2": args.pc_units, "k4": args.p4_units}
+        check_positive("value", {"ISQ": args.isq, "n": args.n, "P2 units": args.p2_units,
+                                 "Pc units": args.pc_units, "P4 units": args.p4_units})
+        ratios = {name: count / args.p2_units for name, count in units.items()}
+        Stack(1, args.finger_width, args.unit_length, args.series)
+        cell_length = args.unit_length * args.series
         print(f"uicm_design: phi_t = {phi_t * 1e3:.3f} mV at {args.temp:g} C, n = {args.n:g}", flush=True)
 
         # Get the sizes
-        diode = None
+        diode_stack = None
         design_options = {"--if1": args.if1, "--if2": args.if2, "--if3": args.if3, "--clamp-level": args.clamp_level,
                           "--ix": args.ix}
         if args.fingers is None:
             if args.clamp_diode is not None:
                 raise DesignError("--clamp-diode needs --fingers; a design takes --clamp-fraction instead")
+            if args.trim_width is not None:
+                raise DesignError("--trim-width needs --fingers; a design sizes M4 alone")
             for name in ("if1", "if2", "if3", "ix"):
                 if getattr(args, name) is None:
                     setattr(args, name, BALANCED_DEFAULTS[name])
@@ -548,21 +697,37 @@ def balanced_main(argv):
             design = design_balanced(args.if1, args.if2, args.if3, args.ix / args.isq, ratios, args.clamp_fraction,
                                      args.clamp_level)
             sizes = design.sizes
+            stacks = {name: stack_for(size, args.finger_width, args.unit_length, args.series)
+                      for name, size in sizes.items()}
+            fingers = {name: fingers_for(size, args.finger_width, args.unit_length, args.series)
+                       for name, size in sizes.items()}
             print(f"uicm_design: if4 = {design.levels['if4']:.4f} balances VX "
                   f"(if3/if4 = {args.if3 / design.levels['if4']:.2f})")
-            if design.diode_size is not None:
-                print(f"uicm_design: a clamp-side diode of W/L = {design.diode_size:.4f} takes the rest of each "
+
+            # Round the designed diode to whole fingers of the schematic's unit
+            diode_size = design.diode_size
+            if diode_size is not None:
+                unit = STACKS["dn"]
+                diode_stack = stack_for(diode_size, unit.finger_width_um, unit.length_um, unit.series)
+                diode_fingers = fingers_for(diode_size, unit.finger_width_um, unit.length_um, unit.series)
+                print(f"uicm_design: a clamp-side diode of W/L = {diode_size:.4f} takes the rest of each "
                       "clamp branch")
+            diode = None
         else:
             given = [name for name, value in design_options.items() if value is not None]
             if given:
                 raise DesignError(f"{', '.join(given)} sets a design, but --fingers solves the levels from sizes")
             print(f"uicm_design: solving the balanced core with {','.join(map(str, args.fingers))} fingers of "
-                  f"{args.finger_width:g} um by {args.finger_length:g} um and {args.clamp_fingers} per clamp",
-                  flush=True)
-            sizes = finger_sizes(args.fingers, args.clamp_fingers, args.finger_width, args.finger_length)
-            if args.clamp_diode is not None:
-                diode = args.clamp_diode[0] / args.clamp_diode[1]
+                  f"{args.finger_width:g} um by {args.unit_length:g} um, {args.series} in series, and "
+                  f"{args.clamp_fingers} per clamp", flush=True)
+            stacks = cell_stacks(args.fingers, args.clamp_fingers, args.finger_width, args.unit_length, args.series,
+                                 args.trim_width)
+            sizes = stack_sizes(stacks)
+            fingers = {name: float(stack.fingers) for name, stack in stacks.items()}
+            diode_stack = args.clamp_diode
+            diode = None if diode_stack is None else diode_stack.size
+            diode_size = diode
+            diode_fingers = None if diode_stack is None else float(diode_stack.fingers)
 
         # Solve the equilibrium
         print("uicm_design: solving for the IX at which VX1 = VX2", flush=True)
@@ -570,16 +735,26 @@ def balanced_main(argv):
         common = dict(ratios=ratios, fraction=fraction, diode=diode, n=args.n, temp=args.temp, vt0=args.vt0)
         core = solve_balanced(sizes, **common)
         ix = core.ix_ratio * args.isq
+        clamp_gate_level = uicm_level((core.ncl - args.vt0) / (args.n * phi_t))
+
+        # Print the devices
         print()
-        print(f"{'device':<8}{'if':>9}{'ir':>10}{'W/L':>9}{'fingers':>9}{'area_um2':>10}")
+        print(f"{'device':<8}{'if':>9}{'ir':>10}{'W/L':>9}{'fingers':>9}{'area_um2':>10}  "
+              f"{'stack unit':<24}{'series':>6}")
         rows = [("M1", core.if1, core.ir1, "m1"), ("M2", core.if2, 0.0, "m2"), ("M3", core.if3, core.ir3, "m3"),
-                ("M4", core.if4, 0.0, "m4"), ("Mc1", core.clamp1, 0.0, "mc"), ("Mc2", core.clamp2, 0.0, "mc")]
+                ("M4", core.if4, 0.0, "m4"), ("M4t", core.if4, 0.0, "m4t"),
+                ("Mc1", core.clamp1, 0.0, "mc"), ("Mc2", core.clamp2, 0.0, "mc")]
         for label, forward, reverse, name in rows:
-            print(f"{label:<8}{forward:>9.4f}{reverse:>10.4f}{sizes[name]:>9.4f}{sizes[name] / unit_size:>9.2f}"
-                  f"{sizes[name] * args.finger_length**2:>10.1f}")
-        if diode is not None:
-            print(f"{'Dn1':<8}{core.diode1:>9.4f}{'':>10}{diode:>9.4f}{'':>9}"
-                  f"{args.clamp_diode[0] * args.clamp_diode[1]:>10.1f}")
+            if name in stacks:
+                size = stacks[name].size if args.fingers is not None else sizes[name]
+                print_device(label, forward, reverse, size, fingers[name], stacks[name])
+        if diode_stack is not None:
+            for label in ("Dn1", "Dn2"):
+                print_device(label, clamp_gate_level, 0.0, diode_size, diode_fingers, diode_stack)
+        for label, level, stack in (("D1", core.if1, args.d1), ("D2", core.if3, args.d2),
+                                    ("Ma", clamp_gate_level, args.amplifier_input),
+                                    ("Mb", clamp_gate_level, args.amplifier_input)):
+            print_device(label, level, 0.0, stack.size, float(stack.fingers), stack)
         print()
         print(f"ix_na = {ix * 1e9:.2f}")
         print(f"ix_over_isq = {core.ix_ratio:.4f}")
@@ -592,6 +767,22 @@ def balanced_main(argv):
         print(f"ncl_mv = {core.ncl * 1e3:.2f}")
         print(f"vt0_mv = {core.vout * 1e3:.2f}")
         print(f"output_minus_vt0_mv = {(core.vout - args.vt0) * 1e3:+.2f}")
+
+        # List the paths from vdd to vss
+        print("uicm_design: listing the paths from vdd to vss", flush=True)
+        paths = path_currents(core, sizes, ratios, args.isq, args.n, args.temp, args.vt0, args.amplifier_input.size,
+                              (args.d1.size, args.d2.size), diode_stack is not None)
+        smallest = smallest_path(paths)
+        print()
+        print_paths(paths)
+        print()
+        print(f"total_na = {sum(paths.values()) * 1e9:.1f}")
+        print(f"smallest = {smallest}")
+        print(f"smallest_na = {paths[smallest] * 1e9:.1f}")
+        print(f"floor_margin_na = {(paths[smallest] - TT_FLOOR) * 1e9:+.1f}")
+        if paths[smallest] < TT_FLOOR:
+            print(f"uicm_design: {smallest} is under the {TT_FLOOR * 1e9:.0f} nA at tt that keeps it above "
+                  f"{BRANCH_FLOOR * 1e9:.0f} nA at ss 0 C")
 
         # Compare the output factors
         print("uicm_design: perturbing VT and mirror ratios", flush=True)
@@ -616,28 +807,24 @@ def balanced_main(argv):
 
         # Estimate the mismatch
         print("uicm_design: estimating the mismatch with Pelgrom coefficients", flush=True)
-        areas = {device: sizes[device] * args.finger_length**2 for device in CELL_DEVICES}
-        areas |= dict.fromkeys(("mc1", "mc2"), sizes["mc"] * args.finger_length**2)
+        areas = {device: sizes[device] * cell_length**2 for device in CELL_DEVICES}
+        areas |= dict.fromkeys(("mc1", "mc2"), sizes["mc"] * cell_length**2)
         if diode is not None:
-            areas |= dict.fromkeys(DIODES, args.clamp_diode[0] * args.clamp_diode[1])
+            areas |= dict.fromkeys(DIODES, diode_stack.area_um2)
+        unit_current = ix / args.p2_units
         pmos_level = args.pmos_level
         if pmos_level is None:
-            pmos_level = pmos_level_for(ix, args.pmos_units, args.pmos_width, args.pmos_length, args.pmos_isq)
+            pmos_level = pmos_level_for(unit_current, args.pmos_unit.size, args.pmos_isq)
         check_positive("value", {"PMOS level": pmos_level, "PMOS n": args.pmos_n})
         gmid_p = pmos_gmid(pmos_level, args.pmos_n, phi_t)
-        units = {ratio: ratios[ratio] * args.pmos_units for ratio in RATIOS}
-        amplifier_area = None
-        if args.amplifier_input is not None:
-            amplifier_area = args.amplifier_input[0] * args.amplifier_input[1]
-        spread = balanced_mismatch(solved, areas, args.pmos_width * args.pmos_length, gmid_p, units, amplifier_area)
-        print(f"uicm_design: PMOS unit at {ix / args.pmos_units * 1e9:.1f} nA, level {pmos_level:.2f}, "
-              f"gm/ID = {gmid_p:.2f} /V")
-        if amplifier_area is None:
-            print("uicm_design: the amplifier input pair is left out; --amplifier-input W,L adds it")
+        spread = balanced_mismatch(solved, areas, args.pmos_unit.area_um2, gmid_p, units,
+                                   args.amplifier_input.area_um2)
+        print(f"uicm_design: PMOS unit {args.pmos_unit.schematic()}, {args.pmos_unit.series} in series, at "
+              f"{unit_current * 1e9:.1f} nA, level {pmos_level:.2f}, gm/ID = {gmid_p:.2f} /V")
         if diode is None and fraction < 1.0:
-            print("uicm_design: the clamp-side diodes are left out; --clamp-diode W,L with --fingers adds them")
+            print("uicm_design: the clamp-side diodes are left out; --clamp-diode with --fingers adds them")
         print()
-        print_spread(spread, 'term', device_label, core.vout)
+        print_spread(spread, "term", device_label, core.vout)
     except (DesignError, SweepError, ValueError) as error:
         print(f"uicm_design: error: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 # UICM core design tests
 
+import argparse
 import math
 import re
 import subprocess
@@ -33,7 +34,8 @@ def test_largest_contribution(values, expected):
 
 # Balanced core
 BALANCED = {"if1": 3.0, "if2": 0.45, "if3": 0.3}
-BALANCED_SETUP = {"n": 1.22, "temp": 27.0, "vt0": 0.185}
+VT0 = 0.213
+BALANCED_SETUP = {"n": 1.22, "temp": 27.0, "vt0": VT0}
 UNIT_RATIO = 150e-9 / 198.6e-9
 UNEQUAL = {"k2": 2.0, "kc1": 1.0, "kc2": 1.0, "k4": 3.0}
 
@@ -44,7 +46,7 @@ def worked_closed():
 
 
 def built_sizes():
-    return design.finger_sizes(list(design.BUILT_FINGERS), 6, 6.0, 20.0)
+    return design.finger_sizes(list(design.BUILT_FINGERS), 6, 6.0, 10.0, 2)
 
 
 def test_balanced_worked_case():
@@ -101,9 +103,9 @@ def test_balanced_levels_recovered_from_sizes(ratios, fraction, clamp_level):
     assert core.if4 == pytest.approx(plan.levels["if4"], rel=1e-6)
     assert core.ix_ratio == pytest.approx(UNIT_RATIO, rel=1e-6)
     assert core.vx1 == pytest.approx(core.vx2, abs=1e-9)
-    assert core.vout == pytest.approx(0.185, abs=1e-8)
+    assert core.vout == pytest.approx(VT0, abs=1e-8)
     assert core.clamp1 == pytest.approx(plan.levels["clamp"], rel=1e-6)
-    clamp_gate = 0.185 + 1.22 * (core.vx1 + thermal_voltage(27.0) * uicm_f(plan.levels["clamp"]))
+    clamp_gate = VT0 + 1.22 * (core.vx1 + thermal_voltage(27.0) * uicm_f(plan.levels["clamp"]))
     assert core.ncl == pytest.approx(clamp_gate, abs=1e-9)
 
 
@@ -122,7 +124,7 @@ def test_balanced_sizes_of_worked_case():
 def test_clamp_sits_at_vt0_at_the_level_of_m2():
     plan = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO)
     core = design.solve_balanced(plan.sizes, **BALANCED_SETUP)
-    assert core.ncl == pytest.approx(0.185, abs=1e-8)
+    assert core.ncl == pytest.approx(VT0, abs=1e-8)
 
 
 @pytest.mark.parametrize(
@@ -151,13 +153,13 @@ def test_built_sizes():
     core = design.solve_balanced(built_sizes(), **BALANCED_SETUP)
     ix_na = core.ix_ratio * 198.6
     print(f"built: if1 = {core.if1:.4f}, if2 = {core.if2:.4f}, if3 = {core.if3:.4f}, if4 = {core.if4:.5f}, "
-          f"IX = {ix_na:.1f} nA, output {1e3 * (core.vout - 0.185):+.2f} mV")
+          f"IX = {ix_na:.1f} nA, output {1e3 * (core.vout - VT0):+.2f} mV")
     assert core.if1 == pytest.approx(3.30, abs=0.005)
     assert core.if2 == pytest.approx(0.471, abs=0.001)
     assert core.if3 == pytest.approx(0.520, abs=0.001)
     assert core.if4 == pytest.approx(0.0487, abs=1e-4)
     assert ix_na == pytest.approx(168.4, abs=0.2)
-    assert 1e3 * (core.vout - 0.185) == pytest.approx(4.53, abs=0.02)
+    assert 1e3 * (core.vout - VT0) == pytest.approx(4.53, abs=0.02)
 
 
 def test_built_sizes_with_clamp_diodes():
@@ -193,9 +195,9 @@ def test_solved_vt_shift_moves_the_output():
     up = design.solve_balanced(sizes, shifts={"m2": 1e-3}, **BALANCED_SETUP)
     down = design.solve_balanced(sizes, shifts={"m2": -1e-3}, **BALANCED_SETUP)
     swing = (up.vout - down.vout) * 1e3 / 2.0
-    print(f"+1 mV on M2 moves the output by {(up.vout - 0.185) * 1e3:.3f} mV, -1 mV by {(down.vout - 0.185) * 1e3:.3f} mV")
+    print(f"+1 mV on M2 moves the output by {(up.vout - VT0) * 1e3:.3f} mV, -1 mV by {(down.vout - VT0) * 1e3:.3f} mV")
     assert swing == pytest.approx(3.766, abs=0.005)
-    assert up.vout - 0.185 == pytest.approx(3.70e-3, abs=0.02e-3)
+    assert up.vout - VT0 == pytest.approx(3.70e-3, abs=0.02e-3)
 
 
 # Top drain followers
@@ -215,7 +217,7 @@ def test_follower_difference_has_no_vt0_term(if3):
 def test_follower_level_equalises_the_drains():
     phi_t = thermal_voltage(27.0)
     level = design.balanced_follower_level(1.22, phi_t, 0.3)
-    drain2, drain4 = design.follower_drains(0.185, 1.22, phi_t, 3.0, 0.3, 3.0, level)
+    drain2, drain4 = design.follower_drains(VT0, 1.22, phi_t, 3.0, 0.3, 3.0, level)
     print(f"F2 level {level:.3f}, nd2 - nd4 = {(drain2 - drain4) * 1e6:.3f} uV")
     assert level == pytest.approx(17.2, abs=0.05)
     assert drain2 - drain4 == pytest.approx(0.0, abs=1e-12)
@@ -226,7 +228,7 @@ def test_follower_offset_moves_the_level():
     phi_t = thermal_voltage(27.0)
     plain = design.balanced_follower_level(1.22, phi_t, 0.3)
     offset = design.balanced_follower_level(1.22, phi_t, 0.3, follower_offset=0.02)
-    drain2, drain4 = design.follower_drains(0.185, 1.22, phi_t, 3.0, 0.3, 3.0, offset, follower_shifts=(0.02, 0.0))
+    drain2, drain4 = design.follower_drains(VT0, 1.22, phi_t, 3.0, 0.3, 3.0, offset, follower_shifts=(0.02, 0.0))
     assert offset > plain
     assert drain2 - drain4 == pytest.approx(0.0, abs=1e-12)
 
@@ -319,9 +321,9 @@ def test_balanced_solve_rejects_sizes():
     with pytest.raises(design.DesignError, match="no size given for M4"):
         design.solve_balanced({name: 1.0 for name in ("m1", "m2", "m3", "mc")}, **BALANCED_SETUP)
     with pytest.raises(design.DesignError, match="4 finger counts"):
-        design.finger_sizes([2, 6, 12], 6, 6.0, 20.0)
+        design.finger_sizes([2, 6, 12], 6, 6.0, 10.0, 2)
     with pytest.raises(design.DesignError, match="M2 needs a positive whole number"):
-        design.finger_sizes([2, 0, 12, 58], 6, 6.0, 20.0)
+        design.finger_sizes([2, 0, 12, 58], 6, 6.0, 10.0, 2)
 
 
 @pytest.mark.parametrize("fraction", [0.0, 1.5, -0.2])
@@ -339,6 +341,111 @@ def test_balanced_rejects_mixed_inputs():
         design.solve_balanced(built_sizes(), ratios={"k4": -1.0}, **BALANCED_SETUP)
     with pytest.raises(design.DesignError, match="no output factor for Mc2"):
         design.balanced_mismatch({"m1": 1.0}, {"m1": 10.0, "mc2": 10.0}, 10.0, 10.0, {})
+
+
+# Unit stacks
+def test_stack_known_answer():
+    m1 = design.Stack(2, 6.0, 10.0, 2)
+    print(f"M1: {m1.schematic()}, {m1.series} in series, W/L = {m1.size:.4f}, {m1.area_um2:g} um2")
+    assert m1.schematic() == "w=12u l=10u ng=2"
+    assert m1.size == pytest.approx(0.6, rel=1e-12)
+    assert m1.area_um2 == pytest.approx(240.0, rel=1e-12)
+    assert design.fingers_for(0.6, 6.0, 10.0, 2) == pytest.approx(2.0, rel=1e-12)
+    assert design.stack_for(1.8, 6.0, 10.0, 2) == design.Stack(6, 6.0, 10.0, 2)
+    assert design.stack_for(0.2, 6.0, 10.0, 2) == design.Stack(1, 6.0, 10.0, 2)
+
+
+def test_stack_text_known_answer():
+    diode = design.stack_text("16,10,4,8")
+    assert diode == design.Stack(4, 4.0, 10.0, 8)
+    assert diode.size == pytest.approx(0.2, rel=1e-12)
+    assert design.stack_option(diode) == "16,10,4,8"
+
+
+def test_cell_stacks_with_trim():
+    stacks = design.cell_stacks([2, 6, 12, 57], 6, 6.0, 10.0, 2, trim_width_um=4.5)
+    sizes = design.stack_sizes(stacks)
+    print({name: stack.schematic() for name, stack in stacks.items()})
+    assert stacks["m4"].schematic() == "w=342u l=10u ng=57"
+    assert stacks["m4t"].schematic() == "w=4.5u l=10u ng=1"
+    assert sizes["m4"] == pytest.approx((342.0 + 4.5) / 20.0, rel=1e-12)
+    assert sizes["mc"] == pytest.approx(1.8, rel=1e-12)
+    assert "m4t" not in sizes
+
+
+@pytest.mark.parametrize(
+    "fingers, width, length, series, message",
+    [
+        (1, 12.0, 10.0, 2, "finger W of 12 um is over the 10 um limit"),
+        (2, 6.0, 20.0, 1, "unit L of 20 um is over the 10 um limit"),
+        (0, 6.0, 10.0, 2, "positive whole number of fingers"),
+        (2, 6.0, 10.0, 1.5, "positive whole number of series"),
+        (2, float("nan"), 10.0, 2, "finger W = nan must be a positive"),
+    ],
+)
+def test_stack_rejects_units(fingers, width, length, series, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.Stack(fingers, width, length, series)
+
+
+def test_cells_over_the_unit_limit_raise():
+    with pytest.raises(design.DesignError, match="unit L of 20 um"):
+        design.finger_sizes(list(design.BUILT_FINGERS), 6, 6.0, 20.0)
+    with pytest.raises(design.DesignError, match="finger W of 10.5 um"):
+        design.cell_stacks([2, 6, 12, 57], 6, 6.0, 10.0, 2, trim_width_um=10.5)
+
+
+@pytest.mark.parametrize("text, message", [("16,10,4", "is not W,L,NG,SERIES"), ("16,10,x,8", "is not W,L,NG"),
+                                           ("16,10,0,8", "at least one finger"), ("48,10,4,8", "finger W of 12 um"),
+                                           ("16,12,4,8", "unit L of 12 um")])
+def test_stack_text_rejects(text, message):
+    with pytest.raises(argparse.ArgumentTypeError, match=message):
+        design.stack_text(text)
+
+
+# Branch paths
+def test_tt_floor():
+    assert design.TT_FLOOR == pytest.approx(107e-9, rel=1e-12)
+    assert design.TT_FLOOR * design.SLOW_COLD_SCALE > 100e-9
+
+
+def test_path_currents_known_answer():
+    plan = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO, fraction=0.6)
+    core = design.solve_balanced(plan.sizes, fraction=0.6, **BALANCED_SETUP)
+    paths = design.path_currents(core, plan.sizes, None, 198.6e-9, 1.22, 27.0, VT0, 0.3, (0.3, 1.5), True)
+    print({name: round(value * 1e9, 2) for name, value in paths.items()})
+    clamp_gate = design.uicm_level(plan.vx_over_phi + uicm_f(0.45))
+    assert list(paths) == ["cell 1", "cell 2", "Mc1", "Dn1", "Mc2", "Dn2", "F1", "F2", "Ma", "Mb"]
+    assert paths["cell 1"] == pytest.approx(150e-9, rel=1e-6)
+    assert paths["cell 2"] == pytest.approx(150e-9, rel=1e-6)
+    assert paths["Mc1"] == pytest.approx(90e-9, rel=1e-6)
+    assert paths["Dn2"] == pytest.approx(60e-9, rel=1e-6)
+    assert paths["F1"] == pytest.approx(0.3 * 3.0 * 198.6e-9, rel=1e-6)
+    assert paths["F2"] == pytest.approx(1.5 * 0.3 * 198.6e-9, rel=1e-6)
+    assert paths["Ma"] == pytest.approx(0.3 * clamp_gate * 198.6e-9, rel=1e-6)
+    assert design.smallest_path(paths) == "Dn1"
+
+
+def test_paths_without_diodes():
+    plan = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO)
+    core = design.solve_balanced(plan.sizes, **BALANCED_SETUP)
+    paths = design.path_currents(core, plan.sizes, None, 198.6e-9, 1.22, 27.0, VT0, 0.3, (0.3, 1.5), False)
+    assert "Dn1" not in paths and "Dn2" not in paths
+    assert paths["Mc1"] == pytest.approx(150e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("small, large", [("F2", "Dn1"), ("Dn1", "F2")])
+def test_smallest_path_in_both_orders(small, large):
+    for order in ((small, large), (large, small)):
+        paths = {name: (95e-9 if name == small else 180e-9) for name in order}
+        assert design.smallest_path(paths) == small
+
+
+@pytest.mark.parametrize("paths, message", [({}, "no branch paths"), ({"F1": float("nan")}, "F1 = nan"),
+                                            ({"Dn1": -1e-9, "F1": 1e-7}, "Dn1 = -1e-09")])
+def test_smallest_path_rejects(paths, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.smallest_path(paths)
 
 
 # Balanced command line
@@ -375,12 +482,29 @@ def test_cli_balanced_built():
 
 
 def test_cli_balanced_built_with_diodes():
-    result = run_balanced("--fingers", "2,6,12,58", "--clamp-diode", "4,20", "--amplifier-input", "6,22")
+    result = run_balanced("--fingers", "2,6,12,58", "--clamp-diode", "16,10,4,8")
     assert result.returncode == 0, result.stderr
     assert re.search(r"^clamp_fraction = 0\.57\d\d$", result.stdout, re.MULTILINE)
     assert re.search(r"^Dn1\s", result.stdout, re.MULTILINE)
     assert re.search(r"^Amp\s", result.stdout, re.MULTILINE)
     assert "left out" not in result.stdout
+    assert re.search(r"^Dn1\s+2\.\d{4}\s+0\.0000\s+0\.2000\s+4\.00\s+1280\.0  w=16u l=10u ng=4\s+8$", result.stdout,
+                     re.MULTILINE)
+    assert re.search(r"^Dn2\s+\d+\.\d\s+\d+\.\d\s+-\d+\.\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^smallest = Dn[12]$", result.stdout, re.MULTILINE)
+    assert re.search(r"^floor_margin_na = -\d+\.\d$", result.stdout, re.MULTILINE)
+    assert "under the 107 nA at tt" in result.stdout
+
+
+def test_cli_three_clamp_units():
+    result = run_balanced("--fingers", "2,6,12,57", "--trim-width", "4.5", "--clamp-diode", "16,10,4,8",
+                          "--pc-units", "3")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^M4t\s.*w=4\.5u l=10u ng=1\s+2$", result.stdout, re.MULTILINE)
+    assert re.search(r"^M4\s.*w=342u l=10u ng=57\s+2$", result.stdout, re.MULTILINE)
+    assert re.search(r"^total_na = \d+\.\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^floor_margin_na = \+\d+\.\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^Pc1\s", result.stdout, re.MULTILINE)
 
 
 @pytest.mark.parametrize(
@@ -392,12 +516,19 @@ def test_cli_balanced_built_with_diodes():
         (["--if2", "-0.45"], "must be a positive"),
         (["--if3", "0"], "if3 = 0.0 must be a positive"),
         (["--if2", "4.0"], "VX above ground"),
-        (["--fingers", "2,6,12,58", "--clamp-fraction", "0.5", "--clamp-diode", "4,20"], "not allowed with"),
-        (["--fingers", "2,6,12,58", "--clamp-diode", "4"], "is not W,L"),
-        (["--fingers", "2,6,12,58", "--finger-width", "0"], "width = 0.0 must be a positive"),
+        (["--fingers", "2,6,12,58", "--clamp-fraction", "0.5", "--clamp-diode", "16,10,4,8"], "not allowed with"),
+        (["--fingers", "2,6,12,58", "--clamp-diode", "4"], "is not W,L,NG,SERIES"),
+        (["--fingers", "2,6,12,58", "--finger-width", "0"], "finger W = 0.0 must be a positive"),
         (["--fingers", "2,6,12,58", "--if2", "0.45"], "--if2 sets a design"),
-        (["--clamp-diode", "4,20"], "--clamp-diode needs --fingers"),
+        (["--clamp-diode", "16,10,4,8"], "--clamp-diode needs --fingers"),
         (["--fingers", "2,6,12,58", "--pmos-level", "-3"], "PMOS level = -3.0 must be a positive"),
+        (["--finger-width", "12"], "finger W of 12 um is over the 10 um limit"),
+        (["--fingers", "2,6,12,57", "--unit-length", "20", "--series", "1"], "unit L of 20 um is over"),
+        (["--d2", "30,12,5,2"], "unit L of 12 um is over"),
+        (["--pmos-unit", "6,10,1"], "is not W,L,NG,SERIES"),
+        (["--trim-width", "4.5"], "--trim-width needs --fingers"),
+        (["--fingers", "2,6,12,57", "--trim-width", "12"], "finger W of 12 um"),
+        (["--pc-units", "0"], "Pc units = 0 must be a positive"),
     ],
 )
 def test_cli_balanced_rejects_inputs(arguments, message):
