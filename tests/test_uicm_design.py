@@ -1,5 +1,6 @@
 # UICM core design tests
 
+import argparse
 import math
 import re
 import subprocess
@@ -14,182 +15,14 @@ from gmid import thermal_voltage, uicm_f
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "uicm_design.py"
 
-WORKED = {"if1": 3.0, "if2": 0.5, "if5": 1.0, "if6": 0.126}
-SETUP = {"k1": 6.0, "k2": 1.0, "iu": 130e-9, "isq": 195e-9, "n": 1.3, "temp": 27.0, "drain1": 0.6}
 
-# A high VT0 keeps the diode-connected M2 and M6 saturated, as the closed form assumes
-SATURATED_VT0 = 1.0
-
-
-def two_figures(value):
-    return float(f"{value:.2g}")
-
-
-def common(vt0):
-    return {key: SETUP[key] for key in ("k1", "k2", "isq", "n", "temp", "drain1")} | {"vt0": vt0}
-
-
-def sized(levels=WORKED, vt0=SATURATED_VT0, **options):
-    return design.size_core(**levels, **SETUP, vt0=vt0, **options)
-
-
-# Worked case
-def test_worked_case_closed_form():
-    phi_t = thermal_voltage(27.0)
-    factors = design.closed_form_factors(**WORKED, k2=1.0, n=1.3, phi_t=phi_t)
-    print({name: round(value, 4) for name, value in factors.items()})
-    assert factors["slope"] == pytest.approx(0.0704, abs=5e-5)
-    assert two_figures(factors["slope"]) == 0.070
-    assert two_figures(factors["m2"]) == 7.1
-    assert two_figures(factors["m1"]) == -6.1
-    assert 5.5 < factors["m5"] < 6.5
-    assert 5.5 < -factors["m6"] < 6.5
-    assert factors["m5"] < factors["m2"]
-    assert two_figures(factors["m5"]) == 6.1
-    assert two_figures(factors["m6"]) == -6.1
-    assert two_figures(factors["k1"]) == -0.31
-    assert sum(factors[device] for device in design.DEVICES) == pytest.approx(1.0, abs=1e-12)
-
-
-def test_worked_case_solved():
-    sizing = sized()
-    factors = design.numeric_factors(sizing.sizes, **common(SATURATED_VT0))
-    print({name: round(value, 4) for name, value in factors.items()})
-    assert two_figures(factors["m2"]) == 7.1
-    assert two_figures(factors["m1"]) == -6.1
-    assert 5.5 < factors["m5"] < 6.5
-    assert 5.5 < -factors["m6"] < 6.5
-    assert two_figures(factors["k1"]) == -0.31
-
-
-def test_solved_factors_match_closed_form():
-    levels = WORKED | {"if6": design.balanced_if6(3.0, 0.5, 1.0)}
-    sizing = sized(levels)
-    solved = design.numeric_factors(sizing.sizes, **common(SATURATED_VT0))
-    closed = design.closed_form_factors(**levels, k2=1.0, n=1.3, phi_t=sizing.phi_t)
-    for name in design.DEVICES + ("k1", "k2"):
-        print(f"{name}: closed {closed[name]:+.4f}, solved {solved[name]:+.4f}")
-        assert solved[name] == pytest.approx(closed[name], rel=2e-3)
-    assert sum(solved[device] for device in design.DEVICES) == pytest.approx(1.0, abs=1e-4)
-
-
-def test_reverse_level_of_m5_lowers_its_factor():
-    phi_t = thermal_voltage(27.0)
-    factors = design.closed_form_factors(**WORKED, k2=1.0, n=1.3, phi_t=phi_t)
-    root5, root6 = math.sqrt(2.0), math.sqrt(1.126)
-    assert factors["m5"] == pytest.approx(factors["m2"] * (1.0 - (root6 - 1.0) / (root5 - 1.0)), rel=1e-12)
-    assert factors["m5"] / factors["m2"] == pytest.approx(0.852, abs=1e-3)
-
-
-def test_diode_drains_change_the_factors():
-    sizing = sized(vt0=0.24)
-    factors = design.numeric_factors(sizing.sizes, **common(0.24))
-    common_shift = sum(factors[device] for device in design.DEVICES)
-    print(f"VT0 = 0.24 V: M2 factor {factors['m2']:.3f}, common shift {common_shift:.4f}")
-    assert common_shift > 1.01
-    assert factors["m2"] > 7.106
-
-
-def test_follower_drains_restore_the_closed_form():
-    print("M2 and M6 drains one follower VGS above their gates, at a low VT0")
-    levels = {"if1": 3.0, "if2": 0.3, "if5": 0.314, "if6": 0.02}
-    shifted = common(0.219) | {"drain_shift": 0.25}
-    sizing = design.size_core(**levels, **SETUP, vt0=0.219, drain_shift=0.25)
-    solved = design.numeric_factors(sizing.sizes, **shifted)
-    closed = design.closed_form_factors(**levels, k2=1.0, n=1.3, phi_t=sizing.phi_t)
-    for name in design.DEVICES + ("k1",):
-        assert solved[name] == pytest.approx(closed[name], rel=5e-3)
-    diode = design.numeric_factors(design.size_core(**levels, **SETUP, vt0=0.219).sizes, **common(0.219))
-    assert abs(diode["m2"] - closed["m2"]) > 0.2 * closed["m2"]
-
-
-# Equilibrium from sizes
-def test_balance_of_levels():
-    balanced = design.balanced_if6(3.0, 0.5, 1.0)
-    print(f"balanced if6 = {balanced:.5f}")
-    assert design.loop_balance(3.0, 0.5, 1.0, balanced) == pytest.approx(0.0, abs=1e-12)
-    assert balanced == pytest.approx(0.126, abs=5e-4)
-    assert uicm_f(3.0) == pytest.approx(0.0, abs=1e-15)
-
-
-@pytest.mark.parametrize("vt0", [SATURATED_VT0, 0.24])
-def test_if1_recovered_from_sizes(vt0):
-    levels = WORKED | {"if6": design.balanced_if6(3.0, 0.5, 1.0)}
-    exact = design.solve_if1(sized(levels, vt0=vt0).sizes, **common(vt0))
-    worked = design.solve_if1(sized(vt0=vt0).sizes, **common(vt0))
-    print(f"VT0 = {vt0} V: if1 = {exact:.6f} balanced, {worked:.4f} at if6 = 0.126")
-    assert exact == pytest.approx(3.0, abs=1e-6)
-    assert two_figures(worked) == 3.0
-
-
-@pytest.mark.parametrize("vt0", [SATURATED_VT0, 0.24])
-def test_table_reading_of_if5_is_wrong(vt0):
-    table = sized(vt0=vt0, if5_forward=False)
-    if1 = design.solve_if1(table.sizes, **common(vt0))
-    print(f"VT0 = {vt0} V: if1 = {if1:.3f} with S5 sized from I5/(S5 ISQ) = if5")
-    assert if1 == pytest.approx(5.7, abs=0.1)
-    assert table.sizes["m5"] < sized(vt0=vt0).sizes["m5"]
-
-
-def test_sizes_of_worked_case():
-    sizing = sized()
-    ratio = SETUP["iu"] / SETUP["isq"]
-    print({name: round(value, 4) for name, value in sizing.sizes.items()})
-    assert sizing.sizes["m1"] == pytest.approx(6.0 * ratio / 3.0, rel=1e-6)
-    assert sizing.sizes["m2"] == pytest.approx(ratio / 0.5, rel=1e-6)
-    assert sizing.sizes["m6"] == pytest.approx(ratio / 0.126, rel=1e-6)
-    assert sizing.sizes["m5"] == pytest.approx(2.0 * ratio / (1.0 - sizing.core.ir5), rel=1e-9)
-    assert sizing.core.ir5 == pytest.approx(design.balanced_if6(3.0, 0.5, 1.0), rel=1e-9)
-
-
-def test_operating_point_is_the_highest_crossing():
-    sizes = sized(vt0=0.24).sizes
-    points = design.operating_points(sizes, **common(0.24))
-    chosen = design.solve_core(sizes, **common(0.24))
-    print(", ".join(f"{point.iu * 1e9:.3f} nA" for point in points))
-    assert len(points) > 1
-    assert chosen.iu == pytest.approx(max(point.iu for point in points), rel=1e-12)
-
-
+# Root search and ranking
 @pytest.mark.parametrize(
     "errors, expected",
     [([-2.0, 1.0, -1.0, 3.0], [0, 1, 2]), ([3.0, -1.0, 1.0, -2.0], [0, 1, 2]), ([-1.0, -0.5, 2.0, 4.0], [1])],
 )
 def test_sign_changes(errors, expected):
     assert design.sign_changes(errors) == expected
-
-
-# Mismatch
-def mismatch_for(areas, pmos_area=50.0, k1=6.0):
-    factors = {"m1": -6.1, "m2": 7.1, "m5": 6.06, "m6": -6.06, "k1": -0.308, "k2": 0.084}
-    return design.mismatch(factors, areas, k1, 1.0, pmos_area, 10.0, 1.3, thermal_voltage(27.0))
-
-
-def test_mismatch_scales_with_area():
-    areas = dict.fromkeys(design.DEVICES, 100.0)
-    small = mismatch_for(areas)
-    large = mismatch_for(dict.fromkeys(design.DEVICES, 400.0), pmos_area=200.0)
-    print(f"sigma {small['sigma_mv']:.3f} mV at 100 um2, {large['sigma_mv']:.3f} mV at 400 um2")
-    assert small["contributions"]["m2"] == pytest.approx(7.1 * 3.9 / 10.0, rel=1e-12)
-    assert large["sigma_mv"] == pytest.approx(small["sigma_mv"] / 2.0, rel=1e-12)
-
-
-def test_mirror_units_average():
-    areas = dict.fromkeys(design.DEVICES, 100.0)
-    six = mismatch_for(areas, k1=6.0)
-    twenty_four = mismatch_for(areas, k1=24.0)
-    assert twenty_four["contributions"]["m3"] == pytest.approx(six["contributions"]["m3"] / 2.0, rel=1e-12)
-    gmid_p = 2.0 / (1.3 * thermal_voltage(27.0) * (1.0 + math.sqrt(11.0)))
-    assert six["current_sigma"] == pytest.approx(gmid_p * 2.2e-3 / math.sqrt(50.0), rel=1e-12)
-    assert six["contributions"]["m4"] == pytest.approx((0.084 + 0.308) * six["current_sigma"] * 1e3, rel=1e-12)
-
-
-@pytest.mark.parametrize("small, large", [("m1", "m2"), ("m2", "m1")])
-def test_largest_contributor_in_both_orders(small, large):
-    areas = dict.fromkeys(design.DEVICES, 1e4)
-    areas[large] = 10.0
-    areas[small] = 20.0
-    assert mismatch_for(areas)["largest"] == large
 
 
 @pytest.mark.parametrize(
@@ -199,40 +32,10 @@ def test_largest_contribution(values, expected):
     assert design.largest_contribution(dict(zip(("m1", "m2"), values))) == expected
 
 
-# Command line
-def test_cli_worked_case():
-    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=120)
-    print(result.stdout)
-    assert result.returncode == 0, result.stderr
-    assert "loop slope G' = 0.0704" in result.stdout
-    assert re.search(r"^VT M2\s+7\.106\s", result.stdout, re.MULTILINE)
-    assert re.search(r"^sigma_mv = \d+\.\d{3}$", result.stdout, re.MULTILINE)
-    assert re.search(r"^largest = M\d$", result.stdout, re.MULTILINE)
-    assert "taken as if5" in result.stdout
-
-
-def test_cli_rejects_bad_levels():
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), "--if2", "4.0"], capture_output=True, text=True, timeout=120
-    )
-    print(result.stderr)
-    assert result.returncode != 0
-    assert "Traceback" not in result.stderr
-    assert "vx above ground" in result.stderr
-
-
-def test_cli_rejects_temperature():
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), "--temp", "-300"], capture_output=True, text=True, timeout=120
-    )
-    assert result.returncode != 0
-    assert "Traceback" not in result.stderr
-    assert "absolute zero" in result.stderr
-
-
 # Balanced core
 BALANCED = {"if1": 3.0, "if2": 0.45, "if3": 0.3}
-BALANCED_SETUP = {"n": 1.22, "temp": 27.0, "vt0": 0.185}
+VT0 = 0.213
+BALANCED_SETUP = {"n": 1.22, "temp": 27.0, "vt0": VT0}
 UNIT_RATIO = 150e-9 / 198.6e-9
 UNEQUAL = {"k2": 2.0, "kc1": 1.0, "kc2": 1.0, "k4": 3.0}
 
@@ -243,7 +46,7 @@ def worked_closed():
 
 
 def built_sizes():
-    return design.finger_sizes(list(design.BUILT_FINGERS), 6, 6.0, 20.0)
+    return design.finger_sizes(list(design.BUILT_FINGERS), 6, 6.0, 10.0, 2)
 
 
 def test_balanced_worked_case():
@@ -300,9 +103,9 @@ def test_balanced_levels_recovered_from_sizes(ratios, fraction, clamp_level):
     assert core.if4 == pytest.approx(plan.levels["if4"], rel=1e-6)
     assert core.ix_ratio == pytest.approx(UNIT_RATIO, rel=1e-6)
     assert core.vx1 == pytest.approx(core.vx2, abs=1e-9)
-    assert core.vout == pytest.approx(0.185, abs=1e-8)
+    assert core.vout == pytest.approx(VT0, abs=1e-8)
     assert core.clamp1 == pytest.approx(plan.levels["clamp"], rel=1e-6)
-    clamp_gate = 0.185 + 1.22 * (core.vx1 + thermal_voltage(27.0) * uicm_f(plan.levels["clamp"]))
+    clamp_gate = VT0 + 1.22 * (core.vx1 + thermal_voltage(27.0) * uicm_f(plan.levels["clamp"]))
     assert core.ncl == pytest.approx(clamp_gate, abs=1e-9)
 
 
@@ -321,7 +124,7 @@ def test_balanced_sizes_of_worked_case():
 def test_clamp_sits_at_vt0_at_the_level_of_m2():
     plan = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO)
     core = design.solve_balanced(plan.sizes, **BALANCED_SETUP)
-    assert core.ncl == pytest.approx(0.185, abs=1e-8)
+    assert core.ncl == pytest.approx(VT0, abs=1e-8)
 
 
 @pytest.mark.parametrize(
@@ -350,13 +153,13 @@ def test_built_sizes():
     core = design.solve_balanced(built_sizes(), **BALANCED_SETUP)
     ix_na = core.ix_ratio * 198.6
     print(f"built: if1 = {core.if1:.4f}, if2 = {core.if2:.4f}, if3 = {core.if3:.4f}, if4 = {core.if4:.5f}, "
-          f"IX = {ix_na:.1f} nA, output {1e3 * (core.vout - 0.185):+.2f} mV")
+          f"IX = {ix_na:.1f} nA, output {1e3 * (core.vout - VT0):+.2f} mV")
     assert core.if1 == pytest.approx(3.30, abs=0.005)
     assert core.if2 == pytest.approx(0.471, abs=0.001)
     assert core.if3 == pytest.approx(0.520, abs=0.001)
     assert core.if4 == pytest.approx(0.0487, abs=1e-4)
     assert ix_na == pytest.approx(168.4, abs=0.2)
-    assert 1e3 * (core.vout - 0.185) == pytest.approx(4.53, abs=0.02)
+    assert 1e3 * (core.vout - VT0) == pytest.approx(4.53, abs=0.02)
 
 
 def test_built_sizes_with_clamp_diodes():
@@ -392,9 +195,9 @@ def test_solved_vt_shift_moves_the_output():
     up = design.solve_balanced(sizes, shifts={"m2": 1e-3}, **BALANCED_SETUP)
     down = design.solve_balanced(sizes, shifts={"m2": -1e-3}, **BALANCED_SETUP)
     swing = (up.vout - down.vout) * 1e3 / 2.0
-    print(f"+1 mV on M2 moves the output by {(up.vout - 0.185) * 1e3:.3f} mV, -1 mV by {(down.vout - 0.185) * 1e3:.3f} mV")
+    print(f"+1 mV on M2 moves the output by {(up.vout - VT0) * 1e3:.3f} mV, -1 mV by {(down.vout - VT0) * 1e3:.3f} mV")
     assert swing == pytest.approx(3.766, abs=0.005)
-    assert up.vout - 0.185 == pytest.approx(3.70e-3, abs=0.02e-3)
+    assert up.vout - VT0 == pytest.approx(3.70e-3, abs=0.02e-3)
 
 
 # Top drain followers
@@ -414,7 +217,7 @@ def test_follower_difference_has_no_vt0_term(if3):
 def test_follower_level_equalises_the_drains():
     phi_t = thermal_voltage(27.0)
     level = design.balanced_follower_level(1.22, phi_t, 0.3)
-    drain2, drain4 = design.follower_drains(0.185, 1.22, phi_t, 3.0, 0.3, 3.0, level)
+    drain2, drain4 = design.follower_drains(VT0, 1.22, phi_t, 3.0, 0.3, 3.0, level)
     print(f"F2 level {level:.3f}, nd2 - nd4 = {(drain2 - drain4) * 1e6:.3f} uV")
     assert level == pytest.approx(17.2, abs=0.05)
     assert drain2 - drain4 == pytest.approx(0.0, abs=1e-12)
@@ -425,7 +228,7 @@ def test_follower_offset_moves_the_level():
     phi_t = thermal_voltage(27.0)
     plain = design.balanced_follower_level(1.22, phi_t, 0.3)
     offset = design.balanced_follower_level(1.22, phi_t, 0.3, follower_offset=0.02)
-    drain2, drain4 = design.follower_drains(0.185, 1.22, phi_t, 3.0, 0.3, 3.0, offset, follower_shifts=(0.02, 0.0))
+    drain2, drain4 = design.follower_drains(VT0, 1.22, phi_t, 3.0, 0.3, 3.0, offset, follower_shifts=(0.02, 0.0))
     assert offset > plain
     assert drain2 - drain4 == pytest.approx(0.0, abs=1e-12)
 
@@ -518,9 +321,9 @@ def test_balanced_solve_rejects_sizes():
     with pytest.raises(design.DesignError, match="no size given for M4"):
         design.solve_balanced({name: 1.0 for name in ("m1", "m2", "m3", "mc")}, **BALANCED_SETUP)
     with pytest.raises(design.DesignError, match="4 finger counts"):
-        design.finger_sizes([2, 6, 12], 6, 6.0, 20.0)
+        design.finger_sizes([2, 6, 12], 6, 6.0, 10.0, 2)
     with pytest.raises(design.DesignError, match="M2 needs a positive whole number"):
-        design.finger_sizes([2, 0, 12, 58], 6, 6.0, 20.0)
+        design.finger_sizes([2, 0, 12, 58], 6, 6.0, 10.0, 2)
 
 
 @pytest.mark.parametrize("fraction", [0.0, 1.5, -0.2])
@@ -540,10 +343,115 @@ def test_balanced_rejects_mixed_inputs():
         design.balanced_mismatch({"m1": 1.0}, {"m1": 10.0, "mc2": 10.0}, 10.0, 10.0, {})
 
 
+# Unit stacks
+def test_stack_known_answer():
+    m1 = design.Stack(2, 6.0, 10.0, 2)
+    print(f"M1: {m1.schematic()}, {m1.series} in series, W/L = {m1.size:.4f}, {m1.area_um2:g} um2")
+    assert m1.schematic() == "w=12u l=10u ng=2"
+    assert m1.size == pytest.approx(0.6, rel=1e-12)
+    assert m1.area_um2 == pytest.approx(240.0, rel=1e-12)
+    assert design.fingers_for(0.6, 6.0, 10.0, 2) == pytest.approx(2.0, rel=1e-12)
+    assert design.stack_for(1.8, 6.0, 10.0, 2) == design.Stack(6, 6.0, 10.0, 2)
+    assert design.stack_for(0.2, 6.0, 10.0, 2) == design.Stack(1, 6.0, 10.0, 2)
+
+
+def test_stack_text_known_answer():
+    diode = design.stack_text("16,10,4,8")
+    assert diode == design.Stack(4, 4.0, 10.0, 8)
+    assert diode.size == pytest.approx(0.2, rel=1e-12)
+    assert design.stack_option(diode) == "16,10,4,8"
+
+
+def test_cell_stacks_with_trim():
+    stacks = design.cell_stacks([2, 6, 12, 57], 6, 6.0, 10.0, 2, trim_width_um=4.5)
+    sizes = design.stack_sizes(stacks)
+    print({name: stack.schematic() for name, stack in stacks.items()})
+    assert stacks["m4"].schematic() == "w=342u l=10u ng=57"
+    assert stacks["m4t"].schematic() == "w=4.5u l=10u ng=1"
+    assert sizes["m4"] == pytest.approx((342.0 + 4.5) / 20.0, rel=1e-12)
+    assert sizes["mc"] == pytest.approx(1.8, rel=1e-12)
+    assert "m4t" not in sizes
+
+
+@pytest.mark.parametrize(
+    "fingers, width, length, series, message",
+    [
+        (1, 12.0, 10.0, 2, "finger W of 12 um is over the 10 um limit"),
+        (2, 6.0, 20.0, 1, "unit L of 20 um is over the 10 um limit"),
+        (0, 6.0, 10.0, 2, "positive whole number of fingers"),
+        (2, 6.0, 10.0, 1.5, "positive whole number of series"),
+        (2, float("nan"), 10.0, 2, "finger W = nan must be a positive"),
+    ],
+)
+def test_stack_rejects_units(fingers, width, length, series, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.Stack(fingers, width, length, series)
+
+
+def test_cells_over_the_unit_limit_raise():
+    with pytest.raises(design.DesignError, match="unit L of 20 um"):
+        design.finger_sizes(list(design.BUILT_FINGERS), 6, 6.0, 20.0)
+    with pytest.raises(design.DesignError, match="finger W of 10.5 um"):
+        design.cell_stacks([2, 6, 12, 57], 6, 6.0, 10.0, 2, trim_width_um=10.5)
+
+
+@pytest.mark.parametrize("text, message", [("16,10,4", "is not W,L,NG,SERIES"), ("16,10,x,8", "is not W,L,NG"),
+                                           ("16,10,0,8", "at least one finger"), ("48,10,4,8", "finger W of 12 um"),
+                                           ("16,12,4,8", "unit L of 12 um")])
+def test_stack_text_rejects(text, message):
+    with pytest.raises(argparse.ArgumentTypeError, match=message):
+        design.stack_text(text)
+
+
+# Branch paths
+def test_tt_floor():
+    assert design.TT_FLOOR == pytest.approx(107e-9, rel=1e-12)
+    assert design.TT_FLOOR * design.SLOW_COLD_SCALE > 100e-9
+
+
+def test_path_currents_known_answer():
+    plan = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO, fraction=0.6)
+    core = design.solve_balanced(plan.sizes, fraction=0.6, **BALANCED_SETUP)
+    paths = design.path_currents(core, plan.sizes, None, 198.6e-9, 1.22, 27.0, VT0, 0.3, (0.3, 1.5), True)
+    print({name: round(value * 1e9, 2) for name, value in paths.items()})
+    clamp_gate = design.uicm_level(plan.vx_over_phi + uicm_f(0.45))
+    assert list(paths) == ["cell 1", "cell 2", "Mc1", "Dn1", "Mc2", "Dn2", "F1", "F2", "Ma", "Mb"]
+    assert paths["cell 1"] == pytest.approx(150e-9, rel=1e-6)
+    assert paths["cell 2"] == pytest.approx(150e-9, rel=1e-6)
+    assert paths["Mc1"] == pytest.approx(90e-9, rel=1e-6)
+    assert paths["Dn2"] == pytest.approx(60e-9, rel=1e-6)
+    assert paths["F1"] == pytest.approx(0.3 * 3.0 * 198.6e-9, rel=1e-6)
+    assert paths["F2"] == pytest.approx(1.5 * 0.3 * 198.6e-9, rel=1e-6)
+    assert paths["Ma"] == pytest.approx(0.3 * clamp_gate * 198.6e-9, rel=1e-6)
+    assert design.smallest_path(paths) == "Dn1"
+
+
+def test_paths_without_diodes():
+    plan = design.design_balanced(**BALANCED, ix_ratio=UNIT_RATIO)
+    core = design.solve_balanced(plan.sizes, **BALANCED_SETUP)
+    paths = design.path_currents(core, plan.sizes, None, 198.6e-9, 1.22, 27.0, VT0, 0.3, (0.3, 1.5), False)
+    assert "Dn1" not in paths and "Dn2" not in paths
+    assert paths["Mc1"] == pytest.approx(150e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("small, large", [("F2", "Dn1"), ("Dn1", "F2")])
+def test_smallest_path_in_both_orders(small, large):
+    for order in ((small, large), (large, small)):
+        paths = {name: (95e-9 if name == small else 180e-9) for name in order}
+        assert design.smallest_path(paths) == small
+
+
+@pytest.mark.parametrize("paths, message", [({}, "no branch paths"), ({"F1": float("nan")}, "F1 = nan"),
+                                            ({"Dn1": -1e-9, "F1": 1e-7}, "Dn1 = -1e-09")])
+def test_smallest_path_rejects(paths, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.smallest_path(paths)
+
+
 # Balanced command line
 def run_balanced(*arguments):
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), "balanced", *arguments], capture_output=True, text=True, timeout=120
+        [sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, timeout=120
     )
     print(result.stdout)
     print(result.stderr)
@@ -574,12 +482,29 @@ def test_cli_balanced_built():
 
 
 def test_cli_balanced_built_with_diodes():
-    result = run_balanced("--fingers", "2,6,12,58", "--clamp-diode", "4,20", "--amplifier-input", "6,22")
+    result = run_balanced("--fingers", "2,6,12,58", "--clamp-diode", "16,10,4,8")
     assert result.returncode == 0, result.stderr
     assert re.search(r"^clamp_fraction = 0\.57\d\d$", result.stdout, re.MULTILINE)
     assert re.search(r"^Dn1\s", result.stdout, re.MULTILINE)
     assert re.search(r"^Amp\s", result.stdout, re.MULTILINE)
     assert "left out" not in result.stdout
+    assert re.search(r"^Dn1\s+2\.\d{4}\s+0\.0000\s+0\.2000\s+4\.00\s+1280\.0  w=16u l=10u ng=4\s+8$", result.stdout,
+                     re.MULTILINE)
+    assert re.search(r"^Dn2\s+\d+\.\d\s+\d+\.\d\s+-\d+\.\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^smallest = Dn[12]$", result.stdout, re.MULTILINE)
+    assert re.search(r"^floor_margin_na = -\d+\.\d$", result.stdout, re.MULTILINE)
+    assert "under the 107 nA at tt" in result.stdout
+
+
+def test_cli_three_clamp_units():
+    result = run_balanced("--fingers", "2,6,12,57", "--trim-width", "4.5", "--clamp-diode", "16,10,4,8",
+                          "--pc-units", "3")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^M4t\s.*w=4\.5u l=10u ng=1\s+2$", result.stdout, re.MULTILINE)
+    assert re.search(r"^M4\s.*w=342u l=10u ng=57\s+2$", result.stdout, re.MULTILINE)
+    assert re.search(r"^total_na = \d+\.\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^floor_margin_na = \+\d+\.\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^Pc1\s", result.stdout, re.MULTILINE)
 
 
 @pytest.mark.parametrize(
@@ -590,12 +515,20 @@ def test_cli_balanced_built_with_diodes():
         (["--fingers", "2,0,12,58"], "not positive"),
         (["--if2", "-0.45"], "must be a positive"),
         (["--if3", "0"], "if3 = 0.0 must be a positive"),
-        (["--fingers", "2,6,12,58", "--clamp-fraction", "0.5", "--clamp-diode", "4,20"], "not allowed with"),
-        (["--fingers", "2,6,12,58", "--clamp-diode", "4"], "is not W,L"),
-        (["--fingers", "2,6,12,58", "--finger-width", "0"], "width = 0.0 must be a positive"),
+        (["--if2", "4.0"], "VX above ground"),
+        (["--fingers", "2,6,12,58", "--clamp-fraction", "0.5", "--clamp-diode", "16,10,4,8"], "not allowed with"),
+        (["--fingers", "2,6,12,58", "--clamp-diode", "4"], "is not W,L,NG,SERIES"),
+        (["--fingers", "2,6,12,58", "--finger-width", "0"], "finger W = 0.0 must be a positive"),
         (["--fingers", "2,6,12,58", "--if2", "0.45"], "--if2 sets a design"),
-        (["--clamp-diode", "4,20"], "--clamp-diode needs --fingers"),
+        (["--clamp-diode", "16,10,4,8"], "--clamp-diode needs --fingers"),
         (["--fingers", "2,6,12,58", "--pmos-level", "-3"], "PMOS level = -3.0 must be a positive"),
+        (["--finger-width", "12"], "finger W of 12 um is over the 10 um limit"),
+        (["--fingers", "2,6,12,57", "--unit-length", "20", "--series", "1"], "unit L of 20 um is over"),
+        (["--d2", "30,12,5,2"], "unit L of 12 um is over"),
+        (["--pmos-unit", "6,10,1"], "is not W,L,NG,SERIES"),
+        (["--trim-width", "4.5"], "--trim-width needs --fingers"),
+        (["--fingers", "2,6,12,57", "--trim-width", "12"], "finger W of 12 um"),
+        (["--pc-units", "0"], "Pc units = 0 must be a positive"),
     ],
 )
 def test_cli_balanced_rejects_inputs(arguments, message):
@@ -603,3 +536,10 @@ def test_cli_balanced_rejects_inputs(arguments, message):
     assert result.returncode != 0
     assert "Traceback" not in result.stderr
     assert message in result.stderr
+
+
+def test_cli_rejects_temperature():
+    result = run_balanced("--temp", "-300")
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert "absolute zero" in result.stderr
