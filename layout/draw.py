@@ -1,5 +1,6 @@
 # lacvt layout
 
+import statistics
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import arrays  # noqa: E402
+import abstract  # noqa: E402
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -17,16 +19,33 @@ LAYERS = {
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 CUTS = ["via1", "via2", "via3", "via4"]
 
-# Wires and spacing in um
-TRACK_WIDTH = 0.5
-TRACK_PITCH = 1.0
-STUB_WIDTH = 0.4
-SLOT_GAP = 1.2
-MARGIN = 0.8
-TIE_OFFSET = 0.7
-TIE_HEIGHT = 0.5
-TRUNK_CLEARANCE = 3.0
-CAP_GAP = 4.0
+# Unit rows, in um
+SLOT_GAP = 0.24
+BLOCK_GAP = 1.0
+GATE_REACH = 0.66
+GATE_GAP = 0.5
+TIE_GAP = 0.7
+TIE_HEIGHT = 0.42
+TIE_COLUMN = 0.6
+BAND_GAP = 3.0
+WELL_MARGIN = 0.5
+
+# Routing: Metal2 stubs, Metal3 tracks over the rows, Metal4 trunks over the whole leaf
+STUB_WIDTH = 0.31
+TRACK_WIDTH = 0.31
+TRACK_PITCH = 0.6
+TRUNK_WIDTH = 0.31
+TRUNK_PITCH = 0.8
+
+# Capacitors above the arrays
+CAP_GAP = 3.0
+ISLAND_SPACE = 8.0
+
+# Top cell channel
+CHANNEL_WIDTH = 0.5
+CHANNEL_PITCH = 1.0
+CHANNEL_MARGIN = 1.5
+PIN_LENGTH = 2.0
 
 
 class Drawing:
@@ -48,7 +67,7 @@ class Drawing:
             self.cell.shapes(layer).insert(pya.DText(text, centre))
 
     def master(self, name, **params):
-        # Create each PCell variant once, one at a time
+        # Create each PCell variant once
         key = (name, tuple(sorted(params.items())))
         if key not in self.masters:
             self.masters[key] = self.layout.create_cell(name, "SG13_dev", params)
@@ -73,171 +92,273 @@ class Drawing:
         return start - 0.08, start + (count - 1) * pitch + 0.08
 
 
-def track_order(nets):
-    """Tracks of a channel, bottom up: vdd first with vss, or an empty track, beside it, so that no signal runs next to the supply."""
-    order = list(dict.fromkeys(nets))
-    slots = [net for net in ("vdd", "vss") if net in order]
-    if slots == ["vdd"] and len(order) > 1:
-        slots.append(None)
-    return slots + [net for net in order if net not in ("vdd", "vss")]
+def fmt(value):
+    return f"{value:.10g}"
 
 
-class Block:
-    """One leaf: device rows with their channels, trunks on the left, capacitors on top."""
+def slot_width(unit):
+    return unit.l + 0.68 + SLOT_GAP
 
-    def __init__(self, layout, plan):
+
+class Row:
+    """One row of units across a band: geometry, and the stubs that its tracks collect."""
+
+    def __init__(self, kind, well):
+        self.kind = kind
+        self.well = well
+        self.units = []     # (x, unit)
+        self.stubs = []     # (net, x, y_from)
+
+
+class Leaf:
+    """Bands of unit rows with Metal3 tracks over each row, Metal4 trunks across the leaf and MIM plates on top."""
+
+    def __init__(self, layout, plan, folder):
         self.plan = plan
-        self.draw = Drawing(layout, plan["name"])
-        self.tracks = {}    # net -> {track y: farthest stub x}
-        self.trunk_x = {}
-        nets = plan["trunks"]
-        for index, net in enumerate(nets):
-            self.trunk_x[net] = 1.0 + index * TRACK_PITCH
-        self.x0 = 1.0 + len(nets) * TRACK_PITCH + TRUNK_CLEARANCE
-        self.y = 0.0
-        self.well_top = None
+        self.name = plan["name"]
+        self.draw = Drawing(layout, self.name)
+        self.ports = arrays.load_ports(self.name, folder)
+        self.bands, self.caps = arrays.arrange(plan, arrays.load(self.name, folder))
+        self.rows = []
+        self.trunks = {}    # net -> [x]
+        self.track_y = []   # per row: {net: y}
+        self.cap_vias = {}  # net -> [y] that a trunk must reach
 
-    def channel(self, stubs):
-        """Tracks at the current height for stubs (net, x, y_from, layer), each a Metal2 stub (layer 1) or a Metal4 one (3)."""
-        slots = track_order(net for net, *_ in stubs)
-        base = self.y + MARGIN
-        track_y = {net: base + TRACK_WIDTH / 2 + index * TRACK_PITCH for index, net in enumerate(slots) if net}
-        for net, x, y_from, lower in stubs:
-            y = track_y[net]
-            metal = METALS[lower]
-            self.draw.box(metal, x - STUB_WIDTH / 2, min(y, y_from) - 0.2, x + STUB_WIDTH / 2, max(y, y_from) + 0.2)
-            # M2 stubs drop onto M3 with via2; M4 stubs from the capacitors with via3
-            self.draw.via(2 if lower == 1 else 3, x, y)
-            reach = self.tracks.setdefault(net, {})
-            reach[y] = max(reach.get(y, x), x)
-        self.y = base + len(slots) * TRACK_PITCH + MARGIN
-        return track_y
+    def build(self):
+        self.place_rows()
+        self.assign_tracks()
+        self.place_caps()
+        self.assign_trunks()
+        self.draw_rows()
+        self.draw_caps()
+        self.draw_routing()
 
-    def row(self, row):
-        draw = self.draw
-        kind = row["kind"]
-        units = row["units"]
-        height = max(unit[2] for unit in units)
+    # Placement
+    def place_rows(self):
+        y = 0.0
+        previous = None
+        for band in self.bands:
+            if previous is not None and previous != (band["kind"], band["well"]):
+                y += BAND_GAP - GATE_GAP
+            previous = (band["kind"], band["well"])
+            count = max(len(block["rows"]) for block in band["blocks"])
+            rows = [Row(band["kind"], band["well"]) for _ in range(count)]
+            x = 0.0
+            for block in band["blocks"]:
+                right = x
+                for index, units in enumerate(block["rows"]):
+                    cursor = x
+                    for unit in units:
+                        rows[index].units.append((cursor, unit))
+                        cursor += slot_width(unit)
+                    right = max(right, cursor)
+                x = right + BLOCK_GAP
+            band_rows = []
+            for row in rows:
+                if not row.units:
+                    continue
+                row.bottom = y
+                row.y0 = y + GATE_REACH
+                height = max(unit.w for _, unit in row.units)
+                nets = {net for _, unit in row.units for net in unit.nets} | {row.well}
+                # Raise the tie when the tracks need more room than the devices give
+                span = GATE_REACH + height + TIE_GAP + TIE_HEIGHT + GATE_GAP / 2
+                need = len(nets) * TRACK_PITCH + 0.2
+                row.tie_gap = TIE_GAP + max(0.0, need - span)
+                row.tie_y0 = row.y0 + height + row.tie_gap
+                row.tie_y1 = row.tie_y0 + TIE_HEIGHT
+                row.top = row.tie_y1 + GATE_GAP / 2
+                row.x0 = row.units[0][0]
+                row.x1 = row.units[-1][0] + slot_width(row.units[-1][1]) - SLOT_GAP
+                row.tie_x = row.x0 - TIE_COLUMN
+                y = row.tie_y1 + GATE_GAP
+                band_rows.append(row)
+            band["placed"] = band_rows
+            self.rows += band_rows
+        self.x0 = min(row.tie_x for row in self.rows) - 0.4
+        self.x1 = max(row.x1 for row in self.rows)
+        self.y0 = 0.0
+        self.y1 = self.rows[-1].top
 
-        # Gate channel below the row; the devices sit 0.8 um above it
-        slots, x = [], self.x0
-        for unit in units:
-            slots.append(x)
-            x += unit[3] + 0.68 + SLOT_GAP
-        y_gate_channel = self.y
-        y0 = self.y + MARGIN + len(track_order(unit[5] for unit in units)) * TRACK_PITCH + MARGIN + 0.8
-        gate_y = y0 - 0.48
-        self.channel([(unit[5], slot + 0.34 + unit[3] / 2, gate_y, 1) for slot, unit in zip(slots, units)])
+    def assign_tracks(self):
+        """Tracks of each row, bottom up: gate nets first, then the others in order of first use."""
+        for row in self.rows:
+            gates = [unit.gate for _, unit in row.units]
+            others = [net for _, unit in row.units for net in (unit.source, unit.drain)]
+            order = list(dict.fromkeys(gates + others + [row.well]))
+            base = row.bottom + GATE_GAP / 2 + TRACK_WIDTH / 2 + 0.1
+            self.track_y.append({net: base + index * TRACK_PITCH for index, net in enumerate(order)})
 
-        # Devices, gate contacts and the via pads on each source and drain
-        sd_stubs = []
-        for slot, (name, model, w, l, drain, gate, source) in zip(slots, units):
-            draw.place(draw.master(model, w=f"{w}u", l=f"{l}u", ng=1), slot, y0)
-            left, right = slot + 0.34, slot + 0.34 + l
-            draw.box("gatpoly", left, y0 - 0.66, right, y0 - 0.18)
-            c0, c1 = draw.contacts(max(left + 0.1, (left + right) / 2 - 1.0), min(right - 0.1, (left + right) / 2 + 1.0), y0 - 0.48, pitch=0.4)
-            draw.box("metal1", c0 - 0.05, y0 - 0.61, c1 + 0.05, y0 - 0.35)
-            draw.via(1, (left + right) / 2, gate_y)
-            pad_y = y0 + w - 0.2 if w >= 0.4 else y0 + w / 2
-            for net, strip in ((source, slot + 0.15), (drain, slot + l + 0.53)):
-                draw.via(1, strip, pad_y)
-                sd_stubs.append((net, strip, pad_y, 1))
-        x_end = slots[-1] + units[-1][3] + 0.68
-
-        # Tie along the row, in the row's own well
-        tie_y0 = y0 + height + TIE_OFFSET
-        tie_y1 = tie_y0 + TIE_HEIGHT
-        draw.box("activ", self.x0, tie_y0, x_end, tie_y1)
-        c0, c1 = draw.contacts(self.x0 + 0.1, x_end - 0.1, (tie_y0 + tie_y1) / 2)
-        draw.box("metal1", c0 - 0.05, tie_y0 + 0.12, c1 + 0.05, tie_y1 - 0.12)
-        # Join the tie at the first gate's middle, clear of every source and drain stub
-        tie_x = slots[0] + 0.34 + units[0][3] / 2
-        draw.via(1, tie_x, (tie_y0 + tie_y1) / 2)
-        sd_stubs.insert(0, (row["tie"], tie_x, (tie_y0 + tie_y1) / 2, 1))
-        if kind == "n":
-            self.well_top = None
-            draw.box("psd", self.x0 - 0.1, tie_y0 - 0.1, x_end + 0.1, tie_y1 + 0.1)
-        else:
-            # The well also lies under the gate channel, so that the gate tracks (vbp) face vdd, not the substrate
-            draw.box("nwell", self.x0 - 1.0, y_gate_channel + 0.2, x_end + 1.0, tie_y1 + 1.0)
-            self.well_top = tie_y1 + 1.0 if row["tie"] == "vdd" else None
-
-        # Source and drain channel above the row
-        self.y = tie_y1 + 0.2
-        self.channel(sd_stubs)
-
-    def capacitors(self, caps):
-        """A row of cap_cmim with tabs down into one channel: bottom plate on Metal5, top plate on TopMetal1."""
-        draw = self.draw
-        stubs, placed, x = [], [], self.x0
-        for name, size, top, bottom in caps:
-            placed.append((x, name, size, top, bottom))
+    def place_caps(self):
+        """Shelves of plates over the arrays, largest first; each plate leaves room below it for its top plate's island."""
+        caps = sorted(self.caps, key=lambda cap: -cap.w)
+        self.placed_caps = []
+        x, shelf_y, shelf_top = self.x0, self.y0, self.y0
+        for cap in caps:
+            size = cap.w
+            if x + size + 1.2 > self.x1 and x > self.x0:
+                x, shelf_y = self.x0, shelf_top + CAP_GAP
+            plate_y = shelf_y + ISLAND_SPACE
+            self.placed_caps.append((cap, x + 0.6, plate_y))
+            shelf_top = max(shelf_top, plate_y + size + 0.6)
             x += size + 1.2 + CAP_GAP
-        end = x
-        # Tabs reach 7 um below the plates; their stubs start at the tab feet
-        channel_nets = len(track_order(net for _, _, _, top, bottom in placed for net in (top, bottom)))
-        plate_y = self.y + MARGIN + channel_nets * TRACK_PITCH + MARGIN + 8.0
-        for x, name, size, top, bottom in placed:
-            draw.place(draw.master("cmim", w=f"{size}u", l=f"{size}u"), x, plate_y)
-            bottom_x = x + 2.0
-            top_x = x + size - 5.0
-            # Bottom plate tab with via4 to a Metal4 stub
-            draw.box("metal5", bottom_x - 1.0, plate_y - 6.0, bottom_x + 1.0, plate_y)
-            for dx in (-0.4, 0.4):
-                draw.via(4, bottom_x + dx, plate_y - 5.0)
-            draw.box("metal4", bottom_x - 0.6, plate_y - 5.4, bottom_x + 0.6, plate_y - 4.6)
-            stubs.append((bottom, bottom_x, plate_y - 5.0, 3))
-            # Top plate tab on TopMetal1, down to a Metal5 island beside the bottom plate
+        self.cap_top = shelf_top
+
+    def assign_trunks(self):
+        """Trunk positions on a grid: under each plate for its two nets, then one for every other net of several rows."""
+        taken = set()
+
+        def claim(net, x):
+            index = round((x - self.x0) / TRUNK_PITCH)
+            for step in range(400):
+                for candidate in (index + step, index - step):
+                    position = self.x0 + candidate * TRUNK_PITCH
+                    if candidate not in taken and self.x0 + 0.5 < position < self.x1 - 0.5:
+                        taken.add(candidate)
+                        self.trunks.setdefault(net, []).append(position)
+                        return position
+            raise SystemExit(f"{self.name}: no room for a trunk of {net}")
+
+        self.cap_points = []
+        for cap, x, plate_y in self.placed_caps:
+            top, bottom = cap.nets
+            bottom_x = claim(bottom, x + 2.0)
+            top_x = claim(top, x + cap.w / 2)
+            self.cap_points.append((bottom_x, top_x))
+            self.cap_vias.setdefault(bottom, []).extend([plate_y + 1.0, plate_y + 2.2])
+            self.cap_vias.setdefault(top, []).extend([plate_y - 6.0, plate_y - 4.0])
+
+        rows_of = {}
+        for index, tracks in enumerate(self.track_y):
+            for net in tracks:
+                rows_of.setdefault(net, set()).add(index)
+        for net, rows in rows_of.items():
+            if net in self.trunks or (len(rows) < 2 and net not in self.ports):
+                continue
+            xs = [x for unit_x, unit in self.rows_units() for x in self.unit_stub_xs(unit_x, unit, net)]
+            claim(net, statistics.median(xs) if xs else self.x0)
+        for net in self.ports:
+            if net not in self.trunks:
+                raise SystemExit(f"{self.name}: port {net} reaches no device")
+
+    def rows_units(self):
+        return [(x, unit) for row in self.rows for x, unit in row.units]
+
+    @staticmethod
+    def unit_stub_xs(x, unit, net):
+        points = {"source": x + 0.15, "gate": x + 0.34 + unit.l / 2, "drain": x + unit.l + 0.53}
+        return [points[role] for role in ("source", "gate", "drain") if getattr(unit, role) == net]
+
+    # Drawing
+    def draw_rows(self):
+        draw = self.draw
+        for row, tracks in zip(self.rows, self.track_y):
+            reach = {net: [] for net in tracks}
+            for x, unit in row.units:
+                y0, w, l = row.y0, unit.w, unit.l
+                draw.place(draw.master(unit.kind, w=f"{fmt(w)}u", l=f"{fmt(l)}u", ng=1), x, y0)
+
+                # Gate contact below the device
+                left, right = x + 0.34, x + 0.34 + l
+                middle = (left + right) / 2
+                draw.box("gatpoly", left, y0 - GATE_REACH, right, y0 - 0.18)
+                c0, c1 = draw.contacts(max(left + 0.1, middle - 1.0), min(right - 0.1, middle + 1.0), y0 - 0.48,
+                                       pitch=0.4)
+                draw.box("metal1", c0 - 0.05, y0 - 0.61, c1 + 0.05, y0 - 0.35)
+                self.stub(tracks[unit.gate], middle, y0 - 0.48, reach[unit.gate])
+
+                # Source and drain strips, with the via where the strip meets its track or its nearest end
+                for net, strip in ((unit.source, x + 0.15), (unit.drain, x + l + 0.53)):
+                    track = tracks[net]
+                    if w >= 0.4:
+                        pad = min(max(track, y0 + 0.155), y0 + w - 0.155)
+                    else:
+                        pad = y0 + w / 2
+                    self.stub(track, strip, pad, reach[net])
+
+            # Tie along the row, joined at its own column left of the first unit
+            tie_mid = (row.tie_y0 + row.tie_y1) / 2
+            draw.box("activ", row.tie_x - 0.3, row.tie_y0, row.x1, row.tie_y1)
+            c0, c1 = draw.contacts(row.tie_x - 0.2, row.x1 - 0.1, tie_mid)
+            draw.box("metal1", min(c0 - 0.05, row.tie_x - 0.155), row.tie_y0 + 0.07, c1 + 0.05, row.tie_y1 - 0.07)
+            self.stub(tracks[row.well], row.tie_x, tie_mid, reach[row.well])
+            if row.kind == "nmos":
+                draw.box("psd", row.tie_x - 0.4, row.tie_y0 - 0.1, row.x1 + 0.1, row.tie_y1 + 0.1)
+            row.reach = reach
+
+        # One well for each band of PMOS rows
+        for band in self.bands:
+            if band["kind"] != "pmos":
+                continue
+            rows = band["placed"]
+            draw.box("nwell", min(row.tie_x for row in rows) - 0.3 - WELL_MARGIN, rows[0].bottom - WELL_MARGIN + GATE_GAP / 2,
+                     max(row.x1 for row in rows) + WELL_MARGIN, rows[-1].tie_y1 + WELL_MARGIN)
+
+    def stub(self, track, x, y, reach):
+        draw = self.draw
+        draw.via(1, x, y)
+        # Keep every Metal2 piece above the minimum area, even where both vias stack
+        low, high = min(track, y), max(track, y)
+        middle = (low + high) / 2
+        draw.box("metal2", x - STUB_WIDTH / 2, min(low - 0.155, middle - 0.25), x + STUB_WIDTH / 2,
+                 max(high + 0.155, middle + 0.25))
+        draw.via(2, x, track)
+        reach.append(x)
+
+    def draw_caps(self):
+        draw = self.draw
+        for (cap, x, plate_y), (bottom_x, top_x) in zip(self.placed_caps, self.cap_points):
+            size = cap.w
+            draw.place(draw.master("cmim", w=f"{fmt(size)}u", l=f"{fmt(cap.l)}u"), x, plate_y)
+
+            # Bottom plate straight down onto its trunk
+            for dy in (1.0, 1.6, 2.2):
+                draw.via(4, bottom_x, plate_y + dy)
+
+            # Top plate through a TopMetal1 tab to a Metal5 island over its trunk
             draw.box("topmetal1", top_x - 1.25, plate_y - 7.0, top_x + 1.25, plate_y + 2.0)
             draw.box("metal5", top_x - 1.25, plate_y - 7.0, top_x + 1.25, plate_y - 3.0)
             for dx in (-0.42, 0.42):
                 for dy in (-6.0, -4.0):
                     draw.box("topvia1", top_x + dx - 0.21, plate_y + dy - 0.21, top_x + dx + 0.21, plate_y + dy + 0.21)
-            for dx in (-0.4, 0.4):
-                draw.via(4, top_x + dx, plate_y - 5.0)
-            draw.box("metal4", top_x - 0.6, plate_y - 5.4, top_x + 0.6, plate_y - 4.6)
-            stubs.append((top, top_x, plate_y - 5.0, 3))
-        channel_y = self.y
-        self.channel(stubs)
+            for dy in (-6.0, -5.0, -4.0):
+                draw.via(4, top_x, plate_y + dy)
 
-        # Carry the last vdd well on under the capacitor channel, for the same reason as under the gate channels
-        if self.well_top is not None:
-            draw.box("nwell", self.x0 - 1.0, self.well_top - 0.5, end, channel_y + MARGIN + channel_nets * TRACK_PITCH + 0.5)
-        self.y = plate_y + max(size for _, _, size, _, _ in placed) + 1.0
-
-    def trunks(self):
+    def draw_routing(self):
         draw = self.draw
-        top = self.y + 1.0
-        for net, x in self.trunk_x.items():
-            ys = list(self.tracks.get(net, {}))
-            if not ys:
-                raise SystemExit(f"{self.plan['name']}: net {net} has a trunk but no track")
-            # Ports run on to the edge that the level above reaches them from
-            port = net in self.plan["ports"]
-            below = self.plan["reach"] == "bottom"
-            y0 = 0.0 if port and below else min(ys) - 0.5
-            y1 = top if port and not below else max(ys) + 0.5
-            draw.box("metal4", x - TRACK_WIDTH / 2, y0, x + TRACK_WIDTH / 2, y1)
-            for y, x_far in self.tracks[net].items():
-                draw.box("metal3", x - TRACK_WIDTH / 2, y - TRACK_WIDTH / 2, x_far + 0.2, y + TRACK_WIDTH / 2)
-                draw.via(3, x, y)
-            if port:
-                end = y0 if below else y1 - 2.0
-                draw.label("metal4", net, x - TRACK_WIDTH / 2, end, x + TRACK_WIDTH / 2, end + 2.0)
-        missing = set(self.tracks) - set(self.trunk_x)
-        if missing:
-            raise SystemExit(f"{self.plan['name']}: nets {sorted(missing)} have no trunk")
-        self.top = top
+        self.top = max(self.y1, self.cap_top)
+        self.bottom = self.y0 - 0.5
+
+        # Tracks, each reaching its stubs and every trunk of its net
+        for row, tracks in zip(self.rows, self.track_y):
+            for net, y in tracks.items():
+                xs = row.reach[net] + self.trunks.get(net, [])
+                draw.box("metal3", min(xs) - 0.155, y - TRACK_WIDTH / 2, max(xs) + 0.155, y + TRACK_WIDTH / 2)
+                for x in self.trunks.get(net, []):
+                    draw.via(3, x, y)
+
+        # Trunks from their lowest to their highest via; the first trunk of a port runs on to the exit edge
+        self.exits = {}
+        for net, xs in self.trunks.items():
+            ys = [tracks[net] for tracks in self.track_y if net in tracks] + self.cap_vias.get(net, [])
+            for index, x in enumerate(xs):
+                y0, y1 = min(ys) - 0.155, max(ys) + 0.155
+                if net in self.ports and index == 0:
+                    if self.plan["exit"] == "top":
+                        y0, y1 = min(y0, self.top - 2.0), self.top
+                    else:
+                        y0, y1 = self.bottom, max(y1, self.bottom + 2.0)
+                    self.exits[net] = x
+                draw.box("metal4", x - TRUNK_WIDTH / 2, y0, x + TRUNK_WIDTH / 2, y1)
+        for net, x in self.exits.items():
+            end = self.top - 2.0 if self.plan["exit"] == "top" else self.bottom
+            draw.label("metal4", net, x - TRUNK_WIDTH / 2, end, x + TRUNK_WIDTH / 2, end + 2.0)
 
 
-def draw_leaf(layout, plan):
-    block = Block(layout, plan)
-    for row in plan["rows"]:
-        block.row(row)
-    if plan.get("caps"):
-        block.capacitors(plan["caps"])
-    block.trunks()
-    return block
+def draw_leaf(layout, plan, folder):
+    leaf = Leaf(layout, plan, folder)
+    leaf.build()
+    return leaf
 
 
 # Top cell: leaf ports joined in one channel between the core (below) and the buffer (above)
@@ -245,51 +366,61 @@ TOP_NETS = {
     "vt0_core": {"vdd": "vdd", "vss": "vss", "vt0": "vt0", "vbp": "vbp", "vbp_amp": "vbp"},
     "vt0_buffer": {"vdd": "vdd", "vss": "vss", "vbp": "vbp", "inp": "vt0", "inn": "out", "out": "out"},
 }
-TOP_PORTS = ["vdd", "vss", "out"]
+TOP_PORTS = {"vdd": "POWER", "vss": "GROUND", "out": "SIGNAL"}
 # vt0 runs between vss and out, away from vdd and vbp
 TOP_TRACKS = ["vbp", "vdd", "vss", "vt0", "out"]
-BUFFER_OFFSET = 40.0
 
 
-def draw_top(layout):
-    core = draw_leaf(layout, arrays.PLANS["vt0_core"])
-    buffer = draw_leaf(layout, arrays.PLANS["vt0_buffer"])
+def draw_top(layout, folder):
+    core = draw_leaf(layout, arrays.PLANS["vt0_core"], folder)
+    buffer = draw_leaf(layout, arrays.PLANS["vt0_buffer"], folder)
     top = Drawing(layout, "lacvt")
 
-    # Place the core, the channel and the buffer
-    nets = TOP_TRACKS
-    channel_y = core.top + MARGIN
-    track_y = {net: channel_y + MARGIN + TRACK_WIDTH / 2 + index * TRACK_PITCH for index, net in enumerate(nets)}
-    buffer_y = channel_y + 2 * MARGIN + len(nets) * TRACK_PITCH + MARGIN
-    top.cell.insert(pya.DCellInstArray(core.draw.cell.cell_index(), pya.DTrans()))
-    top.cell.insert(pya.DCellInstArray(buffer.draw.cell.cell_index(), pya.DTrans(pya.DVector(BUFFER_OFFSET, buffer_y))))
+    # Core at the origin, the channel above it and the buffer above that
+    core_box = core.draw.cell.dbbox()
+    dx, dy = -core_box.left, -core_box.bottom
+    channel_y = dy + core.top + CHANNEL_MARGIN
+    track_y = {net: channel_y + CHANNEL_WIDTH / 2 + index * CHANNEL_PITCH for index, net in enumerate(TOP_TRACKS)}
+    buffer_y = track_y[TOP_TRACKS[-1]] + CHANNEL_WIDTH / 2 + CHANNEL_MARGIN - buffer.bottom
 
-    # Extend each port trunk into the channel and drop it onto its net's track
-    reach = {net: [] for net in nets}
-    for block, origin, below in ((core, 0.0, True), (buffer, BUFFER_OFFSET, False)):
-        for port, net in TOP_NETS[block.plan["name"]].items():
-            x = origin + block.trunk_x[port]
+    # Shift the buffer until none of its exits comes near a core exit
+    core_exits = [dx + core.exits[port] for port in TOP_NETS["vt0_core"]]
+    offset = -buffer.draw.cell.dbbox().left + PIN_LENGTH + 2.0
+    for _ in range(200):
+        if all(abs(offset + buffer.exits[port] - x) >= TRUNK_PITCH for port in TOP_NETS["vt0_buffer"] for x in core_exits):
+            break
+        offset += TRUNK_PITCH / 2
+    top.cell.insert(pya.DCellInstArray(core.draw.cell.cell_index(), pya.DTrans(pya.DVector(dx, dy))))
+    top.cell.insert(pya.DCellInstArray(buffer.draw.cell.cell_index(), pya.DTrans(pya.DVector(offset, buffer_y))))
+
+    # Drop each exit onto its net's track
+    reach = {net: [] for net in TOP_TRACKS}
+    for leaf, origin, below in ((core, (dx, dy), True), (buffer, (offset, buffer_y), False)):
+        for port, net in TOP_NETS[leaf.name].items():
+            x = origin[0] + leaf.exits[port]
             y = track_y[net]
             if below:
-                top.box("metal4", x - TRACK_WIDTH / 2, core.top - 1.0, x + TRACK_WIDTH / 2, y + 0.3)
+                top.box("metal4", x - TRUNK_WIDTH / 2, dy + core.top - 0.5, x + TRUNK_WIDTH / 2, y + 0.3)
             else:
-                top.box("metal4", x - TRACK_WIDTH / 2, y - 0.3, x + TRACK_WIDTH / 2, buffer_y + 1.0)
+                top.box("metal4", x - TRUNK_WIDTH / 2, y - 0.3, x + TRUNK_WIDTH / 2, buffer_y + buffer.bottom + 0.5)
             top.via(3, x, y)
             reach[net].append(x)
+    pins = {}
     for net, xs in reach.items():
         y = track_y[net]
         x0, x1 = min(xs) - 0.3, max(xs) + 0.3
         if net in TOP_PORTS:
-            x1 = max(x1, x0 + 4.0)
-            top.label("metal3", net, x1 - 2.0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
-        top.box("metal3", x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
-    return top
+            x0 = 0.0
+            pins[net] = (x0, y - CHANNEL_WIDTH / 2, x0 + PIN_LENGTH, y + CHANNEL_WIDTH / 2)
+            top.label("metal3", net, *pins[net])
+        top.box("metal3", x0, y - CHANNEL_WIDTH / 2, x1, y + CHANNEL_WIDTH / 2)
+    return pins
 
 
-def clean(layout):
+def clean(layout, keep):
     # Keep pins and labels of the cells drawn here alone, so that the PCells' own pin shapes name no port
     for cell in layout.each_cell():
-        if cell.name in (*arrays.PLANS, "lacvt"):
+        if cell.name in keep:
             continue
         for index in layout.layer_indexes():
             info = layout.get_info(index)
@@ -298,9 +429,11 @@ def clean(layout):
 
 
 def main():
-    # Settings come from klayout -rd out=FOLDER -rd cells="NAME ..."
+    # Settings come from klayout -rd out=FOLDER -rd netlists=FOLDER -rd lef=FILE -rd cells="NAME ..."
     settings = globals()
     out = Path(settings.get("out", "build/gds"))
+    folder = Path(settings.get("netlists", "build/netlist"))
+    lef_path = Path(settings.get("lef", "build/lef/lacvt.lef"))
     out.mkdir(parents=True, exist_ok=True)
     wanted = settings.get("cells", "").split() or [*arrays.PLANS, "lacvt"]
     for name in wanted:
@@ -308,10 +441,11 @@ def main():
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
         print(f"drawing {name}", flush=True)
+        pins = None
         if name == "lacvt":
-            draw_top(layout)
+            pins = draw_top(layout, folder)
         else:
-            draw_leaf(layout, arrays.PLANS[name])
+            draw_leaf(layout, arrays.PLANS[name], folder)
         path = out / f"{name}.gds"
         layout.write(str(path))
 
@@ -319,10 +453,14 @@ def main():
         final = pya.Layout()
         final.read(str(path))
         top = final.cell(name)
-        clean(final)
+        clean(final, (*arrays.PLANS, "lacvt"))
         final.write(str(path))
         box = top.dbbox()
-        print(f"  {path}: {box.width():.1f} x {box.height():.1f} um", flush=True)
+        print(f"  {path}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2", flush=True)
+        if pins is not None:
+            lef_path.parent.mkdir(parents=True, exist_ok=True)
+            lef_path.write_text(abstract.abstract(final, top, pins, TOP_PORTS))
+            print(f"  {lef_path}: written", flush=True)
 
 
 main()
