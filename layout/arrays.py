@@ -35,7 +35,7 @@ def dummy(kind, w, l, net):
 
 
 def block(name, groups, rows=1, pattern="centroid", dummies=True):
-    """Units of the devices named by groups (lists of name keys), in rows of a common-centroid or a plain pattern."""
+    """Chains of the devices named by groups (lists of name keys), in rows of a common-centroid or a plain pattern."""
     return {"name": name, "groups": [list(group) for group in groups], "rows": rows, "pattern": pattern,
             "dummies": dummies}
 
@@ -51,7 +51,7 @@ BUFFER = {
         # Tail on vbp, next to the core mirror when the buffer sits above the core
         band("pmos", "vdd", block("tail", [["MB5"]], rows=1, pattern="plain")),
         # Input pair in its own well on cs
-        band("pmos", "cs", block("input pair", [["MB1"], ["MB2"]], rows=2)),
+        band("pmos", "cs", block("input pair", [["MB1"], ["MB2"]], rows=1)),
         band("nmos", "vss", block("mirror", [["MB3"], ["MB4"]], rows=1)),
     ],
 }
@@ -75,12 +75,12 @@ CORE = {
         band("nmos", "vss",
              *[block(f"clamp diodes {stage}", [[f"Dn1{stage}"], [f"Dn2{stage}"]], rows=2) for stage in "cd"]),
         band("nmos", "vss",
-             block("start-up", [["Mk"], ["K2"], ["K4"], ["Mal"], ["Ka"], ["Kb"]], pattern="plain"),
-             block("narrow", [["F1"], ["F2"], ["Mdn"], ["Msu"]], pattern="plain", dummies=False)),
+             block("start-up", [["Mk"], ["K2"], ["K4"], ["Mal"], ["Ka"], ["Kb"]], rows=2, pattern="plain"),
+             block("narrow", [["F1"], ["F2"], ["Mdn"], ["Msu"]], rows=2, pattern="plain", dummies=False)),
         band("pmos", "vdd",
-             block("mirror", [["P2"], ["Pc1"], ["Pc2"], ["P4"]], rows=2),
-             block("amplifier load", [["Pa"], ["Pb"]], rows=2),
-             block("start-up", [["Pch"], ["Pk"], ["Mdis"]], rows=2, pattern="plain", dummies=False)),
+             block("mirror", [["P2"], ["Pc1"], ["Pc2"], ["P4"]], rows=4),
+             block("amplifier load", [["Pa"], ["Pb"]], rows=4),
+             block("start-up", [["Pch"], ["Pk"], ["Mdis"]], rows=3, pattern="plain", dummies=False)),
     ],
 }
 
@@ -111,8 +111,38 @@ def units_of(device):
             for _ in range(device.ng)]
 
 
+def series_order(devices):
+    """The devices of one stack from drain end to source end, or None where they do not form one chain."""
+    drains = {device.nets[0]: device for device in devices}
+    sources = {device.nets[2] for device in devices}
+    heads = [device for device in devices if device.nets[0] not in sources]
+    if len(heads) != 1 or len(drains) != len(devices):
+        return None
+    order = [heads[0]]
+    while order[-1].nets[2] in drains and len(order) < len(devices):
+        order.append(drains[order[-1].nets[2]])
+    return order if len(order) == len(devices) else None
+
+
+def chains_of(devices):
+    """Chains of units in series sharing diffusion: one chain per finger of a stack, a lone unit otherwise."""
+    families = {}
+    for device in devices:
+        families.setdefault(device.base, []).append(device)
+    chains = []
+    for members in families.values():
+        order = series_order(members) if len(members) > 1 else None
+        shapes = {(device.ng, device.finger_w, device.l) for device in members}
+        if order and len(shapes) == 1:
+            fingers = [units_of(device) for device in order]
+            chains += [tuple(units[index] for units in fingers) for index in range(order[0].ng)]
+        else:
+            chains += [(unit,) for device in members for unit in units_of(device)]
+    return chains
+
+
 def centroid_rows(groups, rows, filler):
-    """Point-symmetric grid: each pair of units sits at slots mirrored through the centre, groups interleaved."""
+    """Point-symmetric grid: each pair of chains sits at slots mirrored through the centre, groups interleaved."""
     total = sum(len(group) for group in groups)
 
     # Split each group into pairs; odd units pair with each other, the first odd one takes the centre
@@ -168,7 +198,7 @@ def plain_rows(units, rows):
 
 
 def arrange(plan, devices):
-    """Bands of placed blocks; each block holds rows of units with its dummies, and the capacitors go apart."""
+    """Bands of placed blocks; each block holds rows of chains with its dummies, and the capacitors go apart."""
     keys = plan_keys(plan)
     found = {key: [] for key in keys}
     caps = []
@@ -188,18 +218,18 @@ def arrange(plan, devices):
     for item in plan["bands"]:
         placed = []
         for each in item["blocks"]:
-            groups = [[unit for key in group for device in found[key] for unit in units_of(device)]
-                      for group in each["groups"]]
-            every = [unit for group in groups for unit in group]
-            widest = max(unit.w for unit in every)
-            longest = max(unit.l for unit in every)
+            groups = [chains_of([device for key in group for device in found[key]]) for group in each["groups"]]
+            every = [chain for group in groups for chain in group]
+            widest = max(unit.w for chain in every for unit in chain)
+            longest = max(every, key=lambda chain: sum(unit.l for unit in chain))
             if each["pattern"] == "centroid":
-                rows = centroid_rows(groups, each["rows"], dummy(item["kind"], widest, longest, item["well"]))
+                filler = tuple(dummy(item["kind"], widest, unit.l, item["well"]) for unit in longest)
+                rows = centroid_rows(groups, each["rows"], filler)
             else:
                 rows = plain_rows(every, each["rows"])
             if each["dummies"]:
-                rows = [[dummy(item["kind"], widest, DUMMY_L, item["well"]), *row,
-                         dummy(item["kind"], widest, DUMMY_L, item["well"])] for row in rows]
+                end = (dummy(item["kind"], widest, DUMMY_L, item["well"]),)
+                rows = [[end, *row, end] for row in rows]
             placed.append({"name": each["name"], "rows": rows})
         bands.append({"kind": item["kind"], "well": item["well"], "blocks": placed})
     return bands, caps

@@ -96,8 +96,9 @@ def fmt(value):
     return f"{value:.10g}"
 
 
-def slot_width(unit):
-    return unit.l + 0.68 + SLOT_GAP
+def chain_width(chain):
+    # Units of a chain overlap on their shared source and drain strip
+    return sum(unit.l + 0.38 for unit in chain) + 0.3
 
 
 class Row:
@@ -107,7 +108,17 @@ class Row:
         self.kind = kind
         self.well = well
         self.units = []     # (x, unit)
-        self.stubs = []     # (net, x, y_from)
+        self.strips = []    # (x, net, unit) of each source and drain strip, shared ones once
+        self.gates = []     # (x, net)
+
+    def add(self, x, chain):
+        for unit in chain:
+            if not self.strips or self.strips[-1][0] < x:
+                self.strips.append((x + 0.15, unit.drain, unit))
+            self.units.append((x, unit))
+            self.gates.append((x + 0.34 + unit.l / 2, unit.gate))
+            x += unit.l + 0.38
+            self.strips.append((x + 0.15, unit.source, unit))
 
 
 class Leaf:
@@ -125,6 +136,7 @@ class Leaf:
         self.cap_vias = {}  # net -> [y] that a trunk must reach
 
     def build(self):
+        self.find_routed()
         self.place_rows()
         self.assign_tracks()
         self.place_caps()
@@ -134,6 +146,18 @@ class Leaf:
         self.draw_routing()
 
     # Placement
+    def find_routed(self):
+        # A strip that no other terminal shares, such as the inner node of a one-finger stack, needs no track
+        count = {}
+        for band in self.bands:
+            for block in band["blocks"]:
+                for chain in (chain for row in block["rows"] for chain in row):
+                    for net in [chain[0].drain] + [unit.source for unit in chain]:
+                        count[net] = count.get(net, 0) + 1
+                    for unit in chain:
+                        count[unit.gate] = count.get(unit.gate, 0) + 2
+        self.routed = {net for net, number in count.items() if number > 1 or net in self.ports}
+
     def place_rows(self):
         y = 0.0
         previous = None
@@ -148,9 +172,9 @@ class Leaf:
                 right = x
                 for index, units in enumerate(block["rows"]):
                     cursor = x
-                    for unit in units:
-                        rows[index].units.append((cursor, unit))
-                        cursor += slot_width(unit)
+                    for chain in units:
+                        rows[index].add(cursor, chain)
+                        cursor += chain_width(chain) + SLOT_GAP
                     right = max(right, cursor)
                 x = right + BLOCK_GAP
             band_rows = []
@@ -160,7 +184,7 @@ class Leaf:
                 row.bottom = y
                 row.y0 = y + GATE_REACH
                 height = max(unit.w for _, unit in row.units)
-                nets = {net for _, unit in row.units for net in unit.nets} | {row.well}
+                nets = {net for _, net, _ in row.strips if net in self.routed} | {net for _, net in row.gates} | {row.well}
                 # Raise the tie when the tracks need more room than the devices give
                 span = GATE_REACH + height + TIE_GAP + TIE_HEIGHT + GATE_GAP / 2
                 need = len(nets) * TRACK_PITCH + 0.2
@@ -169,7 +193,7 @@ class Leaf:
                 row.tie_y1 = row.tie_y0 + TIE_HEIGHT
                 row.top = row.tie_y1 + GATE_GAP / 2
                 row.x0 = row.units[0][0]
-                row.x1 = row.units[-1][0] + slot_width(row.units[-1][1]) - SLOT_GAP
+                row.x1 = row.strips[-1][0] + 0.15
                 row.tie_x = row.x0 - TIE_COLUMN
                 y = row.tie_y1 + GATE_GAP
                 band_rows.append(row)
@@ -183,8 +207,8 @@ class Leaf:
     def assign_tracks(self):
         """Tracks of each row, bottom up: gate nets first, then the others in order of first use."""
         for row in self.rows:
-            gates = [unit.gate for _, unit in row.units]
-            others = [net for _, unit in row.units for net in (unit.source, unit.drain)]
+            gates = [net for _, net in row.gates]
+            others = [net for _, net, _ in row.strips if net in self.routed]
             order = list(dict.fromkeys(gates + others + [row.well]))
             base = row.bottom + GATE_GAP / 2 + TRACK_WIDTH / 2 + 0.1
             self.track_y.append({net: base + index * TRACK_PITCH for index, net in enumerate(order)})
@@ -235,27 +259,21 @@ class Leaf:
         for net, rows in rows_of.items():
             if net in self.trunks or (len(rows) < 2 and net not in self.ports):
                 continue
-            xs = [x for unit_x, unit in self.rows_units() for x in self.unit_stub_xs(unit_x, unit, net)]
+            xs = [x for row in self.rows for x, other, _ in row.strips if other == net]
+            xs += [x for row in self.rows for x, other in row.gates if other == net]
             claim(net, statistics.median(xs) if xs else self.x0)
         for net in self.ports:
             if net not in self.trunks:
                 raise SystemExit(f"{self.name}: port {net} reaches no device")
-
-    def rows_units(self):
-        return [(x, unit) for row in self.rows for x, unit in row.units]
-
-    @staticmethod
-    def unit_stub_xs(x, unit, net):
-        points = {"source": x + 0.15, "gate": x + 0.34 + unit.l / 2, "drain": x + unit.l + 0.53}
-        return [points[role] for role in ("source", "gate", "drain") if getattr(unit, role) == net]
 
     # Drawing
     def draw_rows(self):
         draw = self.draw
         for row, tracks in zip(self.rows, self.track_y):
             reach = {net: [] for net in tracks}
+            y0 = row.y0
             for x, unit in row.units:
-                y0, w, l = row.y0, unit.w, unit.l
+                w, l = unit.w, unit.l
                 draw.place(draw.master(unit.kind, w=f"{fmt(w)}u", l=f"{fmt(l)}u", ng=1), x, y0)
 
                 # Gate contact below the device
@@ -267,14 +285,19 @@ class Leaf:
                 draw.box("metal1", c0 - 0.05, y0 - 0.61, c1 + 0.05, y0 - 0.35)
                 self.stub(tracks[unit.gate], middle, y0 - 0.48, reach[unit.gate])
 
-                # Source and drain strips, with the via where the strip meets its track or its nearest end
-                for net, strip in ((unit.source, x + 0.15), (unit.drain, x + l + 0.53)):
-                    track = tracks[net]
-                    if w >= 0.4:
-                        pad = min(max(track, y0 + 0.155), y0 + w - 0.155)
-                    else:
-                        pad = y0 + w / 2
-                    self.stub(track, strip, pad, reach[net])
+            # Source and drain strips, with the via where the strip meets its track or its nearest end
+            for strip, net, unit in row.strips:
+                if net not in self.routed:
+                    # Pad a short strip that no via widens, to keep its Metal1 above the minimum area
+                    if unit.w < 0.6:
+                        draw.box("metal1", strip - 0.155, y0 + unit.w / 2 - 0.155, strip + 0.155, y0 + unit.w / 2 + 0.155)
+                    continue
+                track = tracks[net]
+                if unit.w >= 0.4:
+                    pad = min(max(track, y0 + 0.155), y0 + unit.w - 0.155)
+                else:
+                    pad = y0 + unit.w / 2
+                self.stub(track, strip, pad, reach[net])
 
             # Tie along the row, joined at its own column left of the first unit
             tie_mid = (row.tie_y0 + row.tie_y1) / 2
@@ -333,7 +356,8 @@ class Leaf:
         for row, tracks in zip(self.rows, self.track_y):
             for net, y in tracks.items():
                 xs = row.reach[net] + self.trunks.get(net, [])
-                draw.box("metal3", min(xs) - 0.155, y - TRACK_WIDTH / 2, max(xs) + 0.155, y + TRACK_WIDTH / 2)
+                x0, x1 = min(xs) - 0.155, max(max(xs) + 0.155, min(xs) + 0.4)
+                draw.box("metal3", x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2)
                 for x in self.trunks.get(net, []):
                     draw.via(3, x, y)
 
