@@ -1,55 +1,161 @@
-# Device arrangement of the drawn arrays
+# Placement plans of the drawn leaves
 
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
 import arrays  # noqa: E402
+import netlist  # noqa: E402
+
+NETLISTS = ROOT / "build" / "netlist"
+
+DECK = """* toy leaf
+.subckt toy a b vss
+XA_1 a g a_n1 vss sg13_lv_nmos w=12u l=10u ng=2 m=1
+XA_2 a_n1 g vss vss sg13_lv_nmos w=12u l=10u ng=2 m=1
+XB_1 b g b_n1 vss sg13_lv_nmos w=12u l=10u ng=2 m=1
+XB_2 b_n1 g vss vss sg13_lv_nmos w=12u l=10u ng=2 m=1
+XC a b cap_cmim w=30u l=30u m=1
+.ends
+"""
+TOY = {"name": "toy", "bands": [arrays.band("nmos", "vss", arrays.block("pair", [["A"], ["B"]], rows=2))]}
 
 
-def centroid(rows, name):
-    points = [(slot, index) for index, row in enumerate(rows) for slot, unit in enumerate(row["units"]) if unit[0] == name]
+def leaf(cell):
+    path = NETLISTS / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path}: no netlist; run make netlist first")
+    return arrays.load(cell, NETLISTS)
+
+
+def placed_units(bands):
+    return [unit for band in bands for block in band["blocks"] for row in block["rows"]
+            for chain in row for unit in chain if unit.name != "dummy"]
+
+
+def centroid(rows, prefix):
+    points = [(column, index) for index, row in enumerate(rows) for column, chain in enumerate(row)
+              if chain[0].name.startswith(prefix)]
     if not points:
-        raise ValueError(f"no unit named {name}")
-    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)), len(points)
+        raise ValueError(f"no chain of {prefix}")
+    return sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)
 
 
-def core_rows(first, last):
-    return arrays.CORE["rows"][first:last]
+@pytest.mark.parametrize("cell", sorted(arrays.PLANS))
+def test_every_device_placed_once(cell):
+    devices = leaf(cell)
+    bands, caps = arrays.arrange(arrays.PLANS[cell], devices)
+    placed = Counter(unit.name for unit in placed_units(bands))
+    wanted = Counter({device.name: device.ng for device in devices if device.kind != "cmim"})
+    print(f"{cell}: {sum(placed.values())} units of {len(wanted)} devices, {len(caps)} capacitors")
+    assert placed == wanted
+    assert sorted(cap.name for cap in caps) == sorted(device.name for device in devices if device.kind == "cmim")
 
 
-def test_cell2_counts_and_common_centroid():
-    rows = core_rows(2, 7)
-    (m3, m3_count), (m4, m4_count) = centroid(rows, "M3"), centroid(rows, "M4")
-    print(f"M3 {m3_count} fingers at {m3}, M4 {m4_count} at {m4}")
-    assert (m3_count, m4_count) == (12, 57)
-    assert m3 == pytest.approx(m4, abs=0.05)
+@pytest.mark.parametrize("cell", sorted(arrays.PLANS))
+def test_units_keep_the_netlist_sizes(cell):
+    devices = {device.name: device for device in leaf(cell)}
+    bands, _ = arrays.arrange(arrays.PLANS[cell], devices.values())
+    for unit in placed_units(bands):
+        device = devices[unit.name]
+        assert (unit.w, unit.l) == pytest.approx((device.w / device.ng, device.l)), unit.name
+        assert unit.w <= arrays.MAX_UNIT and unit.l <= arrays.MAX_UNIT, unit.name
+        assert (unit.drain, unit.gate, unit.source, unit.body) == device.nets, unit.name
 
 
-def test_cell1_and_clamp_common_centroid():
-    cell1 = [{"units": core_rows(0, 1)[0]["units"][:10]}]
-    assert centroid(cell1, "M1")[0] == pytest.approx(centroid(cell1, "M2")[0])
-    clamp = core_rows(1, 2)
-    assert centroid(clamp, "Mc1")[0] == pytest.approx(centroid(clamp, "Mc2")[0])
+@pytest.mark.parametrize("cell", sorted(arrays.PLANS))
+def test_wells_carry_the_bodies(cell):
+    bands, _ = arrays.arrange(arrays.PLANS[cell], leaf(cell))
+    for band in bands:
+        for block in band["blocks"]:
+            for row in block["rows"]:
+                for chain in row:
+                    for unit in chain:
+                        assert (unit.kind, unit.body) == (band["kind"], band["well"]), unit.name
 
 
-def test_mirror_pairs_symmetric_about_the_centre():
-    units = core_rows(12, 13)[0]["units"]
-    names = [unit[0] for unit in units]
-    middle = (len(units) - 1) / 2
-    for name in {name[:-1] for name in names if name != "dummy"}:
-        slots = [slot for slot, other in enumerate(names) if other[:-1] == name]
-        assert len(slots) == 2 and sum(slots) / 2 == pytest.approx(middle), name
+@pytest.mark.parametrize("cell", sorted(arrays.PLANS))
+def test_every_key_names_a_device(cell):
+    devices = leaf(cell)
+    keys = arrays.plan_keys(arrays.PLANS[cell])
+    used = {arrays.key_of(device, keys) for device in devices if device.kind != "cmim"}
+    print(f"{cell}: keys {keys}")
+    assert set(keys) == used
 
 
-def test_every_row_ends_in_dummies_where_matched():
-    for index in list(range(0, 11)) + [12]:
-        units = arrays.CORE["rows"][index]["units"]
-        assert units[0][0] == units[-1][0] == "dummy", index
+def test_matched_blocks_share_their_centroid():
+    bands, _ = arrays.arrange(arrays.CORE, leaf("vt0_core"))
+    blocks = {block["name"]: block["rows"] for band in bands for block in band["blocks"]}
+    for name, first, second in (("cell 2", "XM3", "XM4"), ("cell 1", "XM1", "XM2"), ("clamp", "XMc1", "XMc2"),
+                                ("amplifier load", "XPa", "XPb")):
+        print(f"{name}: {first} at {centroid(blocks[name], first)}, {second} at {centroid(blocks[name], second)}")
+        assert centroid(blocks[name], first) == pytest.approx(centroid(blocks[name], second)), name
 
 
-def test_centroid_of_a_missing_device_fails():
+def test_blocks_end_in_dummies():
+    for plan in arrays.PLANS.values():
+        bands, _ = arrays.arrange(plan, leaf(plan["name"]))
+        for band, item in zip(bands, plan["bands"]):
+            for block, spec in zip(band["blocks"], item["blocks"]):
+                if spec["dummies"]:
+                    for row in block["rows"]:
+                        assert row[0][0].name == row[-1][0].name == "dummy", block["name"]
+
+
+def test_toy_stack_chains_and_centroid():
+    devices = netlist.parse(DECK, "toy")
+    bands, caps = arrays.arrange(TOY, devices)
+    rows = bands[0]["blocks"][0]["rows"]
+    names = [[tuple(unit.name for unit in chain) for chain in row[1:-1]] for row in rows]
+    print(names)
+    assert names == [[("XA_1", "XA_2"), ("XB_1", "XB_2")], [("XB_1", "XB_2"), ("XA_1", "XA_2")]]
+    assert [cap.nets for cap in caps] == [("a", "b")]
+
+
+def test_centroid_grid_either_order():
+    first, second = [("a",)] * 2, [("b",)] * 6
+    for groups in ([first, second], [second, first]):
+        rows = arrays.centroid_rows(groups, 2, ("x",))
+        flat = [chain for row in rows for chain in row]
+        assert Counter(flat) == Counter({("a",): 2, ("b",): 6})
+        assert centroid(wrap(rows), "a") == pytest.approx(centroid(wrap(rows), "b"))
+
+
+def wrap(rows):
+    # Give the bare test chains the name attribute that centroid reads
+    class Named:
+        def __init__(self, name):
+            self.name = name
+    return [[(Named(chain[0]),) for chain in row] for row in rows]
+
+
+def test_unplaced_device_fails():
+    devices = netlist.parse(DECK.replace("XB_2", "XE_2"), "toy")
+    with pytest.raises(ValueError, match="XE_2"):
+        arrays.arrange(TOY, devices)
+
+
+def test_key_without_device_fails():
+    plan = {"name": "toy", "bands": [arrays.band("nmos", "vss", arrays.block("pair", [["A"], ["B"], ["Z"]]))]}
+    with pytest.raises(ValueError, match="Z"):
+        arrays.arrange(plan, netlist.parse(DECK, "toy"))
+
+
+@pytest.mark.parametrize("text", [
+    DECK.replace("w=12u", "w=twelve"),
+    DECK.replace("sg13_lv_nmos", "nokit_nmos"),
+    DECK.replace(".subckt toy", ".subckt other"),
+    DECK.replace("g vss vss", "g vss"),
+])
+def test_garbled_netlist_fails(text):
     with pytest.raises(ValueError):
-        centroid(core_rows(2, 7), "M9")
+        netlist.parse(text, "toy")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        arrays.load("vt0_core", tmp_path)
