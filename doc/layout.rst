@@ -1,123 +1,264 @@
 Layout
 ======
 
-lacvt is drawn by ``layout/draw.py`` from the kit's PCells, one unit finger a
-PCell, with straight routing on fixed tracks. ``layout/arrays.py`` holds the
-arrangement of every array, and changing a row there is the way to change the
-drawing. Run ``make layout`` to write ``build/gds/vt0_core.gds``,
-``build/gds/vt0_buffer.gds`` and ``build/gds/lacvt.gds``. The GDS is built,
-never committed. ``make layout-pictures`` redraws the pictures in this folder.
+lacvt is drawn from the kit's PCells, one PCell for each finger. The drawing
+reads every transistor and capacitor from the leaf netlists that xschem
+writes, so a change of size or finger count in a schematic reaches the
+layout without an edit. ``layout/arrays.py`` holds only the placement, which
+is a list of bands for each leaf, each band a row of blocks, each block a set
+of device groups named by their instance names. ``layout/draw.py`` turns that
+into rows, routing and capacitors, and ``layout/abstract.py`` writes the LEF
+abstract of the top cell.
+
+You build the drawing with ``make layout``, which needs ``make netlist``
+first. It writes ``build/gds/vt0_core.gds``, ``build/gds/vt0_buffer.gds``,
+``build/gds/lacvt.gds`` and ``build/lef/lacvt.lef``. The GDS and the LEF are
+built, never committed. ``make layout-pictures`` redraws the pictures at the
+end of this guide.
+
+Units and chains
+----------------
+
+Every finger of the schematic becomes one unit, a one-finger PCell with the
+finger width W/ng and the length of its device. Long devices are series
+stacks in the schematic (XM2_1 and XM2_2 with the inner node m2_n1, for
+example), and the units of one finger of a stack are placed side by side as a
+chain, sharing the diffusion strip of their inner node. A stack with ng
+fingers gives ng chains. Where the inner node belongs to one chain alone, the
+shared strip is the whole connection. Where several chains share it, the
+strip also gets a track like any other net. LVS sees the units of one stack
+level as parallel fingers and merges them, so each level keeps the W, L and
+ng of the schematic.
+
+The finger sizes at the time of writing are listed below. The drawing always
+follows the netlist, so treat this table as a guide and the netlist as the
+reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Finger W/L (um)
+     - Chain
+   * - M1, M2, M3, M4, D1, D2, Mc1, Mc2
+     - 6/10
+     - two units
+   * - M4t
+     - 4.5/10
+     - two units
+   * - Ma1 to Ma4, Mb1 to Mb4
+     - 6/10
+     - two units
+   * - Dn1a to Dn2d
+     - 4/10
+     - two units
+   * - P2, Pc1, Pc2, P4, Pa, Pb, MB5
+     - 6/10
+     - three units
+   * - Mk
+     - 10/10
+     - two units
+   * - MB1, MB2
+     - 10/2
+     - single
+   * - MB3, MB4
+     - 3/10
+     - single
+
+Every unit has L and finger W of at most 10 um. The test of the plans checks
+that, and it checks that every transistor and capacitor of both netlists is
+placed exactly once.
 
 Floorplan
 ---------
 
-Each leaf is a stack of device rows. Every row holds single-finger devices of
-one orientation, with the source on the left, a substrate or well tie along
-its top edge, a gate channel below it and a source-and-drain channel above
-it. Each channel carries one Metal3 track for every net that the row touches,
-and Metal2 stubs drop onto those tracks. The tracks run left to one Metal4
-trunk for each net, and the leaf's ports are labelled on their trunks.
+Each leaf is a stack of bands. A band holds one device type in one well, so
+the NMOS bands sit on the substrate (vss) and each PMOS band has an n-well of
+its own, tied to vdd or, for the buffer's input pair, to cs. Bands of a
+different well are 3 um apart. Within a band the blocks stand side by side,
+and a block's rows run across the band. Every row has its gate contacts below
+the devices and a substrate or well tie along its top edge.
+
+The routing uses three layers. A Metal2 stub rises from each gate contact and
+each source or drain strip to a Metal3 track that runs over the row itself,
+one track for each net of the row. A net that several rows use also gets a
+Metal4 trunk that crosses the whole leaf, and every track of that net reaches
+every trunk of it. The rows therefore need no routing channels of their own.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Size (um)
-     - Area (um^2)
-     - Contents, bottom to top
+     - Bands, bottom to top
    * - vt0_core
-     - 480.4 x 355.1
-     - 170 555
-     - cell 1 and the follower diodes, clamp pair, cell 2 (five rows),
-       amplifier stacks (two rows), clamp-drain diode stacks (two rows),
-       cascodes, followers and start-up NMOS, PMOS mirror, start-up PMOS,
-       then the MIM capacitors Cba, Cbb, Cbc, Cs, Cc1 and Cc2
+     - 180.3 x 237.4
+     - cell 2, then cell 1 beside the clamp pair and the follower diodes,
+       two bands of amplifier stacks, two bands of clamp-drain diode stacks,
+       the start-up and follower NMOS, and the PMOS band with the mirror, the
+       amplifier load and the start-up PMOS
    * - vt0_buffer
-     - 202.3 x 51.1
-     - 10 349
-     - NMOS mirror, input pair in its own well on cs, tail
+     - 132.2 x 30.9
+     - tail, input pair in its cs well, NMOS mirror
    * - lacvt
-     - 480.4 x 414.4
-     - 199 086
-     - vt0_core, a channel of five Metal3 tracks (vbp, vdd, vss, vt0, out),
-       vt0_buffer placed 40 um to the right above it
+     - 180.3 x 275.6
+     - vt0_core, a channel of five Metal3 tracks, vt0_buffer
 
-The areas are the ``area_um2`` figures of the lvs check in the
-``make check`` run named in the README. The core trunks end at its top edge
-and the buffer trunks at its bottom edge, so that the top cell joins them in
-the channel between the two leaves. There, vbp_amp is tied to vbp, the buffer
-inp to vt0 and inn to out. The top cell labels vdd, vss and out on its
-channel tracks.
+The top cell covers 49 704 um^2, the ``lacvt.area_um2`` figure of the lvs
+check, against a goal of at most 80 000 um^2.
 
-Matching
---------
+Capacitors
+----------
 
-Every matched array is one row or a set of rows of identical unit fingers,
-with a dummy at each end whose terminals all sit on the well or substrate
-net. In the tables a letter is one finger, read left to right, and D is a
-dummy.
+The MIM capacitors stand over the transistor arrays, between Metal5 (bottom
+plate) and TopMetal1 (top plate), because the arrays route on Metal1 to
+Metal4 only. They are packed in shelves, largest first, across the core's
+width. Each bottom plate drops onto a trunk of its net through Via4. Each top
+plate reaches down through a TopMetal1 tab to a Metal5 island beside the
+plate, and the island drops onto its net's trunk. The trunks of the plate
+nets are placed under the plates for that reason.
 
 .. list-table::
    :header-rows: 1
 
-   * - Array
-     - Unit (W/L, um)
-     - Arrangement
-   * - Cell 1 (M1, M2)
-     - 6/20
-     - D 2 2 2 1 1 2 2 2 D, with 1 for M1 and 2 for M2
-   * - Follower diodes (D1, D2)
-     - 6/20
-     - D B B A B B B D beside cell 1, with A for D1 and B for D2
-   * - Clamp pair (Mc1, Mc2)
-     - 6/20
-     - D A B A B A B B A B A B A D, mirror symmetric
-   * - Cell 2 (M3, M4, M4t)
-     - 6/20 (M4t 3/20)
-     - five rows of fourteen fingers between dummies, M3 at slots 3 and 10
-       of rows 1, 3 and 5, at 2, 6 and 11 of row 2 and at 2, 7 and 11 of row
-       4 (counted from 0), M4t at slot 6 of row 3, M4 elsewhere; M3's
-       centroid is the array's in both directions
-   * - Amplifier stacks (Ma1 to Ma4, Mb1 to Mb4)
-     - 6/20
-     - two rows, each level of the two stacks as A B B A A B B A
-   * - Clamp-drain diode stacks (Dn1, Dn2)
-     - 4/20
-     - as the amplifier stacks
+   * - Capacitor
+     - Side (um)
+     - Top plate
+     - Bottom plate
+   * - Cba, Cbb, Cbc
+     - 66.4
+     - vbp
+     - vdd
+   * - Cs
+     - 30
+     - ncs
+     - vss
+   * - Cc1
+     - 30
+     - nd2
+     - vt0
+   * - Cc2
+     - 30
+     - nd4
+     - vg2
+
+Cb is split into three plates because one MIM device may not exceed
+5625 um^2. Its top plate is on vbp and its bottom plate on vdd, so the vdd
+plate shields vbp from the arrays below and from the substrate.
+
+Matching
+--------
+
+Each matched block is a two-dimensional common-centroid grid of chains. Every
+chain has a partner at the position mirrored through the block's centre,
+and the groups are interleaved in proportion to their size. A group with an
+odd number of chains puts one in the centre slot if the grid has one, and
+pairs it with another odd chain otherwise. Empty grid slots become dummies at
+the corners. Every block row ends in a dummy on each side, with the width of
+the block's units, a 1 um gate, and every terminal on the band's well or
+substrate net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Groups
+     - Rows
+   * - Cell 1
+     - M1, M2
+     - 4
+   * - Cell 2
+     - M3, M4, M4t
+     - 10
+   * - Clamp pair
+     - Mc1, Mc2
+     - 4
+   * - Follower diodes
+     - D1, D2
+     - 4
+   * - Amplifier stacks
+     - Ma and Mb of one level, one block for each level
+     - 2
+   * - Clamp-drain diode stacks
+     - Dn1 and Dn2 of one level, one block for each level
+     - 2
    * - PMOS mirror
-     - 6/30
-     - D P2a Pc1a Pc2a P4a Paa Pba Pbb Pab P4b Pc2b Pc1b P2b D, so that
-       every pair is symmetric about the row's centre
-   * - Buffer pair (MB1, MB2)
-     - 10/2
-     - D A B B A D in a well of its own tied to cs, the common source
-   * - Buffer tail (MB5)
-     - 6/30
-     - D MB5 MB5 MB5 MB5 D
-   * - Buffer mirror (MB3, MB4)
-     - 3/10
-     - D MB3 MB4 D
+     - P2, Pc1, Pc2, P4
+     - 4
+   * - Amplifier load
+     - Pa, Pb
+     - 4
+   * - Buffer input pair
+     - MB1, MB2
+     - 1
+   * - Buffer mirror
+     - MB3, MB4
+     - 1
 
-The core's cascodes, followers, current limiter and start-up devices share
-one row without dummies, with K2 beside K4 and Ka beside Kb.
+M4 has an odd number of chains and M4t has one, so the two share a mirrored
+pair of slots, and the centroid of M4 with M4t is that of M3. The buffer tail MB5 and the
+start-up devices are placed in plain rows, the tail with dummies at both
+ends. MB5 sits at the bottom of the buffer, just across the top channel from the
+core's PMOS mirror that it copies.
 
-The schematic draws multi-finger devices with ``ng``. LVS merges the
-parallel fingers of the layout, and the extracted netlist that signoff
-simulates keeps every finger as its own device, so each finger gets its own
-mismatch draw.
+Changing the plan
+-----------------
 
-Parasitics that matter
-----------------------
+A group key names the devices whose instance name, without the X and the
+stack suffix, equals the key or the key followed by one letter or digit. The
+key P2 takes P2a and P2b, Ma takes Ma1 to Ma4, and an exact key such as M4t
+wins over M4. If you add a device to a schematic, add its key to a block in
+``layout/arrays.py``. A device that no key takes, or a key that names no
+device, stops the drawing and fails the tests.
 
-Cb is drawn as three plates (Cba, Cbb and Cbc, 66.4 um square) because one
-MIM device may not exceed 5625 um^2. Its top plate is on vbp, because a
-bottom plate on vbp put 0.2 pF from vbp to the substrate and cost about 10 dB of
-supply rejection at 1 kHz (see the design notes). The vdd wells of the PMOS
-rows reach under their gate channels and under the capacitor channel, so
-that the vbp tracks face vdd rather than the substrate. In every channel the
-vdd track is the lowest, with vss or an empty track beside it, so that no
-signal track runs next to the supply. vt0 runs between vss and vx1 in the
-core's trunks and between vss and out in the top channel.
+Top cell and pins
+-----------------
+
+The core's ports leave its top edge on their first trunk, and the buffer's
+ports leave its bottom edge. The top cell joins them on a channel of five
+Metal3 tracks (vbp, vdd, vss, vt0 and out), where vbp_amp is tied to vbp, the
+buffer's inp to vt0 and its inn to out. The tracks of the three ports run on
+to the cell's left edge, where they are labelled as pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - LEF use
+   * - vdd
+     - Metal3
+     - left
+     - POWER
+   * - vss
+     - Metal3
+     - left
+     - GROUND
+   * - out
+     - Metal3
+     - left
+     - SIGNAL
+
+``make layout`` writes ``build/lef/lacvt.lef`` from the drawn shapes. It is a
+CLASS BLOCK macro with the cell's size, one rectangle for each pin on Metal3,
+and obstructions over the extent of every metal from Metal1 to TopMetal1,
+cut back around the pins.
+
+Checks
+------
+
+You check the drawing with these commands, from the project's root.
+
+.. code-block:: sh
+
+   signoff run signoff/vt0_core.toml --only drc,lvs -j 3
+   signoff run signoff/vt0_buffer.toml --only drc,lvs -j 3
+   signoff run signoff/lacvt_top.toml --only drc,lvs,lef,goals -j 3
+   signoff run signoff/lacvt_top.toml --only faults -j 3
+
+The last one plants a fault that ties the input pair's well to vdd, which
+LVS of the top cell must catch.
 
 Pictures
 --------

@@ -24,5 +24,5 @@ for name in ("vt0_core", "vt0_buffer", "lacvt"):
     view.max_hier()
     view.zoom_fit()
     target = out / f"layout_{name}.png"
-    view.save_image(str(target), 1200, 1000)
+    view.save_image(str(target), 800, 800)
     print(f"wrote {target}", flush=True)
