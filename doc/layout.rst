@@ -92,19 +92,19 @@ every trunk of it. The rows therefore need no routing channels of their own.
      - Size (um)
      - Bands, bottom to top
    * - vt0_core
-     - 180.3 x 237.4
+     - 175.5 x 245.7
      - cell 2, then cell 1 beside the clamp pair and the follower diodes,
-       two bands of amplifier stacks, two bands of clamp-drain diode stacks,
+       the amplifier stacks, the clamp-drain diode stacks,
        the start-up and follower NMOS, and the PMOS band with the mirror, the
        amplifier load and the start-up PMOS
    * - vt0_buffer
      - 132.2 x 30.9
      - tail, input pair in its cs well, NMOS mirror
    * - lacvt
-     - 180.3 x 275.6
+     - 175.5 x 283.9
      - vt0_core, a channel of five Metal3 tracks, vt0_buffer
 
-The top cell covers 49 704 um^2, the ``lacvt.area_um2`` figure of the lvs
+The top cell covers 49 823 um^2, the ``lacvt.area_um2`` figure of the lvs
 check, against a goal of at most 80 000 um^2.
 
 Capacitors
@@ -175,16 +175,16 @@ substrate net.
      - 4
    * - Follower diodes
      - D1, D2
-     - 4
+     - 3
    * - Amplifier stacks
-     - Ma and Mb of one level, one block for each level
-     - 2
+     - Ma1 to Ma4 against Mb1 to Mb4
+     - 4
    * - Clamp-drain diode stacks
-     - Dn1 and Dn2 of one level, one block for each level
-     - 2
+     - Dn1a to Dn1d against Dn2a to Dn2d
+     - 4
    * - PMOS mirror
      - P2, Pc1, Pc2, P4
-     - 4
+     - 5
    * - Amplifier load
      - Pa, Pb
      - 4
@@ -195,7 +195,8 @@ substrate net.
      - MB3, MB4
      - 1
 
-M4 has an odd number of chains and M4t has one, so the two share a mirrored
+The amplifier and clamp-drain stacks are matched as whole stacks, so an odd
+finger count on each level still pairs up. M4 has an odd number of chains and M4t has one, so the two share a mirrored
 pair of slots, and the centroid of M4 with M4t is that of M3. The buffer tail MB5 and the
 start-up devices are placed in plain rows, the tail with dummies at both
 ends. MB5 sits at the bottom of the buffer, just across the top channel from the
