@@ -102,6 +102,8 @@ def plan_keys(plan):
 
 def units_of(device):
     drain, gate, source, body = device.nets
+    if device.finger_w > MAX_UNIT or device.l > MAX_UNIT:
+        raise ValueError(f"{device.name}: a unit of {device.finger_w}/{device.l} um is longer than {MAX_UNIT} um")
     return [Unit(device.name, device.kind, device.finger_w, device.l, drain, gate, source, body)
             for _ in range(device.ng)]
 

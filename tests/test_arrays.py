@@ -159,3 +159,9 @@ def test_garbled_netlist_fails(text):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         arrays.load("vt0_core", tmp_path)
+
+
+def test_overlong_unit_fails():
+    devices = netlist.parse(DECK.replace("w=12u l=10u ng=2 m=1\nXA_2", "w=12u l=20u ng=2 m=1\nXA_2"), "toy")
+    with pytest.raises(ValueError, match="XA_1"):
+        arrays.arrange(TOY, devices)
