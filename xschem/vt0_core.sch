@@ -91,7 +91,7 @@ C {lab_pin.sym} 1940 -1300 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {follower in strong inversion lifts nd2 about 0.4 V above vt0} 1880 -1250 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -1300 0 0 {name=D1_1
 l=10u
-w=4.2u
+w=4.1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -103,7 +103,7 @@ C {lab_pin.sym} 2580 -1270 0 1 {name=lD1_1s sig_type=std_logic lab=d1_n1}
 C {lab_pin.sym} 2580 -1300 0 1 {name=lD1_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -1230 0 0 {name=D1_2
 l=10u
-w=4.2u
+w=4.1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -113,7 +113,7 @@ C {lab_pin.sym} 2580 -1260 0 1 {name=lD1_2d sig_type=std_logic lab=d1_n1}
 C {lab_pin.sym} 2540 -1230 0 0 {name=lD1_2g sig_type=std_logic lab=vt0}
 C {lab_pin.sym} 2580 -1200 0 1 {name=lD1_2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 -1230 0 1 {name=lD1_2b sig_type=std_logic lab=vss}
-T {sink for F1, a 4.2 um finger pair at if = 3, about 115 nA} 2520 -1180 0 0 0.22 0.22 {}
+T {sink for F1, a 4.1 um finger pair at if = 3, about 115 nA} 2520 -1180 0 0 0.22 0.22 {}
 T {Cell 2} 0 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=M3_1
 l=10u
@@ -242,7 +242,7 @@ C {lab_pin.sym} 1940 -760 0 1 {name=lF2_3b sig_type=std_logic lab=vss}
 T {longer than F1, so nd4 stays high enough to keep K4 saturated at ff and 85 C} 1880 -710 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -900 0 0 {name=D2_1
 l=10u
-w=26.4u
+w=25.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -254,7 +254,7 @@ C {lab_pin.sym} 2580 -870 0 1 {name=lD2_1s sig_type=std_logic lab=d2_n1}
 C {lab_pin.sym} 2580 -900 0 1 {name=lD2_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -830 0 0 {name=D2_2
 l=10u
-w=26.4u
+w=25.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -264,7 +264,7 @@ C {lab_pin.sym} 2580 -860 0 1 {name=lD2_2d sig_type=std_logic lab=d2_n1}
 C {lab_pin.sym} 2540 -830 0 0 {name=lD2_2g sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 2580 -800 0 1 {name=lD2_2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 -830 0 1 {name=lD2_2b sig_type=std_logic lab=vss}
-T {diode sink for F2, four 6.6 um fingers to keep 100 nA at ff and 85 C where vg2 is lowest; a diode discharges vg2 fast when the core current falls} 2520 -780 0 0 0.22 0.22 {}
+T {diode sink for F2, four 6.45 um fingers to keep 100 nA at ff and 85 C where vg2 is lowest; a diode discharges vg2 fast when the core current falls} 2520 -780 0 0 0.22 0.22 {}
 T {Clamp} 0 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=Mc1_1
 l=10u
@@ -317,7 +317,7 @@ C {lab_pin.sym} 660 -400 0 1 {name=lMc2_2s sig_type=std_logic lab=vx2}
 C {lab_pin.sym} 660 -430 0 1 {name=lMc2_2b sig_type=std_logic lab=vss}
 T {copies Mc1 on cell 2, forces vx2 = vx1} 600 -380 0 0 0.22 0.22 {}
 T {PMOS mirror} 0 -200 0 0 0.4 0.4 {}
-T {Every branch is two units of three 6 um by 10 um devices in series, about 97 nA each, drawn as separate instances so each has its own mismatch; the clamp branches use 7.5 um units so their diode stacks carry the 100 nA floor} 0 -170 0 0 0.22 0.22 {}
+T {Every branch is two units of three 6 um by 10 um devices in series, about 97 nA each, drawn as separate instances so each has its own mismatch; the clamp branches use 7.2 um units so their diode stacks carry the 100 nA floor} 0 -170 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=P2a_1
 l=10u
 w=6u
@@ -393,7 +393,7 @@ C {lab_pin.sym} 300 70 0 1 {name=lP2b_3s sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 300 40 0 1 {name=lP2b_3b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -100 0 0 {name=Pc1a_1
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -405,7 +405,7 @@ C {lab_pin.sym} 660 -70 0 1 {name=lPc1a_1s sig_type=std_logic lab=pc1a_n1}
 C {lab_pin.sym} 660 -100 0 1 {name=lPc1a_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -30 0 0 {name=Pc1a_2
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -417,7 +417,7 @@ C {lab_pin.sym} 660 0 0 1 {name=lPc1a_2s sig_type=std_logic lab=pc1a_n2}
 C {lab_pin.sym} 660 -30 0 1 {name=lPc1a_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 40 0 0 {name=Pc1a_3
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -430,7 +430,7 @@ C {lab_pin.sym} 660 40 0 1 {name=lPc1a_3b sig_type=std_logic lab=vdd}
 T {into the clamp diode} 600 90 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -100 0 0 {name=Pc1b_1
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -442,7 +442,7 @@ C {lab_pin.sym} 940 -70 0 1 {name=lPc1b_1s sig_type=std_logic lab=pc1b_n1}
 C {lab_pin.sym} 940 -100 0 1 {name=lPc1b_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -30 0 0 {name=Pc1b_2
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -454,7 +454,7 @@ C {lab_pin.sym} 940 0 0 1 {name=lPc1b_2s sig_type=std_logic lab=pc1b_n2}
 C {lab_pin.sym} 940 -30 0 1 {name=lPc1b_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 40 0 0 {name=Pc1b_3
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -466,7 +466,7 @@ C {lab_pin.sym} 940 70 0 1 {name=lPc1b_3s sig_type=std_logic lab=ncl1}
 C {lab_pin.sym} 940 40 0 1 {name=lPc1b_3b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -100 0 0 {name=Pc2a_1
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -478,7 +478,7 @@ C {lab_pin.sym} 1300 -70 0 1 {name=lPc2a_1s sig_type=std_logic lab=pc2a_n1}
 C {lab_pin.sym} 1300 -100 0 1 {name=lPc2a_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -30 0 0 {name=Pc2a_2
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -490,7 +490,7 @@ C {lab_pin.sym} 1300 0 0 1 {name=lPc2a_2s sig_type=std_logic lab=pc2a_n2}
 C {lab_pin.sym} 1300 -30 0 1 {name=lPc2a_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 40 0 0 {name=Pc2a_3
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -503,7 +503,7 @@ C {lab_pin.sym} 1300 40 0 1 {name=lPc2a_3b sig_type=std_logic lab=vdd}
 T {into the clamp drain} 1240 90 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -100 0 0 {name=Pc2b_1
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -515,7 +515,7 @@ C {lab_pin.sym} 1580 -70 0 1 {name=lPc2b_1s sig_type=std_logic lab=pc2b_n1}
 C {lab_pin.sym} 1580 -100 0 1 {name=lPc2b_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -30 0 0 {name=Pc2b_2
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -527,7 +527,7 @@ C {lab_pin.sym} 1580 0 0 1 {name=lPc2b_2s sig_type=std_logic lab=pc2b_n2}
 C {lab_pin.sym} 1580 -30 0 1 {name=lPc2b_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 40 0 0 {name=Pc2b_3
 l=10u
-w=7.5u
+w=7.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -613,7 +613,7 @@ C {lab_pin.sym} 2220 40 0 1 {name=lP4b_3b sig_type=std_logic lab=vdd}
 T {Amplifier} 0 200 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Ma1_1
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -625,7 +625,7 @@ C {lab_pin.sym} 20 330 0 1 {name=lMa1_1s sig_type=std_logic lab=ma1_n1}
 C {lab_pin.sym} 20 300 0 1 {name=lMa1_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 370 0 0 {name=Ma1_2
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -635,10 +635,10 @@ C {lab_pin.sym} 20 340 0 1 {name=lMa1_2d sig_type=std_logic lab=ma1_n1}
 C {lab_pin.sym} -20 370 0 0 {name=lMa1_2g sig_type=std_logic lab=ncl1}
 C {lab_pin.sym} 20 400 0 1 {name=lMa1_2s sig_type=std_logic lab=nsa1}
 C {lab_pin.sym} 20 370 0 1 {name=lMa1_2b sig_type=std_logic lab=vss}
-T {input stack of eight 22 um by 10 um units in series: S = 0.275 with 1760 um2 for offset; grounded source at the clamp drain, near VT0, so about if = 3 and 115 nA} -40 420 0 0 0.22 0.22 {}
+T {input stack of eight 20.5 um by 10 um units in series: S = 0.256 with 1640 um2 for offset; grounded source at the clamp drain, near VT0, so about if = 3 and 115 nA} -40 420 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=Ma2_1
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -650,7 +650,7 @@ C {lab_pin.sym} 320 330 0 1 {name=lMa2_1s sig_type=std_logic lab=ma2_n1}
 C {lab_pin.sym} 320 300 0 1 {name=lMa2_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 370 0 0 {name=Ma2_2
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -662,7 +662,7 @@ C {lab_pin.sym} 320 400 0 1 {name=lMa2_2s sig_type=std_logic lab=nsa2}
 C {lab_pin.sym} 320 370 0 1 {name=lMa2_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=Ma3_1
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -674,7 +674,7 @@ C {lab_pin.sym} 20 490 0 1 {name=lMa3_1s sig_type=std_logic lab=ma3_n1}
 C {lab_pin.sym} 20 460 0 1 {name=lMa3_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 530 0 0 {name=Ma3_2
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -686,7 +686,7 @@ C {lab_pin.sym} 20 560 0 1 {name=lMa3_2s sig_type=std_logic lab=nsa3}
 C {lab_pin.sym} 20 530 0 1 {name=lMa3_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 460 0 0 {name=Ma4_1
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -698,7 +698,7 @@ C {lab_pin.sym} 320 490 0 1 {name=lMa4_1s sig_type=std_logic lab=ma4_n1}
 C {lab_pin.sym} 320 460 0 1 {name=lMa4_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 530 0 0 {name=Ma4_2
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -710,7 +710,7 @@ C {lab_pin.sym} 320 560 0 1 {name=lMa4_2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 530 0 1 {name=lMa4_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=Mb1_1
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -722,7 +722,7 @@ C {lab_pin.sym} 660 330 0 1 {name=lMb1_1s sig_type=std_logic lab=mb1_n1}
 C {lab_pin.sym} 660 300 0 1 {name=lMb1_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 370 0 0 {name=Mb1_2
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -735,7 +735,7 @@ C {lab_pin.sym} 660 370 0 1 {name=lMb1_2b sig_type=std_logic lab=vss}
 T {as Ma; ncl2 rising pulls vbp_amp down} 600 420 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 300 0 0 {name=Mb2_1
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -747,7 +747,7 @@ C {lab_pin.sym} 960 330 0 1 {name=lMb2_1s sig_type=std_logic lab=mb2_n1}
 C {lab_pin.sym} 960 300 0 1 {name=lMb2_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 370 0 0 {name=Mb2_2
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -759,7 +759,7 @@ C {lab_pin.sym} 960 400 0 1 {name=lMb2_2s sig_type=std_logic lab=nsb2}
 C {lab_pin.sym} 960 370 0 1 {name=lMb2_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 460 0 0 {name=Mb3_1
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -771,7 +771,7 @@ C {lab_pin.sym} 660 490 0 1 {name=lMb3_1s sig_type=std_logic lab=mb3_n1}
 C {lab_pin.sym} 660 460 0 1 {name=lMb3_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 530 0 0 {name=Mb3_2
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -783,7 +783,7 @@ C {lab_pin.sym} 660 560 0 1 {name=lMb3_2s sig_type=std_logic lab=nsb3}
 C {lab_pin.sym} 660 530 0 1 {name=lMb3_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 460 0 0 {name=Mb4_1
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -795,7 +795,7 @@ C {lab_pin.sym} 960 490 0 1 {name=lMb4_1s sig_type=std_logic lab=mb4_n1}
 C {lab_pin.sym} 960 460 0 1 {name=lMb4_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 530 0 0 {name=Mb4_2
 l=10u
-w=22u
+w=20.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -992,7 +992,7 @@ C {lab_pin.sym} 660 700 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {cascode of Mb, raises the amplifier gain about 20 dB; narrow and long for a large VGS, so Mb keeps its drain above 0.25 V} 600 750 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 700 0 0 {name=Dn1a_1
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1004,7 +1004,7 @@ C {lab_pin.sym} 1300 730 0 1 {name=lDn1a_1s sig_type=std_logic lab=dn1a_n1}
 C {lab_pin.sym} 1300 700 0 1 {name=lDn1a_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 770 0 0 {name=Dn1a_2
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1017,7 +1017,7 @@ C {lab_pin.sym} 1300 770 0 1 {name=lDn1a_2b sig_type=std_logic lab=vss}
 T {diode load at the clamp diode, as Dn2} 1240 820 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 700 0 0 {name=Dn1b_1
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1029,7 +1029,7 @@ C {lab_pin.sym} 1600 730 0 1 {name=lDn1b_1s sig_type=std_logic lab=dn1b_n1}
 C {lab_pin.sym} 1600 700 0 1 {name=lDn1b_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 770 0 0 {name=Dn1b_2
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1041,7 +1041,7 @@ C {lab_pin.sym} 1600 800 0 1 {name=lDn1b_2s sig_type=std_logic lab=nda2}
 C {lab_pin.sym} 1600 770 0 1 {name=lDn1b_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 860 0 0 {name=Dn1c_1
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1053,7 +1053,7 @@ C {lab_pin.sym} 1300 890 0 1 {name=lDn1c_1s sig_type=std_logic lab=dn1c_n1}
 C {lab_pin.sym} 1300 860 0 1 {name=lDn1c_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 930 0 0 {name=Dn1c_2
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1065,7 +1065,7 @@ C {lab_pin.sym} 1300 960 0 1 {name=lDn1c_2s sig_type=std_logic lab=nda3}
 C {lab_pin.sym} 1300 930 0 1 {name=lDn1c_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 860 0 0 {name=Dn1d_1
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1077,7 +1077,7 @@ C {lab_pin.sym} 1600 890 0 1 {name=lDn1d_1s sig_type=std_logic lab=dn1d_n1}
 C {lab_pin.sym} 1600 860 0 1 {name=lDn1d_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 930 0 0 {name=Dn1d_2
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1089,7 +1089,7 @@ C {lab_pin.sym} 1600 960 0 1 {name=lDn1d_2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1600 930 0 1 {name=lDn1d_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 700 0 0 {name=Dn2a_1
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1101,7 +1101,7 @@ C {lab_pin.sym} 1940 730 0 1 {name=lDn2a_1s sig_type=std_logic lab=dn2a_n1}
 C {lab_pin.sym} 1940 700 0 1 {name=lDn2a_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 770 0 0 {name=Dn2a_2
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1114,7 +1114,7 @@ C {lab_pin.sym} 1940 770 0 1 {name=lDn2a_2b sig_type=std_logic lab=vss}
 T {diode load at ncl2, a stack of four: it keeps that node fast, so vbp with Cb is the only slow pole of the core loop, and its offset moves the clamp balance, so it is large} 1880 820 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 700 0 0 {name=Dn2b_1
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1126,7 +1126,7 @@ C {lab_pin.sym} 2240 730 0 1 {name=lDn2b_1s sig_type=std_logic lab=dn2b_n1}
 C {lab_pin.sym} 2240 700 0 1 {name=lDn2b_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 770 0 0 {name=Dn2b_2
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1138,7 +1138,7 @@ C {lab_pin.sym} 2240 800 0 1 {name=lDn2b_2s sig_type=std_logic lab=ndb2}
 C {lab_pin.sym} 2240 770 0 1 {name=lDn2b_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 860 0 0 {name=Dn2c_1
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1150,7 +1150,7 @@ C {lab_pin.sym} 1940 890 0 1 {name=lDn2c_1s sig_type=std_logic lab=dn2c_n1}
 C {lab_pin.sym} 1940 860 0 1 {name=lDn2c_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 930 0 0 {name=Dn2c_2
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1162,7 +1162,7 @@ C {lab_pin.sym} 1940 960 0 1 {name=lDn2c_2s sig_type=std_logic lab=ndb3}
 C {lab_pin.sym} 1940 930 0 1 {name=lDn2c_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 860 0 0 {name=Dn2d_1
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1174,7 +1174,7 @@ C {lab_pin.sym} 2240 890 0 1 {name=lDn2d_1s sig_type=std_logic lab=dn2d_n1}
 C {lab_pin.sym} 2240 860 0 1 {name=lDn2d_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 930 0 0 {name=Dn2d_2
 l=10u
-w=24.9u
+w=22.9u
 ng=6
 m=1
 model=sg13_lv_nmos
