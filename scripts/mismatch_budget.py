@@ -65,8 +65,9 @@ def main(argv=None):
     except BudgetError as error:
         print(f"mismatch_budget: {error}", file=sys.stderr)
         return 1
+    # Skip every unit of a skipped stack (Pch_1, Pch_2 ...)
     skip = {name.strip() for name in args.skip.split(",") if name.strip()}
-    names = [name for name in table if name not in skip]
+    names = [name for name in table if name not in skip and name.split("_")[0] not in skip]
     root = Path("build/runs/mismatch_budget")
 
     print(f"mismatch_budget: nominal vt0 bench at {args.corner}", file=sys.stderr, flush=True)

@@ -610,7 +610,7 @@ C {lab_pin.sym} 2220 10 0 1 {name=lP4b_3d sig_type=std_logic lab=p4b_n2}
 C {lab_pin.sym} 2180 40 0 0 {name=lP4b_3g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2220 70 0 1 {name=lP4b_3s sig_type=std_logic lab=nd4}
 C {lab_pin.sym} 2220 40 0 1 {name=lP4b_3b sig_type=std_logic lab=vdd}
-T {Amplifier} 0 200 0 0 0.4 0.4 {}
+T {Pseudo-differential common-source amplifier} 0 200 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Ma1_1
 l=10u
 w=20.5u
@@ -989,7 +989,7 @@ C {lab_pin.sym} 660 670 0 1 {name=l141 sig_type=std_logic lab=vbp_amp}
 C {lab_pin.sym} 620 700 0 0 {name=l142 sig_type=std_logic lab=nd2}
 C {lab_pin.sym} 660 730 0 1 {name=l143 sig_type=std_logic lab=nmb}
 C {lab_pin.sym} 660 700 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {cascode of Mb, raises the amplifier gain about 20 dB; narrow and long for a large VGS, so Mb keeps its drain above 0.25 V} 600 750 0 0 0.22 0.22 {}
+T {cascode of Mb, raises the amplifier gain about 20 dB; narrow and long for a large VGS, so Mb's drain stays at 0.16 V or more, its lowest at ff_hot and 85 C} 600 750 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 700 0 0 {name=Dn1a_1
 l=10u
 w=22.9u
@@ -1014,7 +1014,7 @@ C {lab_pin.sym} 1300 740 0 1 {name=lDn1a_2d sig_type=std_logic lab=dn1a_n1}
 C {lab_pin.sym} 1260 770 0 0 {name=lDn1a_2g sig_type=std_logic lab=ncl1}
 C {lab_pin.sym} 1300 800 0 1 {name=lDn1a_2s sig_type=std_logic lab=nda1}
 C {lab_pin.sym} 1300 770 0 1 {name=lDn1a_2b sig_type=std_logic lab=vss}
-T {diode load at the clamp diode, as Dn2} 1240 820 0 0 0.22 0.22 {}
+T {diode load at the clamp diode, as Dn2; it takes the clamp branch's share above Mc1, about 113 nA} 1240 820 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 700 0 0 {name=Dn1b_1
 l=10u
 w=22.9u
