@@ -246,7 +246,7 @@ def design_balanced(if1, if2, if3, ix_ratio, ratios=None, fraction=1.0, clamp_le
                           vx_over_phi=vx_over_phi, diode_size=diode_size)
 
 
-def cell_stacks(fingers, clamp_fingers, finger_width_um, length_um, series, trim_width_um=None):
+def cell_stacks(fingers, clamp_fingers, finger_width_um, length_um, series, ratio_width_um=None):
     if len(fingers) != len(CELL_DEVICES):
         raise DesignError(f"expected {len(CELL_DEVICES)} finger counts (M1, M2, M3, M4), got {len(fingers)}")
     counts = dict(zip(CELL_DEVICES, fingers)) | {"mc": clamp_fingers}
@@ -255,9 +255,9 @@ def cell_stacks(fingers, clamp_fingers, finger_width_um, length_um, series, trim
             raise DesignError(f"{device_label(name)} needs a positive whole number of fingers, got {count}")
     stacks = {name: Stack(count, finger_width_um, length_um, series) for name, count in counts.items()}
 
-    # Take the trim as one finger of its own width beside M4
-    if trim_width_um is not None:
-        stacks["m4t"] = Stack(1, trim_width_um, length_um, series)
+    # Take the ratio finger as one finger of its own width beside M4
+    if ratio_width_um is not None:
+        stacks["m4t"] = Stack(1, ratio_width_um, length_um, series)
     return stacks
 
 
@@ -268,8 +268,8 @@ def stack_sizes(stacks):
     return sizes
 
 
-def finger_sizes(fingers, clamp_fingers, finger_width_um, length_um, series=1, trim_width_um=None):
-    return stack_sizes(cell_stacks(fingers, clamp_fingers, finger_width_um, length_um, series, trim_width_um))
+def finger_sizes(fingers, clamp_fingers, finger_width_um, length_um, series=1, ratio_width_um=None):
+    return stack_sizes(cell_stacks(fingers, clamp_fingers, finger_width_um, length_um, series, ratio_width_um))
 
 
 def check_sizes(sizes):
@@ -615,16 +615,16 @@ def balanced_parser():
     parser.add_argument("--clamp-level", type=float, help="forward level of the clamp pair (default if2)")
     parser.add_argument("--ix", type=float, help=f"cell 1 current in A when designing (default {defaults['ix']:g})")
     parser.add_argument("--fingers", type=finger_list, help="unit fingers of M1,M2,M3,M4; solves instead of designing")
-    parser.add_argument("--trim-width", type=float, help="W in um of the one-finger trim M4t beside M4")
+    parser.add_argument("--ratio-width", type=float, help="W in um of the one-finger ratio finger M4t beside M4")
     parser.add_argument("--clamp-fingers", type=int, default=defaults["clamp_fingers"], help="unit fingers per clamp")
     parser.add_argument("--finger-width", type=float, default=defaults["finger_width_um"],
                         help="finger W of the cell and clamp units in um")
     parser.add_argument("--unit-length", type=float, default=defaults["unit_length_um"],
                         help="L of the cell and clamp units in um")
     parser.add_argument("--series", type=int, default=defaults["series"], help="cell and clamp units in series")
-    parser.add_argument("--p2-units", type=int, default=defaults["mirror_units"], help="mirror units into cell 1")
-    parser.add_argument("--pc-units", type=int, default=defaults["mirror_units"], help="mirror units into each clamp")
-    parser.add_argument("--p4-units", type=int, default=defaults["mirror_units"], help="mirror units into cell 2")
+    parser.add_argument("--p2-units", type=float, default=defaults["mirror_units"], help="mirror units into cell 1")
+    parser.add_argument("--pc-units", type=float, default=defaults["mirror_units"], help="mirror units into each clamp, fractional for wider units (2.4 for two 7.2 um stacks)")
+    parser.add_argument("--p4-units", type=float, default=defaults["mirror_units"], help="mirror units into cell 2")
     clamp = parser.add_mutually_exclusive_group()
     clamp.add_argument("--clamp-fraction", type=float, default=1.0, help="share of the clamp branch in the clamp device")
     clamp.add_argument("--clamp-diode", **stack, help="diode stack on each clamp drain (Dn1, Dn2)")
@@ -687,8 +687,8 @@ def balanced_main(argv):
         if args.fingers is None:
             if args.clamp_diode is not None:
                 raise DesignError("--clamp-diode needs --fingers; a design takes --clamp-fraction instead")
-            if args.trim_width is not None:
-                raise DesignError("--trim-width needs --fingers; a design sizes M4 alone")
+            if args.ratio_width is not None:
+                raise DesignError("--ratio-width needs --fingers; a design sizes M4 alone")
             for name in ("if1", "if2", "if3", "ix"):
                 if getattr(args, name) is None:
                     setattr(args, name, BALANCED_DEFAULTS[name])
@@ -721,7 +721,7 @@ def balanced_main(argv):
                   f"{args.finger_width:g} um by {args.unit_length:g} um, {args.series} in series, and "
                   f"{args.clamp_fingers} per clamp", flush=True)
             stacks = cell_stacks(args.fingers, args.clamp_fingers, args.finger_width, args.unit_length, args.series,
-                                 args.trim_width)
+                                 args.ratio_width)
             sizes = stack_sizes(stacks)
             fingers = {name: float(stack.fingers) for name, stack in stacks.items()}
             diode_stack = args.clamp_diode

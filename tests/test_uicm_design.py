@@ -362,8 +362,8 @@ def test_stack_text_known_answer():
     assert design.stack_option(diode) == "16,10,4,8"
 
 
-def test_cell_stacks_with_trim():
-    stacks = design.cell_stacks([2, 6, 12, 57], 6, 6.0, 10.0, 2, trim_width_um=4.5)
+def test_cell_stacks_with_ratio_finger():
+    stacks = design.cell_stacks([2, 6, 12, 57], 6, 6.0, 10.0, 2, ratio_width_um=4.5)
     sizes = design.stack_sizes(stacks)
     print({name: stack.schematic() for name, stack in stacks.items()})
     assert stacks["m4"].schematic() == "w=342u l=10u ng=57"
@@ -392,7 +392,7 @@ def test_cells_over_the_unit_limit_raise():
     with pytest.raises(design.DesignError, match="unit L of 20 um"):
         design.finger_sizes(list(design.BUILT_FINGERS), 6, 6.0, 20.0)
     with pytest.raises(design.DesignError, match="finger W of 10.5 um"):
-        design.cell_stacks([2, 6, 12, 57], 6, 6.0, 10.0, 2, trim_width_um=10.5)
+        design.cell_stacks([2, 6, 12, 57], 6, 6.0, 10.0, 2, ratio_width_um=10.5)
 
 
 @pytest.mark.parametrize("text, message", [("16,10,4", "is not W,L,NG,SERIES"), ("16,10,x,8", "is not W,L,NG"),
@@ -497,7 +497,7 @@ def test_cli_balanced_built_with_diodes():
 
 
 def test_cli_three_clamp_units():
-    result = run_balanced("--fingers", "2,6,12,57", "--trim-width", "4.5", "--clamp-diode", "16,10,4,8",
+    result = run_balanced("--fingers", "2,6,12,57", "--ratio-width", "4.5", "--clamp-diode", "16,10,4,8",
                           "--pc-units", "3")
     assert result.returncode == 0, result.stderr
     assert re.search(r"^M4t\s.*w=4\.5u l=10u ng=1\s+2$", result.stdout, re.MULTILINE)
@@ -526,8 +526,8 @@ def test_cli_three_clamp_units():
         (["--fingers", "2,6,12,57", "--unit-length", "20", "--series", "1"], "unit L of 20 um is over"),
         (["--d2", "30,12,5,2"], "unit L of 12 um is over"),
         (["--pmos-unit", "6,10,1"], "is not W,L,NG,SERIES"),
-        (["--trim-width", "4.5"], "--trim-width needs --fingers"),
-        (["--fingers", "2,6,12,57", "--trim-width", "12"], "finger W of 12 um"),
+        (["--ratio-width", "4.5"], "--ratio-width needs --fingers"),
+        (["--fingers", "2,6,12,57", "--ratio-width", "12"], "finger W of 12 um"),
         (["--pc-units", "0"], "Pc units = 0 must be a positive"),
     ],
 )
