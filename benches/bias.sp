@@ -12,15 +12,19 @@ xload out 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
 * Device probes name the schematic's instances, so this bench runs on the
-* schematic netlists alone.
-save v(out) i(vsup) v(dref) i(vref)
+* schematic netlists alone. A series stack is read on one of its units.
+save v(out) i(vsup) v(dref) i(vref) v(vdd) v(xdut.x2.cs) v(xdut.x2.mb5a_n2)
 + @n.xdut.x1.xk2.nsg13_lv_nmos[ids] @n.xdut.x1.xk4.nsg13_lv_nmos[ids]
-+ @n.xdut.x1.xmc1.nsg13_lv_nmos[ids] @n.xdut.x1.xdn1a.nsg13_lv_nmos[ids]
-+ @n.xdut.x1.xmc2.nsg13_lv_nmos[ids] @n.xdut.x1.xdn2a.nsg13_lv_nmos[ids]
++ @n.xdut.x1.xmc1_1.nsg13_lv_nmos[ids] @n.xdut.x1.xdn1a_1.nsg13_lv_nmos[ids]
++ @n.xdut.x1.xmc2_1.nsg13_lv_nmos[ids] @n.xdut.x1.xdn2a_1.nsg13_lv_nmos[ids]
++ @n.xdut.x1.xf1.nsg13_lv_nmos[ids] @n.xdut.x1.xf2_1.nsg13_lv_nmos[ids]
 + @n.xdut.x1.xka.nsg13_lv_nmos[ids] @n.xdut.x1.xkb.nsg13_lv_nmos[ids]
-+ @n.xdut.x1.xd1.nsg13_lv_nmos[ids] @n.xdut.x1.xd2.nsg13_lv_nmos[ids]
 + @n.xdut.x2.xmb3.nsg13_lv_nmos[ids] @n.xdut.x2.xmb4.nsg13_lv_nmos[ids]
-+ @n.xdut.x2.xmb5a.nsg13_lv_pmos[vds] @n.xdut.x2.xmb5a.nsg13_lv_pmos[vdss]
++ @n.xdut.x1.xpch_1.nsg13_lv_pmos[ids] @n.xdut.x1.xpk_1.nsg13_lv_pmos[ids]
++ @n.xdut.x1.xmk_1.nsg13_lv_nmos[ids] @n.xdut.x1.xmdn_1.nsg13_lv_nmos[ids]
++ @n.xdut.x1.xmsu_1.nsg13_lv_nmos[ids] @n.xdut.x1.xmdis.nsg13_lv_pmos[ids]
++ @n.xdut.x1.xmal.nsg13_lv_nmos[ids]
++ @n.xdut.x2.xmb5a_3.nsg13_lv_pmos[vdss]
 + @n.xdut.x2.xmb1.nsg13_lv_pmos[gm] @n.xdut.x2.xmb1.nsg13_lv_pmos[ids]
 
 * start from every node at zero
@@ -30,23 +34,36 @@ tran 1u 20m 0 1u uic
 meas tran raw_out avg v(out) from=19m to=20m
 meas tran raw_supply_current avg i(vsup) from=19m to=20m
 
-* branch currents, read on the NMOS side of each mirror branch
-let branch_clamp1 = @n.xdut.x1.xmc1.nsg13_lv_nmos[ids] + @n.xdut.x1.xdn1a.nsg13_lv_nmos[ids]
-let branch_clamp2 = @n.xdut.x1.xmc2.nsg13_lv_nmos[ids] + @n.xdut.x1.xdn2a.nsg13_lv_nmos[ids]
-meas tran raw_branch_cell1 avg @n.xdut.x1.xk2.nsg13_lv_nmos[ids] from=19m to=20m
-meas tran raw_branch_cell2 avg @n.xdut.x1.xk4.nsg13_lv_nmos[ids] from=19m to=20m
-meas tran raw_branch_clamp1 avg branch_clamp1 from=19m to=20m
-meas tran raw_branch_clamp2 avg branch_clamp2 from=19m to=20m
-meas tran raw_branch_amplifier_a avg @n.xdut.x1.xka.nsg13_lv_nmos[ids] from=19m to=20m
-meas tran raw_branch_amplifier_b avg @n.xdut.x1.xkb.nsg13_lv_nmos[ids] from=19m to=20m
-meas tran raw_branch_follower1 avg @n.xdut.x1.xd1.nsg13_lv_nmos[ids] from=19m to=20m
-meas tran raw_branch_follower2 avg @n.xdut.x1.xd2.nsg13_lv_nmos[ids] from=19m to=20m
-meas tran raw_branch_buffer_a avg @n.xdut.x2.xmb3.nsg13_lv_nmos[ids] from=19m to=20m
-meas tran raw_branch_buffer_b avg @n.xdut.x2.xmb4.nsg13_lv_nmos[ids] from=19m to=20m
+* paths from vdd to vss
+meas tran raw_path_cell1 avg @n.xdut.x1.xk2.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_cell2 avg @n.xdut.x1.xk4.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_clamp1 avg @n.xdut.x1.xmc1_1.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_clamp_diode1 avg @n.xdut.x1.xdn1a_1.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_clamp2 avg @n.xdut.x1.xmc2_1.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_clamp_diode2 avg @n.xdut.x1.xdn2a_1.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_follower1 avg @n.xdut.x1.xf1.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_follower2 avg @n.xdut.x1.xf2_1.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_amplifier_a avg @n.xdut.x1.xka.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_amplifier_b avg @n.xdut.x1.xkb.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_buffer_a avg @n.xdut.x2.xmb3.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_buffer_b avg @n.xdut.x2.xmb4.nsg13_lv_nmos[ids] from=19m to=20m
+
+* start-up devices and the current limit, off once the bias is up
+meas tran raw_startup_pch avg @n.xdut.x1.xpch_1.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_startup_pk avg @n.xdut.x1.xpk_1.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_startup_mk avg @n.xdut.x1.xmk_1.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_startup_mdn avg @n.xdut.x1.xmdn_1.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_startup_msu avg @n.xdut.x1.xmsu_1.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_startup_mdis avg @n.xdut.x1.xmdis.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_startup_mal avg @n.xdut.x1.xmal.nsg13_lv_nmos[ids] from=19m to=20m
 
 * buffer tail headroom and input pair level
-meas tran raw_tail_vds avg @n.xdut.x2.xmb5a.nsg13_lv_pmos[vds] from=19m to=20m
-meas tran raw_tail_vdss avg @n.xdut.x2.xmb5a.nsg13_lv_pmos[vdss] from=19m to=20m
+* The stack leaves saturation when its drain-end unit does, so its saturation
+* voltage is the drop across the lower units plus that unit's own.
+let tail_vds = v(vdd) - v(xdut.x2.cs)
+let tail_vdss = v(vdd) - v(xdut.x2.mb5a_n2) + abs(@n.xdut.x2.xmb5a_3.nsg13_lv_pmos[vdss])
+meas tran raw_tail_vds avg tail_vds from=19m to=20m
+meas tran raw_tail_vdss avg tail_vdss from=19m to=20m
 meas tran raw_pair_gm avg @n.xdut.x2.xmb1.nsg13_lv_pmos[gm] from=19m to=20m
 meas tran raw_pair_ids avg @n.xdut.x2.xmb1.nsg13_lv_pmos[ids] from=19m to=20m
 

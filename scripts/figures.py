@@ -123,22 +123,40 @@ def vt0_figures(values, reference):
     return figures
 
 
+def currents(values, prefix):
+    found = {name[len(prefix):]: abs(value) for name, value in values.items() if name.startswith(prefix)}
+    if not found:
+        raise FigureError(f"the run printed no {prefix} currents")
+    return found
+
+
 def bias_figures(values):
-    branches = {name[len("raw_branch_"):]: value for name, value in values.items() if name.startswith("raw_branch_")}
-    if not branches:
-        raise FigureError("the run printed no raw_branch_ currents")
+    paths = currents(values, "raw_path_")
+    startup = currents(values, "raw_startup_")
     vds, vdss, gm, ids = need(values, "raw_tail_vds", "raw_tail_vdss", "raw_pair_gm", "raw_pair_ids")
     if not abs(ids) > 0:
         raise FigureError("the buffer pair carries no current")
 
-    # Name the smallest branch in the log
-    smallest = min(branches, key=lambda name: abs(branches[name]))
-    print(f"figures: smallest branch is {smallest}")
-    return {
-        "branch_min_na": abs(branches[smallest]) * 1e9,
+    # Log every current
+    for name, current in paths.items():
+        print(f"figures: path {name} {current * 1e9:.3f} nA", flush=True)
+    for name, current in startup.items():
+        print(f"figures: start-up {name} {current * 1e9:.4g} nA", flush=True)
+
+    # Name the extremes in the log
+    smallest = min(paths, key=paths.get)
+    largest = max(startup, key=startup.get)
+    print(f"figures: smallest path is {smallest}")
+    print(f"figures: largest start-up current is {largest}")
+
+    found = {
+        "branch_min_na": paths[smallest] * 1e9,
+        "startup_max_na": startup[largest] * 1e9,
         "headroom_mv": (abs(vds) - abs(vdss)) * 1e3,
         "pair_gm_id": abs(gm / ids),
     }
+    found.update({f"path_{name}_na": current * 1e9 for name, current in paths.items()})
+    return found
 
 
 def core_figures(values, reference):
@@ -259,6 +277,8 @@ def figures(bench, folder, temp_c):
     folder = Path(folder)
     values = read_values(folder / "run.log")
     out, current = need(values, "raw_out", "raw_supply_current")
+    if current == 0:
+        raise FigureError("the supply current is exactly zero, so the run did not read it")
 
     # Hold the buffer alone to its drive, every other bench to the reference device
     if bench == "buffer_alone_loop":

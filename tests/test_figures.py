@@ -125,10 +125,11 @@ def vt0_values(out=0.2200, high=0.2201, low=0.2199):
             "raw_supply_current": -2.0e-6, "raw_supply_voltage": 1.2}
 
 
-def bias_values(branches=(150e-9, 120e-9), vds=0.350, vdss=0.120, gm=3.9e-6, ids=1.5e-7):
+def bias_values(paths=(150e-9, 120e-9), startup=(0.02e-9, 0.3e-9), vds=0.350, vdss=0.120, gm=3.9e-6, ids=1.5e-7):
     values = {"raw_out": 0.2200, "raw_supply_current": -2.0e-6,
               "raw_tail_vds": vds, "raw_tail_vdss": vdss, "raw_pair_gm": gm, "raw_pair_ids": ids}
-    values.update({f"raw_branch_{k}": value for k, value in enumerate(branches)})
+    values.update({f"raw_path_{k}": value for k, value in enumerate(paths)})
+    values.update({f"raw_startup_{k}": value for k, value in enumerate(startup)})
     return values
 
 
@@ -155,18 +156,36 @@ def test_settling_is_a_magnitude_from_above_and_below(high, low):
 def test_bias_figures_known_answer():
     found = figures.bias_figures(bias_values())
     assert found["branch_min_na"] == pytest.approx(120.0)
+    assert found["startup_max_na"] == pytest.approx(0.3)
     assert found["headroom_mv"] == pytest.approx(230.0)
     assert found["pair_gm_id"] == pytest.approx(26.0)
+    assert found["path_0_na"] == pytest.approx(150.0)
+    assert found["path_1_na"] == pytest.approx(120.0)
 
 
-@pytest.mark.parametrize("branches", [(150e-9, 101e-9, 300e-9), (101e-9, 300e-9, 150e-9)])
-def test_branch_minimum_in_any_order(branches):
-    assert figures.bias_figures(bias_values(branches=branches))["branch_min_na"] == pytest.approx(101.0)
+@pytest.mark.parametrize("paths", [(150e-9, 101e-9, 300e-9), (101e-9, 300e-9, 150e-9)])
+def test_path_minimum_in_any_order(paths):
+    assert figures.bias_figures(bias_values(paths=paths))["branch_min_na"] == pytest.approx(101.0)
 
 
-@pytest.mark.parametrize("branches", [(-150e-9, 110e-9), (110e-9, -150e-9)])
-def test_branch_minimum_is_taken_on_magnitudes(branches):
-    assert figures.bias_figures(bias_values(branches=branches))["branch_min_na"] == pytest.approx(110.0)
+@pytest.mark.parametrize("paths", [(-150e-9, 110e-9), (110e-9, -150e-9)])
+def test_path_minimum_is_taken_on_magnitudes(paths):
+    assert figures.bias_figures(bias_values(paths=paths))["branch_min_na"] == pytest.approx(110.0)
+
+
+@pytest.mark.parametrize("startup", [(0.02e-9, -0.7e-9, 0.3e-9), (0.3e-9, 0.02e-9, -0.7e-9)])
+def test_startup_maximum_in_any_order_and_on_magnitudes(startup):
+    assert figures.bias_figures(bias_values(startup=startup))["startup_max_na"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("paths, smallest", [((90e-9, 200e-9), "0"), ((200e-9, 90e-9), "1")])
+def test_bias_log_names_every_current_and_the_extremes(capsys, paths, smallest):
+    figures.bias_figures(bias_values(paths=paths, startup=(0.5e-9, 0.02e-9)))
+    log = capsys.readouterr().out
+    for line in ("path 0 ", "path 1 ", "start-up 0 ", "start-up 1 "):
+        assert f"figures: {line}" in log
+    assert f"smallest path is {smallest}" in log
+    assert "largest start-up current is 0" in log
 
 
 @pytest.mark.parametrize("low, high", [(0.2200, 0.2202), (0.2202, 0.2200)])
@@ -297,9 +316,12 @@ def test_bias_needs_every_measure():
     del values["raw_tail_vdss"]
     with pytest.raises(figures.FigureError, match="raw_tail_vdss"):
         figures.bias_figures(values)
-    no_branches = {name: value for name, value in bias_values().items() if not name.startswith("raw_branch_")}
-    with pytest.raises(figures.FigureError, match="no raw_branch_"):
-        figures.bias_figures(no_branches)
+    no_paths = {name: value for name, value in bias_values().items() if not name.startswith("raw_path_")}
+    with pytest.raises(figures.FigureError, match="no raw_path_"):
+        figures.bias_figures(no_paths)
+    no_startup = {name: value for name, value in bias_values().items() if not name.startswith("raw_startup_")}
+    with pytest.raises(figures.FigureError, match="no raw_startup_"):
+        figures.bias_figures(no_startup)
     with pytest.raises(figures.FigureError, match="no current"):
         figures.bias_figures(bias_values(ids=0.0))
 
@@ -329,16 +351,49 @@ def test_cli_splits_vt0_and_bias_figures(tmp_path):
     assert "branch_min_na" not in printed_figures(vt0_run)
     bias_run = run_cli(tmp_path, "bias")
     assert bias_run.returncode == 0, bias_run.stderr
-    assert printed_figures(bias_run) == pytest.approx({"branch_min_na": 120.0, "headroom_mv": 230.0, "pair_gm_id": 26.0})
-    assert "smallest branch is 1" in bias_run.stdout
+    assert printed_figures(bias_run) == pytest.approx({"branch_min_na": 120.0, "startup_max_na": 0.3, "headroom_mv": 230.0,
+                                                      "pair_gm_id": 26.0, "path_0_na": 150.0, "path_1_na": 120.0})
+    assert "smallest path is 1" in bias_run.stdout
 
 
-def test_cli_bias_fails_on_a_garbled_branch(tmp_path):
-    lines = [f"{name} = {value!r}" for name, value in bias_values().items()] + ["raw_branch_9 = nan"]
+def test_cli_bias_fails_on_a_garbled_path(tmp_path):
+    lines = [f"{name} = {value!r}" for name, value in bias_values().items()] + ["raw_path_9 = nan"]
     write_run(tmp_path, lines)
     done = run_cli(tmp_path, "bias")
     assert done.returncode != 0
-    assert "raw_branch_9" in done.stderr
+    assert "raw_path_9" in done.stderr
+
+
+def test_cli_bias_of_a_recorded_run(tmp_path):
+    print("bias figures of the recorded tt, 0 C run")
+    write_run(tmp_path, (CASES / "bias_tt_0c.log").read_text().splitlines())
+    done = run_cli(tmp_path, "bias")
+    assert done.returncode == 0, done.stderr
+    found = printed_figures(done)
+    assert found["branch_min_na"] == pytest.approx(74.0933, abs=1e-3)
+    assert found["path_clamp_diode1_na"] == found["branch_min_na"]
+    assert found["startup_max_na"] == pytest.approx(0.0247428, abs=1e-6)
+    assert found["headroom_mv"] == pytest.approx((0.6566853 - 0.1579753) * 1e3, abs=1e-3)
+    assert len([name for name in found if name.startswith("path_")]) == 12
+    assert "smallest path is clamp_diode1" in done.stdout
+    assert "largest start-up current is pch" in done.stdout
+    assert done.stdout.count("figures: start-up ") == 7
+
+
+def test_cli_bias_refuses_a_failed_measure_and_a_zero_supply(tmp_path):
+    print("bias figures of the recorded run with a failed measure, then with no supply current")
+    write_run(tmp_path, (CASES / "bias_garbled.log").read_text().splitlines())
+    done = run_cli(tmp_path, "bias")
+    assert done.returncode != 0
+    assert "raw_path_clamp2 no number" in done.stderr
+
+    lines = [line for line in (CASES / "bias_tt_0c.log").read_text().splitlines()
+             if not line.startswith("raw_supply_current")]
+    write_run(tmp_path, lines + ["raw_supply_current = 0"])
+    done = run_cli(tmp_path, "bias")
+    assert done.returncode != 0
+    assert "supply current is exactly zero" in done.stderr
+    assert " = " not in done.stdout
 
 
 def test_cli_prints_core_alone_figures(tmp_path):
