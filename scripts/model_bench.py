@@ -2,7 +2,9 @@
 # Verilog-A model against the transistors
 
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +17,7 @@ import figures  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_DEVICE = ROOT / "benches" / "reference_device.spice"
 TOP_LEVEL = ROOT / "spice" / "lacvt.spice"
+MODEL = ROOT / "model" / "lacvt.va"
 
 TEMPERATURES = (0.0, 27.0, 55.0, 85.0)
 NOMINAL_TEMP = 27.0
@@ -36,6 +39,10 @@ BUFFER_LIVE_CURRENT = 0.2e-6
 LOAD_CAP = "cap_cmim w=36.5u l=36.5u m=1"
 
 TITLE = "* lacvt model bench, {}\n"
+
+PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+.\w]+)")
+SCALES = {"T": 1e12, "G": 1e9, "M": 1e6, "K": 1e3, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
 
 
 class ModelError(Exception):
@@ -308,7 +315,30 @@ def compare(setup):
     return params, model, transistors
 
 
+def model_parameter(name, path=MODEL):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    for line in path.read_text(errors="replace").splitlines():
+        match = PARAMETER.match(line)
+        if not match or match.group(1) != name:
+            continue
+        number, scale = match.group(2), 1.0
+        if number[-1] in SCALES:
+            number, scale = number[:-1], SCALES[number[-1]]
+        try:
+            value = float(number) * scale
+        except ValueError:
+            raise ModelError(f"{path}: parameter {name} has no number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}: parameter {name} is not finite")
+        return value
+    raise ModelError(f"{path}: no real parameter {name}")
+
+
 def report(params, model, transistors):
+    tau = model_parameter("tau")
+    print(f"model_bench: model time constant {tau * 1e6:.4g} us, from {MODEL.name}", flush=True)
     errors = errors_pct(model, transistors)
     for (temp_c, supply), error in sorted(errors.items()):
         print(f"model_bench: {temp_c:g} C, {supply:g} V: transistors {transistors[(temp_c, supply)] * 1e3:.3f} mV, "
@@ -327,6 +357,7 @@ def report(params, model, transistors):
         "s_mv_per_v": params["s"] * 1e3,
         "vos_mv": params["vos"] * 1e3,
         "idd_ua": params["idd"] * 1e6,
+        "tau_us": tau * 1e6,
     }
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")

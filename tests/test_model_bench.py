@@ -1,5 +1,7 @@
 # Model bench tests
 
+import re
+
 import pytest
 
 import model_bench
@@ -107,3 +109,39 @@ def test_main_needs_its_run_folder(tmp_path, monkeypatch):
     assert model_bench.main([]) == 2
     assert model_bench.main(["--dir", str(tmp_path), "--header", str(tmp_path / "none.spice"),
                              "--netlist", str(tmp_path / "none.spice")]) == 1
+
+
+def test_model_parameter_reads_the_model_file():
+    print("time constant of the committed model")
+    text = model_bench.MODEL.read_text()
+    declared = re.search(r"parameter real tau = ([0-9.e+-]+)", text).group(1)
+    assert model_bench.model_parameter("tau") == pytest.approx(float(declared), rel=1e-12)
+    assert model_bench.model_parameter("vdd_nom") == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("written, expected", [("0.5e-6", 0.5e-6), ("2.5u", 2.5e-6), ("40n", 40e-9), ("3", 3.0)])
+def test_model_parameter_known_answers(tmp_path, written, expected):
+    model = tmp_path / "lacvt.va"
+    model.write_text(f"    parameter real taul = 9.0;\n    parameter real tau = {written} from (0:inf);\n")
+    assert model_bench.model_parameter("tau", model) == pytest.approx(expected, rel=1e-12)
+
+
+def test_model_parameter_refuses_garbled_and_missing(tmp_path):
+    model = tmp_path / "lacvt.va"
+    model.write_text("    parameter real tau = fast from (0:inf);\n")
+    with pytest.raises(ModelError, match="no number"):
+        model_bench.model_parameter("tau", model)
+    model.write_text("    parameter real idd = 1.8e-6;\n")
+    with pytest.raises(ModelError, match="no real parameter tau"):
+        model_bench.model_parameter("tau", model)
+    with pytest.raises(ModelError, match="no such file"):
+        model_bench.model_parameter("tau", tmp_path / "absent.va")
+
+
+def test_report_prints_the_time_constant(capsys):
+    print("report of a one-point comparison")
+    params = {"vt0_nom": 0.2, "kt": -0.6e-3, "kt2": -1e-6, "e": 0.003, "s": 60e-6, "vos": 0.4e-3, "idd": 1.8e-6}
+    model_bench.report(params, {(27.0, 1.2): 0.2012}, {(27.0, 1.2): 0.2010})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["tau_us"]) == pytest.approx(model_bench.model_parameter("tau") * 1e6)
+    assert float(printed["error_pct"]) == pytest.approx(0.2 / 201.0 * 100, rel=1e-4)
