@@ -19,7 +19,7 @@ save v(out) i(vsup) v(dref) i(vref) v(vdd) v(xdut.x2.cs) v(xdut.x2.mb5a_n2)
 + @n.xdut.x1.xmc2_1.nsg13_lv_nmos[ids] @n.xdut.x1.xdn2a_1.nsg13_lv_nmos[ids]
 + @n.xdut.x1.xf1.nsg13_lv_nmos[ids] @n.xdut.x1.xf2_1.nsg13_lv_nmos[ids]
 + @n.xdut.x1.xka.nsg13_lv_nmos[ids] @n.xdut.x1.xkb.nsg13_lv_nmos[ids]
-+ @n.xdut.x2.xmb3.nsg13_lv_nmos[ids] @n.xdut.x2.xmb4.nsg13_lv_nmos[ids]
++ @n.xdut.x2.xmb3_1.nsg13_lv_nmos[ids] @n.xdut.x2.xmb4_1.nsg13_lv_nmos[ids]
 + @n.xdut.x1.xpch_1.nsg13_lv_pmos[ids] @n.xdut.x1.xpk_1.nsg13_lv_pmos[ids]
 + @n.xdut.x1.xmk_1.nsg13_lv_nmos[ids] @n.xdut.x1.xmdn_1.nsg13_lv_nmos[ids]
 + @n.xdut.x1.xmsu_1.nsg13_lv_nmos[ids] @n.xdut.x1.xmdis.nsg13_lv_pmos[ids]
@@ -45,8 +45,8 @@ meas tran raw_path_follower1 avg @n.xdut.x1.xf1.nsg13_lv_nmos[ids] from=19m to=2
 meas tran raw_path_follower2 avg @n.xdut.x1.xf2_1.nsg13_lv_nmos[ids] from=19m to=20m
 meas tran raw_path_amplifier_a avg @n.xdut.x1.xka.nsg13_lv_nmos[ids] from=19m to=20m
 meas tran raw_path_amplifier_b avg @n.xdut.x1.xkb.nsg13_lv_nmos[ids] from=19m to=20m
-meas tran raw_path_buffer_a avg @n.xdut.x2.xmb3.nsg13_lv_nmos[ids] from=19m to=20m
-meas tran raw_path_buffer_b avg @n.xdut.x2.xmb4.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_buffer_a avg @n.xdut.x2.xmb3_1.nsg13_lv_nmos[ids] from=19m to=20m
+meas tran raw_path_buffer_b avg @n.xdut.x2.xmb4_1.nsg13_lv_nmos[ids] from=19m to=20m
 
 * start-up devices and the current limit, off once the bias is up
 meas tran raw_startup_pch avg @n.xdut.x1.xpch_1.nsg13_lv_pmos[ids] from=19m to=20m
