@@ -528,7 +528,7 @@ def test_cli_three_clamp_units():
         (["--pmos-unit", "6,10,1"], "is not W,L,NG,SERIES"),
         (["--ratio-width", "4.5"], "--ratio-width needs --fingers"),
         (["--fingers", "2,6,12,57", "--ratio-width", "12"], "finger W of 12 um"),
-        (["--pc-units", "0"], "Pc units = 0 must be a positive"),
+        (["--pc-units", "0"], "Pc units = 0.0 must be a positive"),
     ],
 )
 def test_cli_balanced_rejects_inputs(arguments, message):
