@@ -14,7 +14,7 @@ C {opin.sym} -360 -400 0 0 {name=p6 lab=out}
 T {Tail from vbp} 0 -640 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -560 0 0 {name=MB5a_1
 l=10u
-w=4.5u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -26,7 +26,7 @@ C {lab_pin.sym} 80 -530 0 1 {name=lMB5a_1s sig_type=std_logic lab=mb5a_n1}
 C {lab_pin.sym} 80 -560 0 1 {name=lMB5a_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -490 0 0 {name=MB5a_2
 l=10u
-w=4.5u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -38,7 +38,7 @@ C {lab_pin.sym} 80 -460 0 1 {name=lMB5a_2s sig_type=std_logic lab=mb5a_n2}
 C {lab_pin.sym} 80 -490 0 1 {name=lMB5a_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -420 0 0 {name=MB5a_3
 l=10u
-w=4.5u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -50,7 +50,7 @@ C {lab_pin.sym} 80 -390 0 1 {name=lMB5a_3s sig_type=std_logic lab=cs}
 C {lab_pin.sym} 80 -420 0 1 {name=lMB5a_3b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -560 0 0 {name=MB5b_1
 l=10u
-w=4.5u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -62,7 +62,7 @@ C {lab_pin.sym} 280 -530 0 1 {name=lMB5b_1s sig_type=std_logic lab=mb5b_n1}
 C {lab_pin.sym} 280 -560 0 1 {name=lMB5b_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -490 0 0 {name=MB5b_2
 l=10u
-w=4.5u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -74,7 +74,7 @@ C {lab_pin.sym} 280 -460 0 1 {name=lMB5b_2s sig_type=std_logic lab=mb5b_n2}
 C {lab_pin.sym} 280 -490 0 1 {name=lMB5b_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -420 0 0 {name=MB5b_3
 l=10u
-w=4.5u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -86,7 +86,7 @@ C {lab_pin.sym} 280 -390 0 1 {name=lMB5b_3s sig_type=std_logic lab=cs}
 C {lab_pin.sym} 280 -420 0 1 {name=lMB5b_3b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -560 0 0 {name=MB5c_1
 l=10u
-w=4.5u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -98,7 +98,7 @@ C {lab_pin.sym} 480 -530 0 1 {name=lMB5c_1s sig_type=std_logic lab=mb5c_n1}
 C {lab_pin.sym} 480 -560 0 1 {name=lMB5c_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -490 0 0 {name=MB5c_2
 l=10u
-w=4.5u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -110,7 +110,7 @@ C {lab_pin.sym} 480 -460 0 1 {name=lMB5c_2s sig_type=std_logic lab=mb5c_n2}
 C {lab_pin.sym} 480 -490 0 1 {name=lMB5c_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -420 0 0 {name=MB5c_3
 l=10u
-w=4.5u
+w=5.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -120,8 +120,8 @@ C {lab_pin.sym} 480 -450 0 1 {name=lMB5c_3d sig_type=std_logic lab=mb5c_n2}
 C {lab_pin.sym} 440 -420 0 0 {name=lMB5c_3g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 480 -390 0 1 {name=lMB5c_3s sig_type=std_logic lab=cs}
 C {lab_pin.sym} 480 -420 0 1 {name=lMB5c_3b sig_type=std_logic lab=vdd}
-T {4.5 um copies of the 6 um core mirror unit, about 78 nA each} 0 -500 0 0 0.3 0.3 {}
-T {Three copies make a 0.23 uA tail that tracks the core bias and still recovers a sampling kick.} 0 -475 0 0 0.3 0.3 {}
+T {5.4 um copies of the 6 um core mirror unit, about 93 nA each} 0 -500 0 0 0.3 0.3 {}
+T {Three copies make a 0.28 uA tail that tracks the core bias; it sets the recovery after the ADC reconnects a discharged 2 pF, 2.9 us at ss_cold.} 0 -475 0 0 0.3 0.3 {}
 T {Input pair} 0 -410 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -330 0 0 {name=MB1
 l=4u
@@ -147,14 +147,14 @@ C {lab_pin.sym} 380 -360 0 1 {name=l21 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 380 -300 0 1 {name=l22 sig_type=std_logic lab=out}
 C {lab_pin.sym} 340 -330 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 380 -330 0 1 {name=l24 sig_type=std_logic lab=cs}
-T {weak inversion, 0.115 uA each} 0 -270 0 0 0.3 0.3 {}
+T {weak inversion, 0.14 uA each} 0 -270 0 0 0.3 0.3 {}
 T {160 um2 each for offset} 0 -245 0 0 0.3 0.3 {}
 T {Wells are tied to the common source to remove body effect.} 0 -220 0 0 0.3 0.3 {}
 T {This keeps the tail saturated with a 0.32 V input at 1.08 V.} 0 -195 0 0 0.3 0.3 {}
 T {Mirror load} 0 -130 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -50 0 0 {name=MB3_1
-l=10u
-w=6u
+l=7.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -165,8 +165,8 @@ C {lab_pin.sym} 40 -50 0 0 {name=lMB3_1g sig_type=std_logic lab=mir}
 C {lab_pin.sym} 80 -20 0 1 {name=lMB3_1s sig_type=std_logic lab=mb3_n1}
 C {lab_pin.sym} 80 -50 0 1 {name=lMB3_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 20 0 0 {name=MB3_2
-l=10u
-w=6u
+l=7.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -174,23 +174,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 80 -10 0 1 {name=lMB3_2d sig_type=std_logic lab=mb3_n1}
 C {lab_pin.sym} 40 20 0 0 {name=lMB3_2g sig_type=std_logic lab=mir}
-C {lab_pin.sym} 80 50 0 1 {name=lMB3_2s sig_type=std_logic lab=mb3_n2}
+C {lab_pin.sym} 80 50 0 1 {name=lMB3_2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 20 0 1 {name=lMB3_2b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 90 0 0 {name=MB3_3
-l=10u
-w=6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 80 60 0 1 {name=lMB3_3d sig_type=std_logic lab=mb3_n2}
-C {lab_pin.sym} 40 90 0 0 {name=lMB3_3g sig_type=std_logic lab=mir}
-C {lab_pin.sym} 80 120 0 1 {name=lMB3_3s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 80 90 0 1 {name=lMB3_3b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -50 0 0 {name=MB4_1
-l=10u
-w=6u
+l=7.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -201,8 +189,8 @@ C {lab_pin.sym} 340 -50 0 0 {name=lMB4_1g sig_type=std_logic lab=mir}
 C {lab_pin.sym} 380 -20 0 1 {name=lMB4_1s sig_type=std_logic lab=mb4_n1}
 C {lab_pin.sym} 380 -50 0 1 {name=lMB4_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 20 0 0 {name=MB4_2
-l=10u
-w=6u
+l=7.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -210,20 +198,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 380 -10 0 1 {name=lMB4_2d sig_type=std_logic lab=mb4_n1}
 C {lab_pin.sym} 340 20 0 0 {name=lMB4_2g sig_type=std_logic lab=mir}
-C {lab_pin.sym} 380 50 0 1 {name=lMB4_2s sig_type=std_logic lab=mb4_n2}
+C {lab_pin.sym} 380 50 0 1 {name=lMB4_2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 20 0 1 {name=lMB4_2b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 90 0 0 {name=MB4_3
-l=10u
-w=6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 380 60 0 1 {name=lMB4_3d sig_type=std_logic lab=mb4_n2}
-C {lab_pin.sym} 340 90 0 0 {name=lMB4_3g sig_type=std_logic lab=mir}
-C {lab_pin.sym} 380 120 0 1 {name=lMB4_3s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 90 0 1 {name=lMB4_3b sig_type=std_logic lab=vss}
-T {VGS tracks vt0, equal drain voltages} 0 150 0 0 0.3 0.3 {}
-T {three 6 x 10 um units in series hold if = 3 at the tail current, as M1 does; 180 um2 each for offset} 0 175 0 0
-T {mirror pole above 4x GBW} 0 200 0 0 0.3 0.3 {}
+T {VGS tracks vt0, equal drain voltages} 0 80 0 0 0.3 0.3 {}
+T {two 3 x 7.5 um units in series hold if = 3 at half the tail current, so mir sits at vt0; 45 um2 each} 0 105 0 0
+T {larger units would bring the mirror pole near the unity-gain frequency and slow the ADC reconnect} 0 130 0 0 0.3 0.3 {}

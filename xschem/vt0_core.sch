@@ -91,7 +91,7 @@ C {lab_pin.sym} 1940 -1300 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {follower in strong inversion lifts nd2 about 0.4 V above vt0} 1880 -1250 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -1300 0 0 {name=D1_1
 l=10u
-w=4.1u
+w=3.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -103,7 +103,7 @@ C {lab_pin.sym} 2580 -1270 0 1 {name=lD1_1s sig_type=std_logic lab=d1_n1}
 C {lab_pin.sym} 2580 -1300 0 1 {name=lD1_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -1230 0 0 {name=D1_2
 l=10u
-w=4.1u
+w=3.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -113,7 +113,7 @@ C {lab_pin.sym} 2580 -1260 0 1 {name=lD1_2d sig_type=std_logic lab=d1_n1}
 C {lab_pin.sym} 2540 -1230 0 0 {name=lD1_2g sig_type=std_logic lab=vt0}
 C {lab_pin.sym} 2580 -1200 0 1 {name=lD1_2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2580 -1230 0 1 {name=lD1_2b sig_type=std_logic lab=vss}
-T {sink for F1, a 4.1 um finger pair at if = 3, about 115 nA} 2520 -1180 0 0 0.22 0.22 {}
+T {sink for F1, a 3.9 um finger pair at if = 3, about 115 nA} 2520 -1180 0 0 0.22 0.22 {}
 T {Cell 2} 0 -1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=M3_1
 l=10u
@@ -613,7 +613,7 @@ C {lab_pin.sym} 2220 40 0 1 {name=lP4b_3b sig_type=std_logic lab=vdd}
 T {Pseudo-differential common-source amplifier} 0 200 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Ma1_1
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -625,7 +625,7 @@ C {lab_pin.sym} 20 330 0 1 {name=lMa1_1s sig_type=std_logic lab=ma1_n1}
 C {lab_pin.sym} 20 300 0 1 {name=lMa1_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 370 0 0 {name=Ma1_2
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -635,10 +635,10 @@ C {lab_pin.sym} 20 340 0 1 {name=lMa1_2d sig_type=std_logic lab=ma1_n1}
 C {lab_pin.sym} -20 370 0 0 {name=lMa1_2g sig_type=std_logic lab=ncl1}
 C {lab_pin.sym} 20 400 0 1 {name=lMa1_2s sig_type=std_logic lab=nsa1}
 C {lab_pin.sym} 20 370 0 1 {name=lMa1_2b sig_type=std_logic lab=vss}
-T {input stack of eight 20.5 um by 10 um units in series: S = 0.256 with 1640 um2 for offset; grounded source at the clamp drain, near VT0, so about if = 3 and 115 nA} -40 420 0 0 0.22 0.22 {}
+T {input stack of eight 19.8 um by 10 um units in series: S = 0.248 with 1580 um2 for offset; grounded source at the clamp drain, near VT0, so about if = 3 and 115 nA} -40 420 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=Ma2_1
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -650,7 +650,7 @@ C {lab_pin.sym} 320 330 0 1 {name=lMa2_1s sig_type=std_logic lab=ma2_n1}
 C {lab_pin.sym} 320 300 0 1 {name=lMa2_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 370 0 0 {name=Ma2_2
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -662,7 +662,7 @@ C {lab_pin.sym} 320 400 0 1 {name=lMa2_2s sig_type=std_logic lab=nsa2}
 C {lab_pin.sym} 320 370 0 1 {name=lMa2_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 460 0 0 {name=Ma3_1
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -674,7 +674,7 @@ C {lab_pin.sym} 20 490 0 1 {name=lMa3_1s sig_type=std_logic lab=ma3_n1}
 C {lab_pin.sym} 20 460 0 1 {name=lMa3_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 530 0 0 {name=Ma3_2
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -686,7 +686,7 @@ C {lab_pin.sym} 20 560 0 1 {name=lMa3_2s sig_type=std_logic lab=nsa3}
 C {lab_pin.sym} 20 530 0 1 {name=lMa3_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 460 0 0 {name=Ma4_1
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -698,7 +698,7 @@ C {lab_pin.sym} 320 490 0 1 {name=lMa4_1s sig_type=std_logic lab=ma4_n1}
 C {lab_pin.sym} 320 460 0 1 {name=lMa4_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 530 0 0 {name=Ma4_2
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -710,7 +710,7 @@ C {lab_pin.sym} 320 560 0 1 {name=lMa4_2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 530 0 1 {name=lMa4_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 300 0 0 {name=Mb1_1
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -722,7 +722,7 @@ C {lab_pin.sym} 660 330 0 1 {name=lMb1_1s sig_type=std_logic lab=mb1_n1}
 C {lab_pin.sym} 660 300 0 1 {name=lMb1_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 370 0 0 {name=Mb1_2
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -735,7 +735,7 @@ C {lab_pin.sym} 660 370 0 1 {name=lMb1_2b sig_type=std_logic lab=vss}
 T {as Ma; ncl2 rising pulls vbp_amp down} 600 420 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 300 0 0 {name=Mb2_1
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -747,7 +747,7 @@ C {lab_pin.sym} 960 330 0 1 {name=lMb2_1s sig_type=std_logic lab=mb2_n1}
 C {lab_pin.sym} 960 300 0 1 {name=lMb2_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 370 0 0 {name=Mb2_2
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -759,7 +759,7 @@ C {lab_pin.sym} 960 400 0 1 {name=lMb2_2s sig_type=std_logic lab=nsb2}
 C {lab_pin.sym} 960 370 0 1 {name=lMb2_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 460 0 0 {name=Mb3_1
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -771,7 +771,7 @@ C {lab_pin.sym} 660 490 0 1 {name=lMb3_1s sig_type=std_logic lab=mb3_n1}
 C {lab_pin.sym} 660 460 0 1 {name=lMb3_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 530 0 0 {name=Mb3_2
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -783,7 +783,7 @@ C {lab_pin.sym} 660 560 0 1 {name=lMb3_2s sig_type=std_logic lab=nsb3}
 C {lab_pin.sym} 660 530 0 1 {name=lMb3_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 460 0 0 {name=Mb4_1
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -795,7 +795,7 @@ C {lab_pin.sym} 960 490 0 1 {name=lMb4_1s sig_type=std_logic lab=mb4_n1}
 C {lab_pin.sym} 960 460 0 1 {name=lMb4_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 530 0 0 {name=Mb4_2
 l=10u
-w=20.5u
+w=19.8u
 ng=4
 m=1
 model=sg13_lv_nmos
