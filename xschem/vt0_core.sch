@@ -992,7 +992,7 @@ C {lab_pin.sym} 660 700 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {cascode of Mb, raises the amplifier gain about 20 dB; narrow and long for a large VGS, so Mb's drain stays at 0.16 V or more, its lowest at ff_hot and 85 C} 600 750 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 700 0 0 {name=Dn1a_1
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1004,7 +1004,7 @@ C {lab_pin.sym} 1300 730 0 1 {name=lDn1a_1s sig_type=std_logic lab=dn1a_n1}
 C {lab_pin.sym} 1300 700 0 1 {name=lDn1a_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 770 0 0 {name=Dn1a_2
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1017,7 +1017,7 @@ C {lab_pin.sym} 1300 770 0 1 {name=lDn1a_2b sig_type=std_logic lab=vss}
 T {diode load at the clamp diode, as Dn2; it takes the clamp branch's share above Mc1, about 113 nA} 1240 820 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 700 0 0 {name=Dn1b_1
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1029,7 +1029,7 @@ C {lab_pin.sym} 1600 730 0 1 {name=lDn1b_1s sig_type=std_logic lab=dn1b_n1}
 C {lab_pin.sym} 1600 700 0 1 {name=lDn1b_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 770 0 0 {name=Dn1b_2
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1041,7 +1041,7 @@ C {lab_pin.sym} 1600 800 0 1 {name=lDn1b_2s sig_type=std_logic lab=nda2}
 C {lab_pin.sym} 1600 770 0 1 {name=lDn1b_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 860 0 0 {name=Dn1c_1
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1053,7 +1053,7 @@ C {lab_pin.sym} 1300 890 0 1 {name=lDn1c_1s sig_type=std_logic lab=dn1c_n1}
 C {lab_pin.sym} 1300 860 0 1 {name=lDn1c_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 930 0 0 {name=Dn1c_2
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1065,7 +1065,7 @@ C {lab_pin.sym} 1300 960 0 1 {name=lDn1c_2s sig_type=std_logic lab=nda3}
 C {lab_pin.sym} 1300 930 0 1 {name=lDn1c_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 860 0 0 {name=Dn1d_1
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1077,7 +1077,7 @@ C {lab_pin.sym} 1600 890 0 1 {name=lDn1d_1s sig_type=std_logic lab=dn1d_n1}
 C {lab_pin.sym} 1600 860 0 1 {name=lDn1d_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 930 0 0 {name=Dn1d_2
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1089,7 +1089,7 @@ C {lab_pin.sym} 1600 960 0 1 {name=lDn1d_2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1600 930 0 1 {name=lDn1d_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 700 0 0 {name=Dn2a_1
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1101,7 +1101,7 @@ C {lab_pin.sym} 1940 730 0 1 {name=lDn2a_1s sig_type=std_logic lab=dn2a_n1}
 C {lab_pin.sym} 1940 700 0 1 {name=lDn2a_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 770 0 0 {name=Dn2a_2
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1114,7 +1114,7 @@ C {lab_pin.sym} 1940 770 0 1 {name=lDn2a_2b sig_type=std_logic lab=vss}
 T {diode load at ncl2, a stack of four: it keeps that node fast, so vbp with Cb is the only slow pole of the core loop, and its offset moves the clamp balance, so it is large} 1880 820 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 700 0 0 {name=Dn2b_1
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1126,7 +1126,7 @@ C {lab_pin.sym} 2240 730 0 1 {name=lDn2b_1s sig_type=std_logic lab=dn2b_n1}
 C {lab_pin.sym} 2240 700 0 1 {name=lDn2b_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 770 0 0 {name=Dn2b_2
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1138,7 +1138,7 @@ C {lab_pin.sym} 2240 800 0 1 {name=lDn2b_2s sig_type=std_logic lab=ndb2}
 C {lab_pin.sym} 2240 770 0 1 {name=lDn2b_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 860 0 0 {name=Dn2c_1
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1150,7 +1150,7 @@ C {lab_pin.sym} 1940 890 0 1 {name=lDn2c_1s sig_type=std_logic lab=dn2c_n1}
 C {lab_pin.sym} 1940 860 0 1 {name=lDn2c_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 930 0 0 {name=Dn2c_2
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1162,7 +1162,7 @@ C {lab_pin.sym} 1940 960 0 1 {name=lDn2c_2s sig_type=std_logic lab=ndb3}
 C {lab_pin.sym} 1940 930 0 1 {name=lDn2c_2b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 860 0 0 {name=Dn2d_1
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
@@ -1174,7 +1174,7 @@ C {lab_pin.sym} 2240 890 0 1 {name=lDn2d_1s sig_type=std_logic lab=dn2d_n1}
 C {lab_pin.sym} 2240 860 0 1 {name=lDn2d_1b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2220 930 0 0 {name=Dn2d_2
 l=10u
-w=22.9u
+w=22.8u
 ng=6
 m=1
 model=sg13_lv_nmos
