@@ -3,15 +3,20 @@
 import math
 import string
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
 
-# Dummies keep the width of their block's units but a short gate
+# Dummies keep the width of their neighbours but a short gate
 DUMMY_L = 1.0
 MAX_UNIT = 10.0
+
+# Finger widths are drawn on a 10 nm grid, so that every half width stays on the 5 nm drawing grid.
+# W/ng of 22.9 um in 6 fingers, for example, is drawn as 3.82 um, 0.1 % off, well inside the LVS tolerance.
+WIDTH_GRID = 0.01
 
 
 @dataclass(frozen=True)
@@ -35,9 +40,19 @@ def dummy(kind, w, l, net):
 
 
 def block(name, groups, rows=1, pattern="centroid", dummies=True):
-    """Chains of the devices named by groups (lists of name keys), in rows of a common-centroid or a plain pattern."""
+    """Chains of the devices named by groups (lists of name keys), in rows of a common-centroid or a plain pattern.
+
+    With pattern "rows" each group is one row of its own, in the order given.
+    """
     return {"name": name, "groups": [list(group) for group in groups], "rows": rows, "pattern": pattern,
             "dummies": dummies}
+
+
+def tiers(name, levels, rows=1):
+    """Common-centroid grids stacked in one block, one for each level of a series stack, each with its own rows."""
+    levels = [[list(group) for group in level] for level in levels]
+    return {"name": name, "groups": [group for level in levels for group in level], "tiers": levels, "rows": rows,
+            "pattern": "tiers", "dummies": True}
 
 
 def band(kind, well, *blocks):
@@ -61,21 +76,24 @@ CORE = {
     "exit": "top",
     "bands": [
         band("nmos", "vss",
-             block("cell 2", [["M3"], ["M4"], ["M4t"]], rows=10)),
+             block("cell 2", [["M3"], ["M4"], ["M4t"]], rows=9)),
+        # One row for each level of the amplifier stacks, so that a row carries the nets of its own level alone
+        band("nmos", "vss",
+             tiers("amplifier", [[["Ma1"], ["Mb1"]], [["Ma2"], ["Mb2"]], [["Ma3"], ["Mb3"]], [["Ma4"], ["Mb4"]]])),
+        band("nmos", "vss",
+             tiers("clamp diodes", [[["Dn1a"], ["Dn2a"]], [["Dn1b"], ["Dn2b"]], [["Dn1c"], ["Dn2c"]],
+                                    [["Dn1d"], ["Dn2d"]]], rows=2),
+             block("start-up", [["F2"], ["Mdn"], ["Msu"], ["F1", "Ka", "Kb"], ["K2", "K4", "Mal"]], pattern="rows",
+                   dummies=False)),
         band("nmos", "vss",
              block("cell 1", [["M1"], ["M2"]], rows=4),
              block("clamp", [["Mc1"], ["Mc2"]], rows=4),
-             block("followers", [["D1"], ["D2"]], rows=3)),
-        # Whole stacks against each other, so that an odd finger count still pairs up
-        band("nmos", "vss", block("amplifier", [["Ma"], ["Mb"]], rows=4)),
-        band("nmos", "vss", block("clamp diodes", [["Dn1"], ["Dn2"]], rows=4)),
-        band("nmos", "vss",
-             block("start-up", [["Mk"], ["K2"], ["K4"], ["Mal"], ["Ka"], ["Kb"]], rows=2, pattern="plain"),
-             block("narrow", [["F1"], ["F2"], ["Mdn"], ["Msu"]], rows=2, pattern="plain", dummies=False)),
+             block("followers", [["D1"], ["D2"]], rows=5),
+             block("kick", [["Mk"]], rows=2, pattern="plain")),
         band("pmos", "vdd",
-             block("mirror", [["P2"], ["Pc1"], ["Pc2"], ["P4"]], rows=5),
+             block("mirror", [["P2"], ["Pc1"], ["Pc2"], ["P4"]], rows=3),
              block("amplifier load", [["Pa"], ["Pb"]], rows=4),
-             block("start-up", [["Pch"], ["Pk"], ["Mdis"]], rows=3, pattern="plain", dummies=False)),
+             block("start-up", [["Pch"], ["Pk", "Mdis"]], pattern="rows", dummies=False)),
     ],
 }
 
@@ -104,8 +122,8 @@ def units_of(device):
     drain, gate, source, body = device.nets
     if device.finger_w > MAX_UNIT or device.l > MAX_UNIT:
         raise ValueError(f"{device.name}: a unit of {device.finger_w}/{device.l} um is longer than {MAX_UNIT} um")
-    return [Unit(device.name, device.kind, device.finger_w, device.l, drain, gate, source, body)
-            for _ in range(device.ng)]
+    width = round(round(device.finger_w / WIDTH_GRID) * WIDTH_GRID, 6)
+    return [Unit(device.name, device.kind, width, device.l, drain, gate, source, body) for _ in range(device.ng)]
 
 
 def series_order(devices):
@@ -215,21 +233,38 @@ def arrange(plan, devices):
     for item in plan["bands"]:
         placed = []
         for each in item["blocks"]:
-            groups = [chains_of([device for key in group for device in found[key]]) for group in each["groups"]]
-            every = [chain for group in groups for chain in group]
-            widest = max(unit.w for chain in every for unit in chain)
-            longest = max(every, key=lambda chain: sum(unit.l for unit in chain))
-            if each["pattern"] == "centroid":
-                filler = tuple(dummy(item["kind"], widest, unit.l, item["well"]) for unit in longest)
-                rows = centroid_rows(groups, each["rows"], filler)
+            def chains(keys):
+                return chains_of([device for key in keys for device in found[key]])
+
+            if each["pattern"] == "tiers":
+                rows = []
+                for level in each["tiers"]:
+                    rows += centroid_block([chains(group) for group in level], each["rows"], item)
+            elif each["pattern"] == "centroid":
+                rows = centroid_block([chains(group) for group in each["groups"]], each["rows"], item)
+            elif each["pattern"] == "rows":
+                rows = [chains(group) for group in each["groups"]]
             else:
+                every = [chain for group in each["groups"] for chain in chains(group)]
                 rows = plain_rows(every, each["rows"])
             if each["dummies"]:
-                end = (dummy(item["kind"], widest, DUMMY_L, item["well"]),)
-                rows = [[end, *row, end] for row in rows]
+                rows = [[end_dummy(item, row[0][0]), *row, end_dummy(item, row[-1][-1])] for row in rows]
             placed.append({"name": each["name"], "rows": rows})
         bands.append({"kind": item["kind"], "well": item["well"], "blocks": placed})
     return bands, caps
+
+
+def centroid_block(groups, rows, item):
+    # Fill empty slots with the block's most common width, so that one wide unit sets the height of its row alone
+    every = [chain for group in groups for chain in group]
+    common = Counter(unit.w for chain in every for unit in chain).most_common(1)[0][0]
+    longest = max(every, key=lambda chain: sum(unit.l for unit in chain))
+    filler = tuple(dummy(item["kind"], common, unit.l, item["well"]) for unit in longest)
+    return centroid_rows(groups, rows, filler)
+
+
+def end_dummy(item, neighbour):
+    return (dummy(item["kind"], neighbour.w, DUMMY_L, item["well"]),)
 
 
 def load(cell, folder="build/netlist"):

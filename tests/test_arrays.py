@@ -62,7 +62,9 @@ def test_units_keep_the_netlist_sizes(cell):
     bands, _ = arrays.arrange(arrays.PLANS[cell], devices.values())
     for unit in placed_units(bands):
         device = devices[unit.name]
-        assert (unit.w, unit.l) == pytest.approx((device.w / device.ng, device.l)), unit.name
+        assert unit.w == pytest.approx(device.w / device.ng, abs=arrays.WIDTH_GRID / 2), unit.name
+        assert unit.l == pytest.approx(device.l), unit.name
+        assert unit.w / arrays.WIDTH_GRID == pytest.approx(round(unit.w / arrays.WIDTH_GRID)), unit.name
         assert unit.w <= arrays.MAX_UNIT and unit.l <= arrays.MAX_UNIT, unit.name
         assert (unit.drain, unit.gate, unit.source, unit.body) == device.nets, unit.name
 
@@ -94,6 +96,26 @@ def test_matched_blocks_share_their_centroid():
                                 ("amplifier load", "XPa", "XPb")):
         print(f"{name}: {first} at {centroid(blocks[name], first)}, {second} at {centroid(blocks[name], second)}")
         assert centroid(blocks[name], first) == pytest.approx(centroid(blocks[name], second)), name
+
+
+def test_stack_levels_share_their_centroid():
+    bands, _ = arrays.arrange(arrays.CORE, leaf("vt0_core"))
+    blocks = {block["name"]: block["rows"] for band in bands for block in band["blocks"]}
+    levels = [("amplifier", f"XMa{level}_", f"XMb{level}_") for level in range(1, 5)]
+    levels += [("clamp diodes", f"XDn1{level}_", f"XDn2{level}_") for level in "abcd"]
+    for name, first, second in levels:
+        print(f"{name}: {first} at {centroid(blocks[name], first)}, {second} at {centroid(blocks[name], second)}")
+        assert centroid(blocks[name], first) == pytest.approx(centroid(blocks[name], second)), first
+
+
+def test_dummies_take_their_neighbours_width():
+    for plan in arrays.PLANS.values():
+        bands, _ = arrays.arrange(plan, leaf(plan["name"]))
+        for band in bands:
+            for block in band["blocks"]:
+                for row in block["rows"]:
+                    if row[0][0].name == "dummy" and len(row) > 2:
+                        assert row[0][0].w == row[1][0].w and row[-1][0].w == row[-2][-1].w, block["name"]
 
 
 def test_blocks_end_in_dummies():
