@@ -34,6 +34,7 @@ WELL_MARGIN = 0.5
 STUB_WIDTH = 0.31
 TRACK_WIDTH = 0.31
 TRACK_PITCH = 0.6
+TRACK_SPACE = 0.5
 TRUNK_WIDTH = 0.31
 TRUNK_PITCH = 0.8
 
@@ -138,9 +139,10 @@ class Leaf:
     def build(self):
         self.find_routed()
         self.place_rows()
-        self.assign_tracks()
         self.place_caps()
         self.assign_trunks()
+        self.assign_tracks()
+        self.stack_rows()
         self.draw_rows()
         self.draw_caps()
         self.draw_routing()
@@ -159,12 +161,8 @@ class Leaf:
         self.routed = {net for net, number in count.items() if number > 1 or net in self.ports}
 
     def place_rows(self):
-        y = 0.0
-        previous = None
+        """Units of every row along x; the heights wait for the tracks."""
         for band in self.bands:
-            if previous is not None and previous != (band["kind"], band["well"]):
-                y += BAND_GAP - GATE_GAP
-            previous = (band["kind"], band["well"])
             count = max(len(block["rows"]) for block in band["blocks"])
             rows = [Row(band["kind"], band["well"]) for _ in range(count)]
             x = 0.0
@@ -177,41 +175,63 @@ class Leaf:
                         cursor += chain_width(chain) + SLOT_GAP
                     right = max(right, cursor)
                 x = right + BLOCK_GAP
-            band_rows = []
-            for row in rows:
-                if not row.units:
-                    continue
+            band["placed"] = [row for row in rows if row.units]
+            for row in band["placed"]:
+                row.x0 = row.units[0][0]
+                row.x1 = row.strips[-1][0] + 0.15
+                row.tie_x = row.x0 - TIE_COLUMN
+                gates = [net for _, net in row.gates]
+                others = [net for _, net, _ in row.strips if net in self.routed]
+                row.nets = list(dict.fromkeys(gates + others + [row.well]))
+            self.rows += band["placed"]
+        self.x0 = min(row.tie_x for row in self.rows) - 0.4
+        self.x1 = max(row.x1 for row in self.rows)
+        self.y0 = 0.0
+
+    def assign_tracks(self):
+        """Track of each net in each row: nets whose spans along the row do not meet share one track."""
+        for row in self.rows:
+            spans = []
+            for net in row.nets:
+                xs = [x for x, other, _ in row.strips if other == net] + [x for x, other in row.gates if other == net]
+                if net == row.well:
+                    xs.append(row.tie_x)
+                xs += self.trunks.get(net, [])
+                spans.append((min(xs) - 0.155, max(max(xs) + 0.155, min(xs) + 0.4), net))
+            ends, row.track = [], {}
+            for start, end, net in sorted(spans):
+                free = [index for index, last in enumerate(ends) if last + TRACK_SPACE <= start]
+                index = free[0] if free else len(ends)
+                if index == len(ends):
+                    ends.append(end)
+                ends[index] = end
+                row.track[net] = index
+            row.track_count = len(ends)
+
+    def stack_rows(self):
+        """Rows bottom up, each as tall as its devices or its tracks need."""
+        y = 0.0
+        previous = None
+        for band in self.bands:
+            if previous is not None and previous != (band["kind"], band["well"]):
+                y += BAND_GAP - GATE_GAP
+            previous = (band["kind"], band["well"])
+            for row in band["placed"]:
                 row.bottom = y
                 row.y0 = y + GATE_REACH
                 height = max(unit.w for _, unit in row.units)
-                nets = {net for _, net, _ in row.strips if net in self.routed} | {net for _, net in row.gates} | {row.well}
+
                 # Raise the tie when the tracks need more room than the devices give
                 span = GATE_REACH + height + TIE_GAP + TIE_HEIGHT + GATE_GAP / 2
-                need = len(nets) * TRACK_PITCH + 0.2
+                need = row.track_count * TRACK_PITCH + 0.2
                 row.tie_gap = TIE_GAP + max(0.0, need - span)
                 row.tie_y0 = row.y0 + height + row.tie_gap
                 row.tie_y1 = row.tie_y0 + TIE_HEIGHT
                 row.top = row.tie_y1 + GATE_GAP / 2
-                row.x0 = row.units[0][0]
-                row.x1 = row.strips[-1][0] + 0.15
-                row.tie_x = row.x0 - TIE_COLUMN
                 y = row.tie_y1 + GATE_GAP
-                band_rows.append(row)
-            band["placed"] = band_rows
-            self.rows += band_rows
-        self.x0 = min(row.tie_x for row in self.rows) - 0.4
-        self.x1 = max(row.x1 for row in self.rows)
-        self.y0 = 0.0
+                base = row.bottom + GATE_GAP / 2 + TRACK_WIDTH / 2 + 0.1
+                self.track_y.append({net: base + index * TRACK_PITCH for net, index in row.track.items()})
         self.y1 = self.rows[-1].top
-
-    def assign_tracks(self):
-        """Tracks of each row, bottom up: gate nets first, then the others in order of first use."""
-        for row in self.rows:
-            gates = [net for _, net in row.gates]
-            others = [net for _, net, _ in row.strips if net in self.routed]
-            order = list(dict.fromkeys(gates + others + [row.well]))
-            base = row.bottom + GATE_GAP / 2 + TRACK_WIDTH / 2 + 0.1
-            self.track_y.append({net: base + index * TRACK_PITCH for index, net in enumerate(order)})
 
     def place_caps(self):
         """Shelves of plates over the arrays, largest first; each plate leaves room below it for its top plate's island."""
@@ -253,8 +273,8 @@ class Leaf:
             self.cap_vias.setdefault(top, []).extend([plate_y - 6.0, plate_y - 4.0])
 
         rows_of = {}
-        for index, tracks in enumerate(self.track_y):
-            for net in tracks:
+        for index, row in enumerate(self.rows):
+            for net in row.nets:
                 rows_of.setdefault(net, set()).add(index)
         for net, rows in rows_of.items():
             if net in self.trunks or (len(rows) < 2 and net not in self.ports):
