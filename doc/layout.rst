@@ -40,30 +40,51 @@ reference.
    * - Devices
      - Finger W/L (um)
      - Chain
-   * - M1, M2, M3, M4, D1, D2, Mc1, Mc2
+   * - M1, M2, M3, M4, Mc1, Mc2
      - 6/10
      - two units
    * - M4t
-     - 4.5/10
+     - 8/10
+     - two units
+   * - D1
+     - 4.1/10
+     - two units
+   * - D2
+     - 6.45/10
      - two units
    * - Ma1 to Ma4, Mb1 to Mb4
-     - 6/10
+     - 5.12/10
      - two units
    * - Dn1a to Dn2d
-     - 4/10
+     - 3.82/10
      - two units
-   * - P2, Pc1, Pc2, P4, Pa, Pb, MB5
+   * - P2, P4
      - 6/10
+     - three units
+   * - Pc1, Pc2
+     - 7.2/10
+     - three units
+   * - Pa, Pb
+     - 3.6/10
      - three units
    * - Mk
      - 10/10
      - two units
+   * - MB5
+     - 4.5/10
+     - three units
    * - MB1, MB2
-     - 10/2
+     - 10/4
      - single
    * - MB3, MB4
-     - 3/10
-     - single
+     - 6/10
+     - three units
+
+Finger widths are drawn on a 10 nm grid, so that half a finger width, where
+the drawing centres a contact or a pad, stays on the 5 nm drawing grid. The
+amplifier stacks (20.5 um in 4 fingers) are therefore drawn at 5.12 um a
+finger and the clamp-drain stacks (22.9 um in 6 fingers) at 3.82 um, both
+within 0.1 % of the schematic and well inside the LVS size tolerance.
 
 Every unit has L and finger W of at most 10 um. The test of the plans checks
 that, and it checks that every transistor and capacitor of both netlists is
@@ -80,10 +101,12 @@ and a block's rows run across the band. Every row has its gate contacts below
 the devices and a substrate or well tie along its top edge.
 
 The routing uses three layers. A Metal2 stub rises from each gate contact and
-each source or drain strip to a Metal3 track that runs over the row itself,
-one track for each net of the row. A net that several rows use also gets a
-Metal4 trunk that crosses the whole leaf, and every track of that net reaches
-every trunk of it. The rows therefore need no routing channels of their own.
+each source or drain strip to a Metal3 track that runs over the row itself.
+A net that several rows use also gets a Metal4 trunk that crosses the whole
+leaf, and every track of that net reaches every trunk of it. Nets whose spans
+along a row, trunks included, do not meet share one track. A row is as tall
+as its widest unit needs, or as its tracks need where they are more, so the
+rows need no routing channels of their own.
 
 .. list-table::
    :header-rows: 1
@@ -92,20 +115,22 @@ every trunk of it. The rows therefore need no routing channels of their own.
      - Size (um)
      - Bands, bottom to top
    * - vt0_core
-     - 175.5 x 245.7
-     - cell 2, then cell 1 beside the clamp pair and the follower diodes,
-       the amplifier stacks, the clamp-drain diode stacks,
-       the start-up and follower NMOS, and the PMOS band with the mirror, the
-       amplifier load and the start-up PMOS
+     - 176.5 x 224.6
+     - cell 2, the amplifier stacks one level a row, the clamp-drain diode
+       stacks beside a column of the kick device Mk and the start-up and
+       follower NMOS, cell 1 beside the clamp pair and the follower diodes,
+       then the PMOS band with the mirror beside the start-up PMOS, and the
+       amplifier load
    * - vt0_buffer
-     - 132.2 x 30.9
+     - 100.5 x 32.4
      - tail, input pair in its cs well, NMOS mirror
    * - lacvt
-     - 175.5 x 283.9
+     - 176.5 x 264.2
      - vt0_core, a channel of five Metal3 tracks, vt0_buffer
 
-The top cell covers 49 823 um^2, the ``lacvt.area_um2`` figure of the lvs
-check, against a goal of at most 80 000 um^2.
+The top cell covers 46 640 um^2, the ``lacvt.area_um2`` figure of the lvs
+check, against a goal of at most 80 000 um^2. The core covers 39 635 um^2
+and the buffer 3 262 um^2.
 
 Capacitors
 ----------
@@ -154,9 +179,10 @@ chain has a partner at the position mirrored through the block's centre,
 and the groups are interleaved in proportion to their size. A group with an
 odd number of chains puts one in the centre slot if the grid has one, and
 pairs it with another odd chain otherwise. Empty grid slots become dummies at
-the corners. Every block row ends in a dummy on each side, with the width of
-the block's units, a 1 um gate, and every terminal on the band's well or
-substrate net.
+the corners, with the width most common in the block, so that a single wider
+unit such as M4t sets the height of its own row alone. Every block row ends
+in a dummy on each side, with the width of the unit next to it, a 1 um gate,
+and every terminal on the band's well or substrate net.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +195,7 @@ substrate net.
      - 4
    * - Cell 2
      - M3, M4, M4t
-     - 10
+     - 9
    * - Clamp pair
      - Mc1, Mc2
      - 4
@@ -177,17 +203,17 @@ substrate net.
      - D1, D2
      - 3
    * - Amplifier stacks
-     - Ma1 to Ma4 against Mb1 to Mb4
-     - 4
+     - Ma1 against Mb1, and so on to Ma4 against Mb4
+     - 1 for each level
    * - Clamp-drain diode stacks
-     - Dn1a to Dn1d against Dn2a to Dn2d
-     - 4
+     - Dn1a against Dn2a, and so on to Dn1d against Dn2d
+     - 2 for each level
    * - PMOS mirror
      - P2, Pc1, Pc2, P4
-     - 5
+     - 2
    * - Amplifier load
      - Pa, Pb
-     - 4
+     - 1
    * - Buffer input pair
      - MB1, MB2
      - 1
@@ -195,20 +221,28 @@ substrate net.
      - MB3, MB4
      - 1
 
-The amplifier and clamp-drain stacks are matched as whole stacks, so an odd
-finger count on each level still pairs up. M4 has an odd number of chains and M4t has one, so the two share a mirrored
-pair of slots, and the centroid of M4 with M4t is that of M3. The buffer tail MB5 and the
-start-up devices are placed in plain rows, the tail with dummies at both
-ends. MB5 sits at the bottom of the buffer, just across the top channel from the
-core's PMOS mirror that it copies.
+The amplifier and clamp-drain stacks are matched one level at a time. Each
+level is a common-centroid grid of its own, and the grids of the four levels
+are stacked in one block, so every level has the centroid of its partner and
+the whole stacks do too. A row then carries the nets of its own level alone,
+which keeps it as low as its devices. M4 has an odd number of chains and M4t
+has one, so the two share a mirrored pair of slots, and the centroid of M4
+with M4t is that of M3. The start-up devices and the kick device Mk are
+placed row by row as the plan lists them, with no dummies. The buffer tail
+MB5 is placed in a plain row with dummies at both ends, at the bottom of the
+buffer, across the top channel from the core's PMOS band whose mirror it
+copies.
 
 Changing the plan
 -----------------
 
 A group key names the devices whose instance name, without the X and the
 stack suffix, equals the key or the key followed by one letter or digit. The
-key P2 takes P2a and P2b, Ma takes Ma1 to Ma4, and an exact key such as M4t
-wins over M4. If you add a device to a schematic, add its key to a block in
+key P2 takes P2a and P2b, Pa takes Paa and Pab, and an exact key such as M4t
+wins over M4. A block made with ``tiers`` takes a list of levels, each a list
+of groups, and stacks one common-centroid grid for each level. A block with
+the pattern ``rows`` places each of its groups as one row, in the order
+given. If you add a device to a schematic, add its key to a block in
 ``layout/arrays.py``. A device that no key takes, or a key that names no
 device, stops the drawing and fails the tests.
 
