@@ -84,11 +84,11 @@ kit: venv
 	$(PYTHON) scripts/kit_table.py --process ss --temp 0 --out build/kit/ss > runs/kit_ss_0.rst
 	$(PYTHON) scripts/kit_table.py --process ff --temp 85 --out build/kit/ff > runs/kit_ff_85.rst
 
-# Record n and ISQ at the core cells' gate voltages against the gm/ID reference values
+# Record n and ISQ of M1's stack at the core cells' gate voltages against the gm/ID reference values
 .PHONY: kit-uicm
 kit-uicm: venv
 	@mkdir -p runs
-	$(PYTHON) scripts/kit_uicm.py --width 6e-6 --fingers 2 --length 20e-6 --out build/kit_uicm --record runs/kit_uicm.rst
+	$(PYTHON) scripts/kit_uicm.py --width 6e-6 --fingers 2 --length 10e-6 --series 2 --out build/kit_uicm --record runs/kit_uicm.rst
 
 # Record the output shift for a 1 mV VT step on M2 and M1
 loop-factor: netlist venv

@@ -5,9 +5,11 @@
 vsup source 0 dc {vdd}
 rsup source vdd 10
 
-* tail bias from one mirror unit at the core's unit current
+* tail bias from one mirror unit, three 6 um by 10 um in series, at the core's unit current
 ibias vbp 0 dc 100n
-xbias vbp vbp vdd vdd sg13_lv_pmos w=6u l=30u ng=1 m=1
+xbias_1 bias_n1 vbp vdd vdd sg13_lv_pmos w=6u l=10u ng=1 m=1
+xbias_2 bias_n2 vbp bias_n1 vdd sg13_lv_pmos w=6u l=10u ng=1 m=1
+xbias_3 vbp vbp bias_n2 vdd sg13_lv_pmos w=6u l=10u ng=1 m=1
 
 * Drive inp at a typical VT0 through 100 kohm, which is roughly the core's
 * output impedance near the buffer's unity crossing.

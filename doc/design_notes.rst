@@ -63,18 +63,18 @@ Each attempt is listed with its error at tt 27 C, tt 85 C and ff 85 C.
      - -3.05 %
      - -5.45 %
      - -6.91 %
-     - the drift remained, but in mV it was nearly the same on every corner and nearly PTAT (-4.9, -5.7 and -8.0 mV at 0, 27 and 85 C at tt), so a cell 2 ratio can trim most of it
-   * - 3: cascodes K2 and K4 with a common gate on nd2, 6 um unit fingers, ideal unit currents (scratch, not trimmed)
+     - the drift remained, but in mV it was nearly the same on every corner and nearly PTAT (-4.9, -5.7 and -8.0 mV at 0, 27 and 85 C at tt), so a cell 2 ratio can cancel most of it
+   * - 3: cascodes K2 and K4 with a common gate on nd2, 6 um unit fingers, ideal unit currents (scratch, ratio not adjusted)
      - -1.91 %
      - -3.67 %
      - -4.71 %
      - top drains equal within 0.5 to 2 mV at every corner; the residual in mV varied by only 0.6 mV between corners at one temperature
-   * - 4: transistor mirror, amplifier with a Miller capacitor, start-up, M4 trimmed to 58 fingers (scratch transients)
+   * - 4: transistor mirror, amplifier with a Miller capacitor, start-up, M4 set to 58 fingers (scratch transients)
      - +0.63 %
      - +0.13 %
      - -0.23 %
      - met the row, but the supply rejection missed (see below)
-   * - 5: the core as built, M4 of 57 unit fingers and a 3 um trim finger (``signoff run signoff/lacvt.toml``, schematic)
+   * - 5: the core as built, M4 of 57 unit fingers and a 3 um ratio finger (``signoff run signoff/lacvt.toml``, schematic)
      - +0.16 %
      - -0.34 %
      - -0.52 % (1.32 V), -0.67 % (1.08 V)
@@ -83,7 +83,7 @@ Each attempt is listed with its error at tt 27 C, tt 85 C and ff 85 C.
 The remaining curvature comes mostly from the UICM approximation: n at the
 gate of cell 1 is 1.2 % to 2.0 % below the weak-inversion plateau that the
 gm/ID reference uses, which alone moves the reference by -0.8 mV at 0 C and
--2.7 to -3.0 mV at 85 C (``make kit-uicm``). The trim finger of M4 cancels the
+-2.7 to -3.0 mV at 85 C (``make kit-uicm``). The ratio finger of M4 cancels the
 PTAT part of it.
 
 Cell 2 gate near ground at the fast, hot corner
@@ -246,11 +246,11 @@ Model error at the hot end
 The model row holds the Verilog-A model within 0.5 % of the transistors from
 0 to 85 C at tt. The model takes VT0(T) from the reference device and only e,
 S and Vos from the circuit at 27 C, so any change of the circuit's relative
-error with temperature is a model error. With the 3 um trim finger of M4,
+error with temperature is a model error. With the 3 um ratio finger of M4,
 chosen for the least error row figure over the three corners, the relative
 error at tt fell from +0.15 % at 27 C to -0.36 % at 85 C, and the model missed.
 The fall comes mostly from n, which sits further below its weak-inversion
-value at the hot end (see the error budget). The trim finger sets the PTAT
+value at the hot end (see the error budget). The ratio finger sets the PTAT
 part of the output, so it tilts the relative error against temperature.
 
 Attempts, each judged by the model bench at tt on the extracted leaves
@@ -277,8 +277,124 @@ its two corner ends from the vt0 bench:
      - not run; +0.95 % at tt 27 C
      - rejected, because the 1 % stretch row would have no margin at ss_cold
 
-The trim is now 0.75 of a unit finger. It moves the error row towards
-positive values, and its worst magnitude stays near 0.7 %.
+The 4.5 um finger held the model row, but its error still drifted by 0.82 %
+from 0 to 85 C at tt once the devices became stacks of 10 um units. The next
+entry sets the finger for that drift first.
+
+Ratio finger set for the drift
+------------------------------
+
+M4's fractional finger M4t is a ratio finger, fixed in the drawing. It sets
+the PTAT part of the output, so it moves the error row and its drift from 0 to
+85 C together, and no width makes both small. The model row needs a drift of
+at most 0.35 % at tt, so the width was chosen for the drift first and then, of
+the widths that meet it, the narrowest, which gives the smallest error. Each
+width was run with the vt0 bench on the schematic at tt (scratch, circuit of
+attempt 2 in the next entry):
+
+.. list-table::
+   :header-rows: 1
+
+   * - M4t
+     - Error at 0, 27 and 85 C
+     - Drift, 0 to 85 C
+     - Result
+   * - 1.5 um
+     - -0.43, -0.66, -1.60 %
+     - -1.16 %
+     - missed
+   * - 4.5 um (the earlier finger)
+     - +0.05, -0.10, -0.78 %
+     - -0.82 %
+     - missed
+   * - 7.5 um
+     - +0.87, +0.84, +0.49 %
+     - -0.38 %
+     - missed
+   * - 8 um
+     - +1.04, +1.03, +0.74 %
+     - -0.30 %
+     - chosen
+   * - 8.5 um
+     - +1.22, +1.23, +1.00 %
+     - -0.21 %
+     - met, with a larger error
+
+With 8 um the error row runs from -0.77 % (ff_hot, 85 C) to +1.24 %
+(ss_cold, 27 C) and the model bench gives 0.31 % (scratch, schematic), so the
+locked rows hold and the 1 % stretch row of the error is missed at tt and
+ss_cold. The final circuit (next entry) drifts by -0.24 % with +1.07 % at tt
+0 C and +0.83 % at tt 85 C, and its model error is 0.26 % (scratch,
+schematic).
+
+Branches under the floor and the power target
+---------------------------------------------
+
+The bias bench used to add each clamp diode stack to its clamp device, so its
+smallest branch was D2 at 119 nA while Dn1 carried 74 nA at ss_cold. The
+bench now reads every path from vdd to vss on its own. Lifting the diode
+stacks to the floor and cutting the power from 2.18 uW to 2.0 uW at tt took
+these attempts, each run with a path-current deck and the vt0 bench on the
+schematic at tt, ss_cold and ff_hot and at 0, 27 and 85 C (scratch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Power at tt
+     - Smallest path
+     - Result
+   * - start: two 99 nA mirror units on every branch, a four-unit buffer tail (38d084e)
+     - 2.18 uW
+     - Dn1, 76 nA at tt
+     - missed both
+   * - 1: clamp branches of 7.5 um units, Dn 26.4 um, D1 3.6 um, D2 24 um, amplifier inputs 20.4 um, a tail of three 5 um stacks
+     - 1.84 uW
+     - F1, 88 nA at ss_cold; amplifier 99 nA
+     - missed; the wide diode stacks also took 5 nA from Mc1 and moved the output by -1.3 mV
+   * - 2: Dn 24.9 um, D1 4.2 um, D2 26.4 um, amplifier inputs 22 um, amplifier loads scaled to 3.6 um
+     - 1.93 uW
+     - 108.7 nA (F2, ff_hot 85 C)
+     - met, until the ratio finger was set
+   * - 3: ratio finger 8 um
+     - 2.04 uW
+     - 114.9 nA
+     - missed; the finger raised every core branch by 5 %
+   * - 4: clamp branches of 7.2 um units, Dn 22.9 um, D1 4.1 um, D2 25.8 um, amplifier inputs 20.5 um, tail of 4.5 um stacks
+     - 1.94 uW
+     - 107.0 nA (Dn1, ss_cold 0 C)
+     - met, but the ADC reconnect took 5.3 us (below)
+   * - 5: tail of 5.4 um stacks, D1 3.9 um, amplifier inputs 19.8 um (the circuit as built)
+     - 1.96 uW
+     - 104.7 nA (F1, ss_cold 0 C)
+     - met
+
+The followers' sinks and the diode stacks do not follow the mirror. F2 falls
+from 145 nA at tt to 115 nA at ff_hot and 85 C because vg2 is lowest there,
+and F1 and the diode stacks are smallest at ss_cold and 0 C, so each was sized
+at its own worst point. The start-up devices carry at most 0.54 nA (Pch at
+ff_hot and 85 C) with the narrow Mdn and Msu of 38d084e, so the start-up
+needed no change.
+
+Buffer offset and reconnect after the tail cut
+----------------------------------------------
+
+Cutting the buffer tail from four 6 um stacks to three 5 um stacks left the
+old 3 um by 10 um mirror at if of about 2, so mir sat below out and the
+buffer's in-to-out difference at ff_hot and 85 C went from +0.41 mV to
+-0.82 mV, which took the error there to -3.09 % (scratch, vt0 bench on the
+schematic). Three 6 um by 10 um units in series put the mirror back at
+if = 3, where its VGS is vt0, and the difference fell to within 0.05 mV at
+every corner and point. Their 360 um2 of gate on mir then brought the mirror
+pole close to the unity-gain frequency. The buffer margin fell to 69 degrees,
+and a discharged 2 pF switched onto out took 4.8 us at tt and 5.3 us at
+ss_cold to recover within 1 % (``make adc-reconnect`` at 6a4f2ca), against the
+datasheet's advice to keep the sampling switch closed for 3 us. Fix: the
+mirror is two 3 um by 7.5 um units in series (W/L 0.2, if = 3 at half the
+tail current, 45 um2 each), and the tail is three 5.4 um stacks (0.28 uA).
+The recovery is then 2.3, 2.9 and 2.0 us at tt, ss_cold and ff_hot (scratch),
+the buffer margin 81 degrees at tt, and its in-to-out difference +0.11 to
++0.27 mV.
 
 Core block loaded by the buffer
 -------------------------------
@@ -362,7 +478,7 @@ Output falls at 85 C
 ~~~~~~~~~~~~~~~~~~~~
 
 With the follower-lifted drains the loop still drifted with temperature:
-trimmed to zero at tt and 27 C, the equilibrium error was +1.6 % at 0 C and
+set for zero error at tt and 27 C, the equilibrium error was +1.6 % at 0 C and
 -7.8 % at 85 C, and at ff and 85 C the loop had no operating point at all
 (scratch equilibrium runs that force nd1 = nd2 and bisect the mirror gate).
 Runs with the drains of M1, M2 and M6 held by ideal sources traced the cause.
@@ -373,7 +489,7 @@ from 0.38 V to 0.24 V between 27 C and 85 C), and the loop, whose slope is
 only about 0.36 per unit of ln I, multiplies the result. With nd6 held at
 0.5 V the drift almost vanished.
 
-Attempts, each trimmed to zero at tt and 27 C (errors at tt 85 C and ff
+Attempts, each with its ratio set for zero error at tt and 27 C (errors at tt 85 C and ff
 85 C):
 
 .. list-table::
@@ -384,7 +500,7 @@ Attempts, each trimmed to zero at tt and 27 C (errors at tt 85 C and ff
      - ff, 85 C
      - Result
    * - Weaker follower MF6 (0.15 um by 10 um) for a larger level shift
-     - +1.2 % (not retrimmed)
+     - +1.2 % (ratio not reset)
      - not run
      - a second, high-current operating point, because the sink gated from vt0 outgrew the weak follower
    * - Cascode on M6 with its gate on nd2, sink gated from vt0

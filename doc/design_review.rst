@@ -182,7 +182,7 @@ and the item is listed in ``signoff/pending``.
      - A budget line of 0.8 mV, and n and ISQ measured at the cells' gate
        voltages on one device of the unit size.
      - ``make kit-uicm`` (``runs/kit_uicm.rst``): -3.0 mV at ff and 85 C
-       before the trim, nearly PTAT, and cancelled by the trim finger of M4;
+       before the trim, nearly PTAT, and cancelled by the ratio finger of M4;
        see the error budget.
      - covered
    * - N1

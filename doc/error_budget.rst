@@ -92,7 +92,7 @@ and their n and ISQ are not measured.
 The run above is made on two fingers of the unit, the size of M1 and of the
 reference device. Because the error is close to PTAT on every corner (-0.8 mV
 at 0 C, -1.3 mV at 27 C, -2.7 to -3.0 mV at 85 C), the cell 2 ratio, which sets
-a PTAT term, cancels most of it: M4 has 57 unit fingers and a trim finger of
+a PTAT term, cancels most of it: M4 has 57 unit fingers and a ratio finger of
 4.5 um. The trim was first 3 um, chosen for the least error from 0 to 85 C on
 the three corners, and was widened so that the relative error at tt stays
 flat enough for the model row (design notes, "Model error at the hot end").
@@ -173,7 +173,7 @@ point, and ``signoff run signoff/lacvt.toml`` made the figures below.
      - 0.19 mV (0.81 mV/V, line bench at ff_hot); over its allocation
    * - Total systematic
      - 2.5 mV
-     - -0.72 mV at 1.32 V and -0.93 mV at 1.08 V (-0.52 % and -0.67 %) with the 3 um trim finger; with the 4.5 um finger 0.00 mV and -0.16 mV (+0.00 % and -0.12 %, extracted top cell, CI run of fe3fdf3); met
+     - -0.72 mV at 1.32 V and -0.93 mV at 1.08 V (-0.52 % and -0.67 %) with the 3 um ratio finger; with the 4.5 um finger 0.00 mV and -0.16 mV (+0.00 % and -0.12 %, extracted top cell, CI run of fe3fdf3); met
 
 Mismatch
 --------
@@ -187,7 +187,7 @@ extracted leaves give 2.02 mV, 0.997 %, with the largest deviation -6.45 mV
 (-3.2 %, 3.2 sigma) in sample 151 (``runs/mismatch_200.txt``, circuit at
 f857317). The limit is 1.5 % and the target 1.0 %, which both meet. Note that every added
 instance changes the draws of the others: the same seeds gave 0.83 % over 30
-samples before the trim finger of M4 was added.
+samples before the ratio finger of M4 was added.
 
 .. include:: ../runs/mismatch_budget.rst
 
@@ -200,7 +200,7 @@ Systematic error over corners
 
 Errors of the vt0 bench at every corner and temperature of the error row on
 the extracted top cell (``signoff run signoff/lacvt_top.toml`` in the CI run
-of fe3fdf3, trim finger of 4.5 um). Each cell gives the figure at 1.08 V and
+of fe3fdf3, ratio finger of 4.5 um). Each cell gives the figure at 1.08 V and
 at 1.32 V.
 
 .. list-table::
@@ -224,7 +224,7 @@ at 1.32 V.
      - -0.12 %, +0.00 %
 
 The error falls by about 0.3 % to 0.4 % from 0 C to 85 C on every corner, the
-curvature that the PTAT trim cannot remove. With the first trim finger of
+curvature that the PTAT trim cannot remove. With the first ratio finger of
 3 um, chosen for the least error row figure, the schematic run gave -0.67 %
 to +0.41 % and a fall of 0.6 % to 0.8 %. The supply changes the error by less
 than 0.15 %.

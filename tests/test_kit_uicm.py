@@ -253,3 +253,14 @@ def test_bad_corner_is_refused():
     print(result.stderr.strip().splitlines()[-1])
     assert result.returncode != 0
     assert "is not PROCESS:TEMP" in result.stderr
+
+
+def test_device_chain_is_a_stack():
+    print("checking the series units of the measured device")
+    lines = kit_uicm.device_chain("drain", "0", 12e-6, 10e-6, 2, 2).splitlines()
+    assert lines == ["xdut0 drain gate unit1 0 sg13_lv_nmos w=1.2e-05 l=1e-05 ng=2 m=1",
+                     "xdut1 unit1 gate 0 0 sg13_lv_nmos w=1.2e-05 l=1e-05 ng=2 m=1"]
+
+
+def test_device_chain_of_one_unit():
+    assert kit_uicm.device_chain("drain", "source", 6e-6, 10e-6, 1, 1).count("sg13_lv_nmos") == 1

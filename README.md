@@ -82,7 +82,7 @@ fails function_tt (13.3 %), the start-up capacitor on the wrong node fails
 settling (no live output at ss_cold), M4 one unit finger short fails the
 model row (0.975 % at 85 C), and the buffer pair's well tied to vdd fails lvs.
 
-The M4 trim finger was widened from 3 um to 4.5 um for the model row, which
+The M4 ratio finger was widened from 3 um to 4.5 um for the model row, which
 tilts the error row towards positive values (design notes, "Model error at
 the hot end"). Before that change the error row ran from -0.672 % to
 +0.410 % and the model missed with 0.554 %.
