@@ -11,20 +11,20 @@ module lacvt(vdd, vss, out);
     // Defaults are the model bench's fit at tt (extracted leaves)
 
     // VT0 of the gm/ID reference device at tnom, and its temperature law
-    parameter real vt0_nom = 0.20138 from (0:inf);
-    parameter real kt = -612.7e-6;
-    parameter real kt2 = -0.854e-6;
+    parameter real vt0_nom = 0.212951 from (0:inf);
+    parameter real kt = -610.5e-6;
+    parameter real kt2 = -0.853e-6;
     parameter real tnom = 27.0;
 
     // Circuit terms at 27 C: relative error, supply slope and offset
-    parameter real e = 3.0e-3 from (-1:inf);
-    parameter real s = 62.6e-6;
-    parameter real vos = 0.414e-3;
+    parameter real e = 9.95e-3 from (-1:inf);
+    parameter real s = 53.4e-6;
+    parameter real vos = 0.191e-3;
     parameter real vdd_nom = 1.2 from (0:inf);
 
-    // Buffer loop unity crossing into 2 pF at tt is 425 kHz, so tau = 1/(2 pi 425 kHz)
-    parameter real tau = 0.374e-6 from (0:inf);
-    parameter real idd = 1.842e-6 from [0:inf);
+    // Buffer loop unity crossing into 2 pF at tt is 274 kHz, so tau = 1/(2 pi 274 kHz)
+    parameter real tau = 0.581e-6 from (0:inf);
+    parameter real idd = 1.636e-6 from [0:inf);
 
     real dt, vt0, target;
 

@@ -33,7 +33,7 @@ def simulate(folder, osdi, body):
 
 
 def test_output_follows_the_equation(tmp_path, compiled):
-    params = "vt0_nom=0.2 kt=-0.6m kt2=-1u e=0.01 s=2m vos=0.5m"
+    params = "vt0_nom=0.2 kt=-0.6m kt2=-1u e=0.01 s=2m vos=0.5m idd=1.5u"
     values = simulate(tmp_path, compiled, {
         "model": params,
         "circuit": "vsup vdd 0 dc 1.32\nn1 vdd 0 out fit",
@@ -42,7 +42,7 @@ def test_output_follows_the_equation(tmp_path, compiled):
     })
     expected = (0.2 - 0.6e-3 * 58 - 1e-6 * 58**2) * 1.01 + 2e-3 * 0.12 + 0.5e-3
     assert values["result_out"] == pytest.approx(expected, rel=1e-6)
-    assert values["result_idd"] == pytest.approx(1.842e-6, rel=1e-6)
+    assert values["result_idd"] == pytest.approx(1.5e-6, rel=1e-6)
 
 
 def test_single_pole_settling(tmp_path, compiled):
