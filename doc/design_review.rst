@@ -6,7 +6,8 @@ They worked concrete cases through it by hand and reported only faults they
 could show. A second review of the plan and the specification added case S1.
 The move to the balanced core was reviewed in the same way (R11 to R15), and
 the core as first built was reviewed once more from the specification and a
-description of its devices (N1 to N4). That last review began after the first
+description of its devices (N1 to N4). The drawn monitor was then reviewed
+with simulations of its own (R16 to R23, R25), which made it tape-out-true. That last review began after the first
 balanced netlist had been simulated, so N1 was also found by the psrr bench.
 The table keeps each finding, its failing case, the fix and the test or run
 that covers it today. Status "covered" means the named test or run exists and
@@ -71,22 +72,25 @@ and the item is listed in ``signoff/pending``.
      - Unit current of about 150 nA at typical. In this kit ISQ rises with
        temperature, so the smallest branch is at the cold end unless the
        loop error moves it.
-     - The bias bench prints branch_min_na from the schematic, because
-       device currents cannot be probed in an extracted netlist; the project
-       row ``branch_min`` of ``signoff/lacvt_schematic.toml`` holds it at 100 nA or more at every corner and at 0 C and 85 C
-       (smallest 117 nA at ff_hot, 85 C, in D2; see N2).
+     - The bias bench prints every path from the schematic, because device
+       currents cannot be probed in an extracted netlist; the project row
+       ``branch_min`` of ``signoff/lacvt_schematic.toml`` holds the smallest
+       at 100 nA or more at every corner and at 0, 27 and 85 C (see R17).
      - covered
    * - R6
      - The buffer must recover after the ADC reconnects a discharged 2 pF
        capacitor, and stay stable with the switch open (about 50 fF).
      - medium
-     - Tail of two mirror units (0.3 uA), set by the power limit. Its slew
-       rate is 0.15 V/us, so recovery takes microseconds. The plan's figure of
-       0.26 V/ms was a unit slip: the four-unit tail gave 0.26 V/us.
+     - Tail of three 5.4 um mirror units (0.28 uA), set by the power target
+       and the recovery, with the mirror at if = 3 on small units so that its
+       pole stays clear of the unity-gain frequency (design notes, "Buffer
+       offset and reconnect after the tail cut").
      - buffer_loop at 50 fF with at least 45 degrees (project row
-       ``buffer_light_load``, 65.6 degrees at tt); the run with a discharged
-       2 pF cap_cmim switched in is ``make adc-reconnect``
-       (``runs/adc_reconnect.txt``).
+       ``buffer_light_load``, 64.7 degrees at tt, ``signoff sim
+       signoff/lacvt.toml buffer_loop --corner tt``); the run with a
+       discharged 2 pF cap_cmim switched in is ``make adc-reconnect``
+       (``runs/adc_reconnect.txt``: 2.3, 2.9 and 2.0 us at tt, ss_cold and
+       ff_hot).
      - covered
    * - R7
      - A model fitted to the same netlist follows a self-cascode fault and
@@ -200,9 +204,9 @@ and the item is listed in ``signoff/pending``.
      - D2 is a diode at vg2, only 1.7 phi_t above ground at ff and 85 C, so
        four fingers carry about 86 to 99 nA, under the branch rule.
      - low
-     - D2 has five fingers.
-     - branch_min row: 97 nA with four fingers, 117 nA with five at ff_hot,
-       85 C (``signoff run``).
+     - D2 is sized for the floor at ff_hot, 85 C: four 6.45 um fingers in
+       two-unit stacks.
+     - branch_min row, which reads F2 on its own (see R17).
      - covered
    * - N3
      - After a dip that stops the core, Cs may stay charged a threshold above
@@ -224,3 +228,85 @@ and the item is listed in ``signoff/pending``.
        time step, counting swings of vt0, out, nd2, nd4, vg2, vbp and ncl2 at
        tt, ss_cold and ff_hot (``runs/loop_step.txt``).
      - covered
+   * - R16
+     - 211 of the 232 transistors of the extracted top cell had L of 20 or
+       30 um, beyond the 10 um to which the kit's models are stated valid;
+       one 6 um by 20 um NMOS gives VT0 6 % below two 6 um by 10 um units in
+       series.
+     - high
+     - Every long device is a series stack of units of at most 10 um by
+       10 um with one gate; the gm/ID reference device is M1's stack; the
+       design script states every size in units and stacks.
+     - ``tests/test_device_range.py`` checks every device of the leaf
+       netlists, ``spice/lacvt.spice`` and the benches;
+       ``tests/test_arrays.py`` refuses a longer unit in the drawing; the
+       design script raises on one (``tests/test_uicm_design.py``); the gm/ID
+       extraction has a stack case (``tests/test_gmid.py``); every locked row
+       met on the extracted top cell (``make check``).
+     - covered
+   * - R17
+     - The clamp diode stacks Dn1 and Dn2 carried 74 nA at ss_cold, hidden
+       because the bias bench added each to its clamp device.
+     - high
+     - The bias bench prints every path from vdd to vss on its own, from a
+       transient; the clamp branches use 7.2 um mirror units and every path
+       is sized for the floor at its own worst point.
+     - ``branch_min`` at every corner and at 0, 27 and 85 C (smallest
+       @@BRANCH@@); tests of ``scripts/figures.py`` with a known answer, both
+       orders and garbled input; design notes, "Branches under the floor and
+       the power target".
+     - covered
+   * - R18
+     - At ff, 1.32 V and 85 C the start-up fed 11.8 nA into an off device and
+       Msu leaked 1.3 nA.
+     - medium
+     - Mdn and Msu are three 0.3 um by 10 um units in series (W/L 0.01); the
+       bias bench prints every start-up device and the current limit Mal.
+     - Project row ``startup_leak`` (at most 1 nA) at every corner and at 0,
+       27 and 85 C (largest @@STARTUP@@).
+     - covered
+   * - R21
+     - No integrator's views: no symbol, pins inside the cell, no abstract.
+     - medium
+     - vdd, vss and out are pins on the top cell's edge on Metal3, and the
+       drawing script writes the LEF abstract ``build/lef/lacvt.lef``.
+     - signoff's lef check in ``signoff/lacvt_top.toml`` (``make check``).
+       The xschem symbol and the datasheet's section on placing the cell are
+       not built yet (``lacvt_symbol`` in ``signoff/pending``).
+     - open in part
+   * - R22
+     - The drawn cell was 0.199 mm2, 19 % of it gates and MIM plates.
+     - medium
+     - Two-dimensional common-centroid blocks of unit devices with dummies,
+       stacks sharing their inner nodes, and the MIM capacitors over the
+       transistor arrays.
+     - Goal ``lacvt.area_um2`` at most 80,000 in ``signoff/lacvt_top.toml``:
+       46,135 um2 (``make check``).
+     - covered
+   * - R23
+     - The crossings, loop steps and dip depths were older than the circuit.
+     - low
+     - Every record is made again after the last change to the circuit, and
+       each names the commit of its circuit.
+     - ``runs/crossings.txt``, ``runs/loop_step.txt``,
+       ``runs/dip_depths.txt``, ``runs/adc_reconnect.txt``,
+       ``runs/mismatch_200.txt``, ``runs/kit_uicm.rst`` and the datasheet
+       runs, all at a870513.
+     - covered
+   * - R25
+     - A ratio finger set for the error row alone made the model row miss.
+     - high
+     - M4t is set first for a drift of the relative error of at most 0.35 %
+       from 0 to 85 C at tt, then for the error row: 8 um.
+     - The model row and the error row in one CI run (``make check``);
+       design notes, "Ratio finger set for the drift".
+     - covered
+
+Lesser points of the same review are settled in the files they name. M4t is
+called a ratio finger, because the IP has no trim. The comment on Kb gives
+Mb's drain as simulated (0.16 V at ff_hot, 85 C), and Pch is a sixth of a
+unit. The layout guide gives the ratio finger at the schematic's 8 um. The
+model bench prints tau, with a test. The schematic names its amplifier as
+the pseudo-differential common-source amplifier, and the design script
+carries only the balanced core. The error budget's UICM line is closed
+through the ratio finger, as the error budget says.

@@ -47,16 +47,16 @@ reference.
      - 8/10
      - two units
    * - D1
-     - 4.1/10
+     - 3.9/10
      - two units
    * - D2
      - 6.45/10
      - two units
    * - Ma1 to Ma4, Mb1 to Mb4
-     - 5.12/10
+     - 4.95/10
      - two units
    * - Dn1a to Dn2d
-     - 3.82/10
+     - 3.8/10
      - two units
    * - P2, P4
      - 6/10
@@ -71,20 +71,20 @@ reference.
      - 10/10
      - two units
    * - MB5
-     - 4.5/10
+     - 5.4/10
      - three units
    * - MB1, MB2
      - 10/4
      - single
    * - MB3, MB4
-     - 6/10
-     - three units
+     - 3/7.5
+     - two units
 
 Finger widths are drawn on a 10 nm grid, so that half a finger width, where
-the drawing centres a contact or a pad, stays on the 5 nm drawing grid. The
-amplifier stacks (20.5 um in 4 fingers) are therefore drawn at 5.12 um a
-finger and the clamp-drain stacks (22.9 um in 6 fingers) at 3.82 um, both
-within 0.1 % of the schematic and well inside the LVS size tolerance.
+the drawing centres a contact or a pad, stays on the 5 nm drawing grid. Every
+finger width of the schematic lies on that grid, so the drawing has the
+schematic's sizes exactly. A width off the grid would be drawn at the nearest
+grid step, well inside the LVS size tolerance.
 
 Every unit has L and finger W of at most 10 um. The test of the plans checks
 that, and it checks that every transistor and capacitor of both netlists is
@@ -115,22 +115,23 @@ rows need no routing channels of their own.
      - Size (um)
      - Bands, bottom to top
    * - vt0_core
-     - 176.5 x 224.6
+     - 176.5 x 223.8
      - cell 2, the amplifier stacks one level a row, the clamp-drain diode
        stacks beside a column of the kick device Mk and the start-up and
        follower NMOS, cell 1 beside the clamp pair and the follower diodes,
        then the PMOS band with the mirror beside the start-up PMOS, and the
        amplifier load
    * - vt0_buffer
-     - 100.5 x 32.4
+     - 100.5 x 30.3
      - tail, input pair in its cs well, NMOS mirror
    * - lacvt
-     - 176.5 x 264.2
+     - 176.5 x 261.4
      - vt0_core, a channel of five Metal3 tracks, vt0_buffer
 
-The top cell covers 46 640 um^2, the ``lacvt.area_um2`` figure of the lvs
-check, against a goal of at most 80 000 um^2. The core covers 39 635 um^2
-and the buffer 3 262 um^2.
+The top cell covers 46 135 um^2, the ``lacvt.area_um2`` figure of the lvs
+check (``signoff run signoff/lacvt_top.toml --only drc,lvs,lef,goals`` at
+a870513), against a goal of at most 80 000 um^2. The core covers 39 501 um^2
+and the buffer 3 050 um^2.
 
 Capacitors
 ----------
