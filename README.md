@@ -4,14 +4,15 @@ lacvt is an always-on NMOS threshold-voltage monitor for IHP SG13G2. Its
 buffered output equals the zero-bias threshold voltage VT0 of a sg13_lv NMOS,
 as defined by the unified current-control model (UICM), and drives the 2 pF
 sampling capacitor of a housekeeping ADC. It runs from 1.08 V to 1.32 V over
-0 C to 85 C, draws 2.2 uW at 1.2 V and 27 C (extracted layout, sign-off run
-in the Results table), and contains no resistor, trim or external bias. The
-drawn monitor is 480 um by 414 um.
+0 C to 85 C, draws @@POWER@@ at 1.2 V and 27 C (extracted leaves, sign-off
+run in the Results table), and contains no resistor, trim or external bias.
+The drawn monitor is 176.5 um by 261.4 um (0.046 mm^2), and every transistor
+is built from units of at most 10 um by 10 um, inside the kit's model range.
 
 The core is the balanced monitor. Two self-cascode cells are clamped at one
 intermediate voltage VX: cell 1 (M1 in triode with its source grounded, M2 on
 top) works in moderate inversion, cell 2 (M3, M4) in weak inversion, and an
-integer-ratio PMOS mirror makes every branch current a multiple of one unit.
+integer-ratio PMOS mirror feeds both cells from one unit current.
 The loop settles where both cells' PTAT voltages agree, which puts M1 at
 forward inversion level 3, so its gate sits at VT0. Source followers lift the
 drains of M2 and M4, and two cascodes with one gate hold those drains equal,
@@ -24,14 +25,14 @@ buffers vt0 into the load.
 ```
               vt0_core                                        vt0_buffer
  +-------------------------------------------------+  vbp  +---------------------+
- | PMOS mirror, two 6u/30u units a branch on vbp   |------>| MB5 tail (4 units)  |
+ | PMOS mirror on vbp, 6u/10u units, 3 in series   |------>| MB5 tail (3 units)  |
  | cell 1: M1 (2 fingers) under M2 (6), K2, F1     |  vt0  | MB1 (inp) MB2 (inn) |--+-- out
- | cell 2: M3 (12) under M4 (57 + trim), K4, F2    |------>| MB3/MB4 mirror      |  |
+ | cell 2: M3 (12) under M4 (57 + ratio), K4, F2   |------>| MB3/MB4 mirror      |  |
  | clamp Mc1/Mc2 (6 each), diode loads Dn1/Dn2     |       +---------------------+  = 2 pF
  | amplifier Ma/Mb, Ka/Kb, Pa/Pb; Cb on vbp (3 MIM)|           inn tied to out      |
  | start-up Pk, Mk, Mdn, Msu, Cs (no static current)|
  +-------------------------------------------------+
-  NMOS unit finger 6 um by 20 um; the gm/ID reference device is M1's size
+  NMOS unit finger 6 um by 10 um, two in series; the gm/ID reference device is M1's stack
 ```
 
 ## Results
@@ -106,7 +107,7 @@ the drawing and the present trim, and were not run again.
 | Command | What it does |
 |---|---|
 | `make` | Builds `build/venv`, netlists and draws the leaf cells and runs the vt0 bench on their extractions at the typical corner, printing the output, the reference VT0 and the error |
-| `make layout` | Draws both leaves and the top cell into `build/gds` |
+| `make layout` | Draws both leaves and the top cell into `build/gds` and writes the LEF abstract of the top cell |
 | `make check` | Runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make model` | Compiles the Verilog-A model with OpenVAF into `build/model/lacvt.osdi` |
 
@@ -116,7 +117,7 @@ Runs made outside CI are make targets whose results are committed under
 | Target | Record |
 |---|---|
 | `make kit` | The kit's VT0, slope factor and ISQ against channel length at three corners |
-| `make kit-uicm` | n and ISQ of one device of M1's size at both cells' gate voltages against the gm/ID reference, at every corner and at 0, 27 and 85 C |
+| `make kit-uicm` | n and ISQ of M1's stack (two 6 um by 10 um units in series, two fingers each) at both cells' gate voltages against the gm/ID reference, at every corner and at 0, 27 and 85 C |
 | `make mismatch-budget` | Output shift for a 1 mV VT step on every device, and the sigma from them |
 | `make mismatch-200` | 200 fixed-seed mismatch samples of the vt0 bench at tt |
 | `make loop-factor` | Output shift for a 1 mV VT step on M2 and on M1 (`scripts/shift_run.py`) |
@@ -128,9 +129,11 @@ Runs made outside CI are make targets whose results are committed under
 | `make plots` | The datasheet plots in `doc/` from the last `make check`, the datasheet runs and the mismatch record |
 | `make layout-pictures` | The layout pictures in `doc/` |
 
-`python3 scripts/uicm_design.py balanced --fingers 2,6,12,58` gives the levels,
-loop factors and mismatch estimate of the core from its sizes, and
-`--if2 0.45 --if3 0.3` designs the sizes from levels. The error budget, the
+`build/venv/bin/python scripts/uicm_design.py --fingers 2,6,12,57 --ratio-width 8
+--clamp-diode 22.8,10,6,8 --d1 3.9,10,1,2 --d2 25.8,10,4,2 --amplifier-input 19.8,10,4,8
+--pc-units 2.4` gives the levels, loop factors, path currents and mismatch
+estimate of the core as built, and `--if2 0.45 --if3 0.3` designs the sizes
+from levels. The error budget, the
 design review table and the design notes are in `doc/`.
 
 ## Tools
@@ -151,7 +154,7 @@ packages it needs and calls `make check`.
 | `xschem/` | Leaf cells `vt0_core` and `vt0_buffer` |
 | `spice/lacvt.spice` | Top level |
 | `model/lacvt.va` | Verilog-A model for OpenVAF |
-| `layout/` | `draw.py`, which draws both leaves and the top cell from the kit's PCells, `arrays.py`, the device arrangement of every array, and `snapshot.py`, which makes the layout pictures |
+| `layout/` | `draw.py`, which draws both leaves and the top cell from the kit's PCells, `netlist.py`, which reads every device from the leaf netlists, `arrays.py`, the common-centroid arrangement of every block, `abstract.py`, which writes the LEF abstract, and `snapshot.py`, which makes the layout pictures |
 | `benches/` | ngspice benches of the sign-off rows |
 | `scripts/` | gm/ID reference extraction, bench figures, core design script, kit measurements, mismatch budget, recorded-run scripts |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
@@ -159,6 +162,7 @@ packages it needs and calls `make check`.
 | `doc/` | Datasheet, layout guide, error budget, design review table and design notes |
 | `runs/` | Recorded runs made outside CI, and `runs/records.toml`, the configuration they use |
 
-`make layout` writes `build/gds/vt0_core.gds`, `build/gds/vt0_buffer.gds` and
-`build/gds/lacvt.gds`; the GDS is never committed. `doc/layout.rst` gives the
+`make layout` writes `build/gds/vt0_core.gds`, `build/gds/vt0_buffer.gds`,
+`build/gds/lacvt.gds` and the LEF abstract `build/lef/lacvt.lef`; the GDS is
+never committed. `doc/layout.rst` gives the
 floorplan, the arrangement of every matched array and the cell areas.
