@@ -6,7 +6,7 @@ sg13_lv NMOS on IHP SG13G2. Its output ``out`` equals VT0 as the gm/ID method
 defines it, at the die's own process and temperature, and drives the 2 pF
 sampling capacitor of a housekeeping ADC directly. You read VT0 with one ADC
 conversion, with no trim, no external bias and no clock. The IP contains no
-resistor and no logic, draws 2.2 uW at 1.2 V, and is 480 um by 414 um.
+resistor and no logic, draws @@POWER@@ at 1.2 V, and is 176.5 um by 261.4 um.
 
 How it works
 ------------
@@ -29,8 +29,9 @@ Connect ``vdd`` and ``vss`` to the always-on supply and ``out`` to the ADC
 input. Nothing else is needed. After the supply comes up, wait for the
 start-up time in the table below before the first conversion. The ADC may
 switch its discharged sampling capacitor onto ``out`` at any time. Keep the
-sampling switch closed for at least 3 us, because out needs up to 2.1 us to
-come back within 1 % of its final value after the capacitor is connected.
+sampling switch closed for at least 3 us, because out needs up to 2.9 us (at
+ss_cold) to come back within 1 % of its final value after the capacitor is
+connected.
 With the switch open ``out`` sees only its wiring and the switch (about 50 fF), and the buffer
 stays stable there.
 
@@ -57,8 +58,11 @@ table, so one reading per die is good to about 1 % (one sigma).
      - Buffered VT0 into the ADC sampling capacitor (2 pF), within 2 % of the
        gm/ID reference
 
-The top cell labels ``vdd``, ``vss`` and ``out`` on its Metal3 channel tracks
-between the two leaves (see the layout guide).
+The top cell has ``vdd``, ``vss`` and ``out`` as Metal3 pins on its left
+edge, 0.5 um wide and 2 um deep, at y = 226.3, 227.3 and 229.3 um from the
+cell's lower edge. ``make layout`` writes the LEF abstract
+``build/lef/lacvt.lef`` (CLASS BLOCK, 176.5 um by 261.39 um) with these pins
+and the obstructions of every metal layer.
 
 .. list-table:: Operating conditions
    :header-rows: 1
@@ -328,43 +332,44 @@ at tt.
      - Default (fit at tt)
      - Meaning
    * - vt0_nom
-     - 201.375 mV
+     - 212.951 mV
      - VT0 of the reference device at tnom
    * - kt
-     - -612.7 uV/K
+     - -610.5 uV/K
      - First-order temperature coefficient of VT0
    * - kt2
-     - -0.854 uV/K^2
+     - -0.853 uV/K^2
      - Second-order temperature coefficient of VT0
    * - tnom
      - 27 C
      - Temperature of the fit
    * - e
-     - +0.300 %
+     - +0.995 %
      - Relative error of the core at 27 C and 1.2 V
    * - s
-     - 62.6 uV/V
+     - 53.4 uV/V
      - Output slope against the supply
    * - vos
-     - 0.414 mV
+     - 0.191 mV
      - Buffer input-to-output difference at 27 C and 1.2 V
    * - vdd_nom
      - 1.2 V
      - Supply at which e and vos hold
    * - tau
-     - 0.374 us
-     - Settling time constant, 1/(2 pi 425 kHz), from the buffer loop
+     - 0.581 us
+     - Settling time constant, 1/(2 pi 274 kHz), from the buffer loop
        unity crossing into 2 pF at tt
    * - idd
-     - 1.842 uA
+     - 1.636 uA
      - Supply current
 
-At tt the model follows the transistors within 0.06 % at 0 C and 27 C, and
-its error grows to +0.17 % at 55 C and +0.40 % at 85 C, because the
-circuit's relative error falls by 0.36 % from 27 C to 85 C while the model
-holds e fixed (CI, model bench). A circuit whose PTAT offset changes, for
-example a cell 2 ratio one unit short, moves that error past the 0.5 % limit
-(0.98 % in the planted fault's run).
+At tt the model follows the transistors within 0.01 % at 0 C and 27 C, and
+its error grows to +0.09 % at 55 C and +0.24 % at 85 C, because the
+circuit's relative error falls by about 0.25 % from 27 C to 85 C while the
+model holds e fixed (``signoff sim signoff/lacvt.toml model --corner tt`` at
+a870513, which also gave the defaults above). A circuit whose PTAT offset
+changes, for example a cell 2 ratio one unit short, moves that error past the
+0.5 % limit (@@FAULTMODEL@@ in the planted fault's run).
 
 The model holds from 1.08 V to 1.32 V and from 0 C to 85 C once the monitor
 has started. It has no start-up behaviour, so it gives its output at any
@@ -380,7 +385,8 @@ Layout
 .. image:: layout_lacvt.png
    :width: 600
 
-The drawn cell is 480.4 um by 414.4 um (199 086 um^2). The core sits at the
-bottom and the buffer above it, and the MIM capacitors of the core form its
-top row. The layout guide gives the floorplan and the arrangement of every
-matched array.
+The drawn cell is 176.5 um by 261.4 um (46 135 um^2). The core sits at the
+bottom and the buffer above it, and the MIM capacitors stand over the core's
+transistor arrays. Every matched array is a two-dimensional common-centroid
+block of units with dummies. The layout guide gives the floorplan and the
+arrangement of every block.

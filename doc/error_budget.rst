@@ -2,8 +2,9 @@ Error budget
 ============
 
 The output of lacvt is the gate voltage of M1, buffered. It equals the gm/ID
-reference VT0 of one sg13_lv NMOS of M1's size (two fingers of 6 um by
-20 um) when the balanced loop holds M1 at forward inversion level 3. Every
+reference VT0 of one sg13_lv NMOS stack of M1's composition (two units of
+two 6 um by 10 um fingers in series) when the balanced loop holds M1 at
+forward inversion level 3. Every
 error below moves that level or adds a voltage in the buffer. The limit is
 2 % of VT0 at every corner without mismatch, and a mismatch sigma of 1.5 % at
 the typical corner. Figures are from the schematic with estimated wire loads.
@@ -13,9 +14,11 @@ Kit and channel length
 
 VT0 of the sg13_lv NMOS falls with channel length (reverse short-channel
 effect) and with finger width, so every matched NMOS of the core (M1 to M4,
-the clamp pair, D1) is built from one unit finger of 6 um by 20 um and differs
-only in its finger count: any VT0 difference between them is multiplied by
-its loop factor. ISQ is
+the clamp pair) is built from one unit finger of 6 um by 10 um, two units in
+series, and differs only in its finger count: any VT0 difference between them
+is multiplied by its loop factor. The kit's models are stated valid up to
+10 um, so no device is longer than that and the 20 um of the cells is a stack.
+ISQ is
 almost independent of L and rises slightly with temperature. The tables
 below were made by ``make kit`` (``scripts/kit_table.py``, VDS = phi_t/2,
 W = 10 um).
@@ -32,26 +35,26 @@ Fast, 85 C:
 
 .. include:: ../runs/kit_ff_85.rst
 
-The tables were made for the first core at W = 10 um. The reference VT0 of
-M1's own size (two fingers of the unit) is lowest at ff and 85 C, 139.0 mV
-(``signoff run signoff/lacvt.toml``), where 2 % is 2.78 mV. The budget is
-therefore set in millivolts at that point.
+The tables were made for the first core at W = 10 um, and their lengths
+above 10 um are extrapolations of the models. The reference VT0 of M1's
+stack is lowest at ff and 85 C, 147.3 mV (vt0 bench), where 2 % is 2.95 mV.
+The budget is therefore set in millivolts at that point.
 
 UICM approximation
 ------------------
 
 The gm/ID reference takes n from the weak-inversion plateau and ISQ from the
 current at its threshold point, while the core's two cells work at other gate
-voltages. ``make kit-uicm`` (``scripts/kit_uicm.py``) measures n and ISQ on one
-sg13_lv_nmos of the core's unit size at the gm/ID peak, at the gate of cell 1
+voltages. ``make kit-uicm`` (``scripts/kit_uicm.py``) measures n and ISQ on
+M1's stack at the gm/ID peak, at the gate of cell 1
 (VG = VT0) and at the gate of cell 2 (VG = VT0 + n phi_t F(0.3)), on every
 process corner at 0, 27 and 85 C. At each gate voltage the source is stepped
 by 1 and 2 mV either way with the drain following it at VDS = phi_t/2, n is the
 gate step that restores the current divided by the source step, and the
 source transconductance gives the forward level through
 gms/ID = 2 / (phi_t (sqrt(1 + if) + sqrt(1 + ir))) and ISQ = ID L / ((if - ir) W).
-You can repeat the run for other core sizes with ``--width``, ``--length`` and
-``--fingers``.
+You can repeat the run for other core sizes with ``--width``, ``--length``,
+``--fingers`` and ``--series``.
 
 In weak inversion PSP gives phi_t gms/ID of 0.94 to 0.95 instead of 1, so the
 slope factor of the gm/ID plateau, 1/(phi_t gm/ID), is 6 % above the n that
@@ -80,23 +83,24 @@ loop.
      - First-cut figure at ff and 85 C
    * - UICM approximation (n and ISQ at the cells' gate voltages against the values of the gm/ID reference)
      - 0.8 mV
-     - -3.02 mV before the trim (``make kit-uicm``), cancelled with the rest by the trim of M4; the total is met
+     - -2.95 mV before the ratio finger (``make kit-uicm``, at a870513), cancelled with the rest by the ratio finger of M4; the total is met
 
-The error grows with temperature on every corner, from -0.8 mV at 0 C to
-between -2.7 and -3.0 mV at 85 C, and most of it comes from n. The drain-induced
+The error grows with temperature on every corner, from about -0.8 mV at 0 C
+to between -2.7 and -3.0 mV at 85 C, and most of it comes from n. The drain-induced
 shift is not part of these figures, because the source steps run at the
 reference's own drain voltage. Note that the sources sit at ground here, as
 those of M1 and M3 do. M2 and M4 share those gates with their sources on VX,
 and their n and ISQ are not measured.
 
-The run above is made on two fingers of the unit, the size of M1 and of the
-reference device. Because the error is close to PTAT on every corner (-0.8 mV
-at 0 C, -1.3 mV at 27 C, -2.7 to -3.0 mV at 85 C), the cell 2 ratio, which sets
-a PTAT term, cancels most of it: M4 has 57 unit fingers and a ratio finger of
-4.5 um. The trim was first 3 um, chosen for the least error from 0 to 85 C on
-the three corners, and was widened so that the relative error at tt stays
-flat enough for the model row (design notes, "Model error at the hot end").
-What the trim leaves is part of the total below.
+The run above is made on M1's stack, which is also the reference device.
+Because the error is close to PTAT on every corner (about -0.8 mV at 0 C,
+-1.3 mV at 27 C, -2.7 to -3.0 mV at 85 C), the cell 2 ratio, which sets a PTAT
+term, cancels most of it: M4 has 57 unit fingers and a ratio finger of 8 um.
+The finger is set so that the relative error at tt drifts by at most 0.35 %
+from 0 to 85 C, which the model row needs (design notes, "Ratio finger set
+for the drift"). The UICM line therefore closes only through the ratio
+finger, and what the finger leaves, a relative error of about +1 % that
+hardly moves with temperature, is part of the total below.
 
 Loop factors
 ------------
