@@ -396,6 +396,23 @@ The recovery is then 2.3, 2.9 and 2.0 us at tt, ss_cold and ff_hot (scratch),
 the buffer margin 81 degrees at tt, and its in-to-out difference +0.11 to
 +0.27 mV.
 
+Start-up on a slow ramp with a narrow Mdn
+-----------------------------------------
+
+Once Mdn became three 0.3 um by 10 um units in series, so that it leaks under
+1 nA when off, the core stayed at 46 nA with vt0 at 22 mV after a 10 ms ramp
+at ff_hot (``signoff run signoff/lacvt.toml``, settling_slow_ramp row, no
+live output). The circuit of 38d084e failed in the same way (scratch, vt0
+bench on the schematic). During the ramp Pk and the leakage of Mk hold nsu
+near 80 mV, where the old 1 um by 1 um Mdn still sank a few hundred
+nanoamps and held Cs empty. The narrow Mdn sinks about 2 nA there, less than
+Pch feeds into Cs, so ncs rose with the supply, Pk turned off and the kick
+never came. Fix: Pch is three 0.3 um by 10 um units in series, a twentieth of
+a mirror unit, so the narrow Mdn holds Cs empty. A Pk of 1 um units alone did
+not start (scratch). The 10 us, 1 ms and 10 ms ramps now settle at tt,
+ss_cold and ff_hot, the 10 ms ramp also at 0 and 85 C on each, and the
+100 us dip to 0.6 V restarts at every corner (scratch, schematic).
+
 Core block loaded by the buffer
 -------------------------------
 

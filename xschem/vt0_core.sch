@@ -1187,7 +1187,7 @@ C {lab_pin.sym} 2240 930 0 1 {name=lDn2d_2b sig_type=std_logic lab=vss}
 T {Start-up} 0 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=Pch_1
 l=10u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1199,7 +1199,7 @@ C {lab_pin.sym} 20 1130 0 1 {name=lPch_1s sig_type=std_logic lab=pch_n1}
 C {lab_pin.sym} 20 1100 0 1 {name=lPch_1b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1170 0 0 {name=Pch_2
 l=10u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1211,7 +1211,7 @@ C {lab_pin.sym} 20 1200 0 1 {name=lPch_2s sig_type=std_logic lab=pch_n2}
 C {lab_pin.sym} 20 1170 0 1 {name=lPch_2b sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1240 0 0 {name=Pch_3
 l=10u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1221,7 +1221,7 @@ C {lab_pin.sym} 20 1210 0 1 {name=lPch_3d sig_type=std_logic lab=pch_n2}
 C {lab_pin.sym} -20 1240 0 0 {name=lPch_3g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1270 0 1 {name=lPch_3s sig_type=std_logic lab=ncs}
 C {lab_pin.sym} 20 1240 0 1 {name=lPch_3b sig_type=std_logic lab=vdd}
-T {a sixth of a unit, charges Cs slowly, so a core that falls back after an early release is kicked again} -40 1290 0 0 0.22 0.22 {}
+T {a twentieth of a unit, charges Cs slowly, so a core that falls back after an early release is kicked again, and so the narrow Mdn can hold Cs empty during a slow ramp at ff and 85 C} -40 1290 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 640 1100 0 0 {name=Cs
 model=cap_cmim
 w=30u
