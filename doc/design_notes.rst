@@ -155,9 +155,10 @@ at 10 to 20 mV and the loop has no gain to escape (scratch transients). Fix:
 the kick latches. Pk pulls nsu up while ncs is low, nsu turns on Mdn, which
 holds Cs empty, and only Mk, gated by vt0, releases the latch once vt0 is close
 to VT0. A first latch released too early at low supply, when Pk was still weak,
-and Cs then charged at full unit current before the core had settled. Pch is
-therefore a twelfth of a unit, so Cs charges slowly and a core that falls
-back is kicked again. The 10 us, 1 ms and 10 ms ramps now settle at every
+and Cs then charged at full unit current before the core had settled. Pch was
+therefore made a sixth of a unit (now a twentieth, see "Start-up on a slow
+ramp with a narrow Mdn"), so Cs charges slowly and a core that falls back is
+kicked again. The 10 us, 1 ms and 10 ms ramps now settle at every
 corner (``signoff run``, settling and settling_slow_ramp rows).
 
 Mismatch from the amplifier and the diode loads
@@ -372,9 +373,10 @@ schematic at tt, ss_cold and ff_hot and at 0, 27 and 85 C (scratch):
 The followers' sinks and the diode stacks do not follow the mirror. F2 falls
 from 145 nA at tt to 115 nA at ff_hot and 85 C because vg2 is lowest there,
 and F1 and the diode stacks are smallest at ss_cold and 0 C, so each was sized
-at its own worst point. The start-up devices carry at most 0.54 nA (Pch at
-ff_hot and 85 C) with the narrow Mdn and Msu of 38d084e, so the start-up
-needed no change.
+at its own worst point. Once settled, the start-up devices carried at most
+0.54 nA (Pch at ff_hot and 85 C) with the narrow Mdn and Msu of 38d084e, but
+the narrow Mdn broke the start-up on slow ramps (see "Start-up on a slow ramp
+with a narrow Mdn").
 
 Buffer offset and reconnect after the tail cut
 ----------------------------------------------

@@ -260,10 +260,13 @@ and the item is listed in ``signoff/pending``.
      - At ff, 1.32 V and 85 C the start-up fed 11.8 nA into an off device and
        Msu leaked 1.3 nA.
      - medium
-     - Mdn and Msu are three 0.3 um by 10 um units in series (W/L 0.01); the
-       bias bench prints every start-up device and the current limit Mal.
+     - Mdn and Msu are three 0.3 um by 10 um units in series (W/L 0.01), and
+       Pch a twentieth of a mirror unit so that the narrow Mdn still holds Cs
+       empty on a slow ramp; the bias bench prints every start-up device and
+       the current limit Mal.
      - Project row ``startup_leak`` (at most 1 nA) at every corner and at 0,
-       27 and 85 C (largest @@STARTUP@@).
+       27 and 85 C (largest @@STARTUP@@); the settling rows after 10 us, 1 ms
+       and 10 ms ramps and after a dip to 0.6 V.
      - covered
    * - R21
      - No integrator's views: no symbol, pins inside the cell, no abstract.
@@ -290,8 +293,9 @@ and the item is listed in ``signoff/pending``.
        each names the commit of its circuit.
      - ``runs/crossings.txt``, ``runs/loop_step.txt``,
        ``runs/dip_depths.txt``, ``runs/adc_reconnect.txt``,
-       ``runs/mismatch_200.txt``, ``runs/kit_uicm.rst`` and the datasheet
-       runs, all at a870513.
+       ``runs/mismatch_200.txt``, ``runs/mismatch_budget.rst``,
+       ``runs/loop_factor.txt`` and the datasheet runs, all at 4fd9879, and
+       ``runs/kit_uicm.rst`` on M1's stack.
      - covered
    * - R25
      - A ratio finger set for the error row alone made the model row miss.
@@ -304,8 +308,10 @@ and the item is listed in ``signoff/pending``.
 
 Lesser points of the same review are settled in the files they name. M4t is
 called a ratio finger, because the IP has no trim. The comment on Kb gives
-Mb's drain as simulated (0.16 V at ff_hot, 85 C), and Pch is a sixth of a
-unit. The layout guide gives the ratio finger at the schematic's 8 um. The
+Mb's drain as simulated (0.16 V at ff_hot, 85 C). Pch, which the comment
+called a twelfth of a unit, is now a twentieth, so that the narrow Mdn holds
+Cs empty on a slow ramp (design notes, "Start-up on a slow ramp with a narrow
+Mdn"). The layout guide gives the ratio finger at the schematic's 8 um. The
 model bench prints tau, with a test. The schematic names its amplifier as
 the pseudo-differential common-source amplifier, and the design script
 carries only the balanced core. The error budget's UICM line is closed
