@@ -6,7 +6,7 @@ sg13_lv NMOS on IHP SG13G2. Its output ``out`` equals VT0 as the gm/ID method
 defines it, at the die's own process and temperature, and drives the 2 pF
 sampling capacitor of a housekeeping ADC directly. You read VT0 with one ADC
 conversion, with no trim, no external bias and no clock. The IP contains no
-resistor and no logic, draws @@POWER@@ at 1.2 V, and is 176.5 um by 261.4 um.
+resistor and no logic, draws 1.96 uW at 1.2 V, and is 176.5 um by 261.4 um.
 
 How it works
 ------------
@@ -91,31 +91,31 @@ Electrical characteristics
      - Run
    * - Output (VT0)
      - tt, 27 C, 1.2 V
-     - 202.4 mV
+     - 215.3 mV (reference 213.0 mV)
      -
      - extracted leaves
      - CI
    * - Output over corners
-     - ss_cold at 0 C to ff_hot at 85 C, 1.2 V
-     - 244.4 mV to 139.0 mV
+     - ss_cold (1.08 V) at 0 C to ff_hot (1.32 V) at 85 C
+     - 261.4 mV to 146.7 mV
      -
      - extracted leaves
-     - datasheet runs
+     - CI
    * - Output minus reference VT0
      - tt, 27 C, 1.2 V
-     - +0.51 %
+     - +1.10 %
      - -2 % to +2 %
      - extracted leaves
      - CI
    * - Output minus reference VT0
      - every corner, 0, 27 and 85 C, 1.08 and 1.32 V
-     - -0.12 % to +0.69 % (worst at ss_cold, 27 C, 1.32 V)
-     - -2 % to +2 %, stretch -1 % to +1 %
+     - -0.53 % to +1.36 % (worst at ss_cold, 85 C, 1.32 V)
+     - -2 % to +2 %, stretch -1 % to +1 % (missed)
      - extracted top
      - CI
    * - Mismatch, sigma over mean
      - tt, 27 C, 1.2 V, 30 samples
-     - 1.07 %
+     - 0.98 %
      - at most 1.5 %
      - extracted leaves
      - CI
@@ -127,19 +127,19 @@ Electrical characteristics
      - mismatch record
    * - Line sensitivity
      - 1.08 V to 1.32 V, every corner
-     - 0.06 to 0.70 mV/V (worst at ff_hot)
+     - 0.04 to 0.64 mV/V (worst at ff_hot)
      - at most 10 mV/V
      - extracted top
      - CI
    * - Supply rejection
      - 1 kHz, every corner
-     - -63.9 to -53.4 dB (worst at ss_cold)
+     - -54.1 to -51.6 dB (worst at ff_hot)
      - at most -30 dB
      - extracted top
      - CI
    * - Supply rejection
      - 100 kHz, every corner
-     - -43.8 to -43.4 dB
+     - -41.2 to -40.2 dB
      - stretch, at most -25 dB
      - extracted leaves
      - CI
@@ -151,8 +151,8 @@ Electrical characteristics
      - datasheet runs
    * - Supply power
      - tt, 27 C, 1.2 V
-     - 2.21 uW (1.84 uA)
-     - at most 3 uW
+     - 1.96 uW (1.64 uA)
+     - at most 3 uW, project target 2.0 uW
      - extracted leaves
      - CI
    * - Supply for out within 1 % of its 1.2 V value
@@ -187,50 +187,56 @@ Electrical characteristics
      - datasheet runs
    * - Recovery after the ADC connects a discharged 2 pF capacitor, to within 1 %
      - tt, ss_cold, ff_hot
-     - 1.72 us, 2.08 us, 1.43 us
+     - 2.30 us, 2.91 us, 1.95 us
      -
      - schematic
      - ADC reconnect record
    * - Buffer phase margin
      - 2 pF, every corner
-     - 84.4 to 85.3 deg
+     - 80.2 to 81.4 deg
      - at least 55 deg
      - extracted leaves
      - CI
    * - Buffer phase margin
      - 50 fF (switch open), every corner
-     - 67.7 to 71.7 deg
+     - 64.3 to 68.5 deg
      - at least 45 deg (project)
      - extracted leaves
      - CI
    * - Core loop phase margin
      - every corner
-     - 68.2 to 75.6 deg
+     - 78.6 to 85.9 deg
      - at least 45 deg
      - extracted leaves
      - CI
-   * - Smallest branch current
+   * - Smallest current of any path from vdd to vss
      - every corner, 0, 27 and 85 C
-     - 119.4 nA (ff_hot, 85 C)
+     - 104.8 nA (F1, ss_cold, 0 C)
      - at least 100 nA (project)
+     - schematic
+     - CI
+   * - Largest current in a start-up device once settled
+     - every corner, 0, 27 and 85 C
+     - 0.49 nA (Pch, ff_hot, 85 C)
+     - at most 1 nA (project)
      - schematic
      - CI
    * - Buffer headroom, tail VSD above its saturation voltage
      - 1.08 V, ss_cold, 0 C
-     - 343 mV, pair at gm/ID of 32 /V
+     - 314 mV, pair at gm/ID of 33 /V
      - at least 100 mV (project)
      - schematic
      - CI
    * - Model against the transistors
      - tt, 0 to 85 C, 1.08 and 1.32 V
-     - 0.40 % (worst at 85 C, 1.08 V)
+     - 0.23 % (worst at 85 C, 1.08 V)
      - at most 0.5 %
      - model
      - CI
    * - Area
      - drawn lacvt cell
-     - 199 086 um^2
-     -
+     - 46 135 um^2 (176.5 um by 261.4 um)
+     - at most 80 000 um^2 (goal)
      - layout
      - CI
 
@@ -245,24 +251,23 @@ SPICE top level, "schematic" the xschem netlists with junction areas, and
    * - Run
      - What was run
    * - CI
-     - ``.ci/run`` on a clean clone of fe3fdf3, which runs ``make check``:
-       ``signoff run`` on every configuration in ``signoff/`` (14 min 44 s on
-       8 cores, every configuration SIGNOFF PASS)
+     - ``.ci/run`` on a clean clone of 902d259 with an empty HOME, which runs
+       ``make check``: ``signoff run`` on every configuration in ``signoff/``
+       (55 min 53 s on 8 cores shared with the mismatch record, every configuration SIGNOFF PASS)
    * - datasheet runs
-     - ``make datasheet-runs`` with the circuit at f857317
+     - ``make datasheet-runs`` with the circuit at 4fd9879
        (``runs/datasheet.toml``)
    * - mismatch record
-     - ``make mismatch-200`` with the circuit at f857317
+     - ``make mismatch-200`` with the circuit at 4fd9879
        (``runs/mismatch_200.txt``)
    * - ADC reconnect record
-     - ``make adc-reconnect`` with the circuit at f857317
+     - ``make adc-reconnect`` with the circuit at 4fd9879
        (``runs/adc_reconnect.txt``)
 
-The circuit at f857317 is the circuit of fe3fdf3. The buffer headroom was
-also read at 1.08 V on the other corners (at most 583 mV). The records of the
+The circuit at 4fd9879 is the circuit of 902d259. The buffer headroom was
+also read at 1.08 V on the other corners (at most 563 mV). The records of the
 range crossings, the local loop steps and the supply dip depths under
-``runs/`` were made on the schematic at 0cbbb28, before the layout and the
-present trim of M4, and were not run again.
+``runs/`` were made on the schematic at 4fd9879 too.
 
 Curves
 ------
@@ -369,7 +374,7 @@ circuit's relative error falls by about 0.25 % from 27 C to 85 C while the
 model holds e fixed (``signoff sim signoff/lacvt.toml model --corner tt`` at
 a870513, which also gave the defaults above). A circuit whose PTAT offset
 changes, for example a cell 2 ratio one unit short, moves that error past the
-0.5 % limit (@@FAULTMODEL@@ in the planted fault's run).
+0.5 % limit (0.730 % in the planted fault's run).
 
 The model holds from 1.08 V to 1.32 V and from 0 C to 85 C once the monitor
 has started. It has no start-up behaviour, so it gives its output at any

@@ -99,9 +99,9 @@ and the item is listed in ``signoff/pending``.
      - VT0(T) and KT come from the gm/ID reference device, and only e, S and
        Vos from the circuit at 27 C.
      - The fault ``self_cascode_units`` in ``signoff/lacvt.toml`` draws M4
-       one unit finger short. The model bench then gives 0.975 % at 85 C and
-       1.08 V against 0.400 % on the clean circuit, and the fault fails
-       spec:model (CI run of fe3fdf3).
+       one unit finger short in both units of its stack. The model bench then
+       gives 0.730 % against 0.229 % on the clean circuit, and the fault
+       fails spec:model (CI run of 902d259).
      - covered
    * - R8
      - The buffer had no bias port, so its tail gate would float.
@@ -146,7 +146,7 @@ and the item is listed in ``signoff/pending``.
      - None to the architecture. The budget keeps a line for the buffer's
        in-to-out difference.
      - The vt0 bench prints buffer_offset_mv at every corner and point:
-       +0.16 to +0.73 mV, largest at ff_hot, 85 C (``signoff run``).
+       +0.15 to +0.52 mV, largest at ff_hot, 85 C (CI run of 902d259).
      - covered
    * - R12
      - One amplifier cannot hold both drain pairs, and like followers leave
@@ -155,8 +155,9 @@ and the item is listed in ``signoff/pending``.
      - The top drains are made equal by cascodes K2 and K4 with one gate on
        nd2, both carrying one mirror branch, instead of by follower sizing;
        the amplifier holds the clamp drains.
-     - The vt0 bench prints top_drain_mv and clamp_drain_mv: within 0.83 mV
-       and 0.41 mV at every corner and point (``signoff run``); the error row.
+     - The vt0 bench prints top_drain_mv and clamp_drain_mv: within 2.04 mV
+       and 0.74 mV at every corner and point (CI run of 902d259); the error
+       row.
      - covered
    * - R13
      - With follower-lifted compared nodes the amplifier would need a tailed
@@ -166,7 +167,7 @@ and the item is listed in ``signoff/pending``.
        drains, which sit near VT0 (0.13 to 0.23 V), so its grounded-source
        inputs run near if = 3.
      - The amplifier branch currents in the bias bench (branch_min row);
-       core_loop margin 70 to 77 degrees (``signoff run``).
+       core_loop margin 78.6 to 85.9 degrees (CI run of 902d259).
      - covered
    * - R14
      - Only the vt0 error would run on the drawn top cell, so line
@@ -198,7 +199,7 @@ and the item is listed in ``signoff/pending``.
        Cb from vdd to vbp is the dominant pole, and cascodes on the
        amplifier inputs restore the loop gain.
      - psrr_1khz row: -21 dB before the fix (``signoff sim ... psrr``),
-       -52 dB at the worst corner now (``signoff run``).
+       -51.6 dB at the worst corner now (CI run of 902d259).
      - covered
    * - N2
      - D2 is a diode at vg2, only 1.7 phi_t above ground at ff and 85 C, so
@@ -252,7 +253,7 @@ and the item is listed in ``signoff/pending``.
        transient; the clamp branches use 7.2 um mirror units and every path
        is sized for the floor at its own worst point.
      - ``branch_min`` at every corner and at 0, 27 and 85 C (smallest
-       @@BRANCH@@); tests of ``scripts/figures.py`` with a known answer, both
+       104.8 nA, F1 at ss_cold and 0 C, CI run of 902d259); tests of ``scripts/figures.py`` with a known answer, both
        orders and garbled input; design notes, "Branches under the floor and
        the power target".
      - covered
@@ -265,7 +266,7 @@ and the item is listed in ``signoff/pending``.
        empty on a slow ramp; the bias bench prints every start-up device and
        the current limit Mal.
      - Project row ``startup_leak`` (at most 1 nA) at every corner and at 0,
-       27 and 85 C (largest @@STARTUP@@); the settling rows after 10 us, 1 ms
+       27 and 85 C (largest 0.49 nA, Pch at ff_hot and 85 C, CI run of 902d259); the settling rows after 10 us, 1 ms
        and 10 ms ramps and after a dip to 0.6 V.
      - covered
    * - R21
@@ -284,7 +285,7 @@ and the item is listed in ``signoff/pending``.
        stacks sharing their inner nodes, and the MIM capacitors over the
        transistor arrays.
      - Goal ``lacvt.area_um2`` at most 80,000 in ``signoff/lacvt_top.toml``:
-       46,135 um2 (``make check``).
+       46,135 um2 (CI run of 902d259).
      - covered
    * - R23
      - The crossings, loop steps and dip depths were older than the circuit.

@@ -143,41 +143,50 @@ threshold.
 Allocations at ff and 85 C
 --------------------------
 
-Each allocation is in millivolts at ff and 85 C, where 2 % is 2.78 mV. The
-first-cut figure beside each names its run; the vt0 bench prints the drain
-pair differences and the buffer's in-to-out difference at every corner and
-point, and ``signoff run signoff/lacvt.toml`` made the figures below.
+Each allocation is in millivolts at ff and 85 C, where 2 % is 2.95 mV. The
+figure beside each names its run; the vt0 bench prints the drain pair
+differences and the buffer's in-to-out difference at every corner and point,
+and the CI run of 902d259 (``signoff run signoff/lacvt.toml``, extracted
+leaves) made the figures below.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Allocation
-     - First-cut figure at ff and 85 C
+     - Figure at ff and 85 C
    * - UICM approximation
      - 0.8 mV
-     - -3.0 mV before the trim (``make kit-uicm``); trimmed, inside the total
+     - -2.95 mV before the ratio finger (``make kit-uicm``); the ratio finger cancels it with the rest, inside the total
    * - Drain-induced shift with every pair equal
      - 0.6 mV
      - not separated, inside the total
    * - Top drain pair (t2 against t4)
      - 0.3 mV
-     - t2 - t4 = +0.83 mV, which moves the output by about 0.05 mV (16 mV/V on M2 and M4 times their factor of about 4)
+     - t2 - t4 = -1.08 mV, which moves the output by about 0.05 mV (11 to 13 mV/V on the stacked M2 and M4 times their factor of about 4); closed
    * - Clamp drain pair (ncl1 against ncl2)
      - 0.3 mV
-     - ncl1 - ncl2 = -0.16 mV, under 0.02 mV of output
+     - ncl1 - ncl2 = -0.74 mV, about 0.04 mV of output; closed
    * - Mirror ratio
      - 0.2 mV
      - not separated, inside the total
    * - Buffer in-to-out difference
      - 0.2 mV
-     - +0.73 mV, over its allocation; on ff_hot it grows from +0.31 mV at 0 C to +0.73 mV at 85 C
+     - +0.52 mV, over its allocation; it is +0.15 to +0.52 mV over every corner and point, largest at ff_hot and 85 C
    * - Supply, 1.08 V to 1.32 V
      - 0.1 mV
-     - 0.19 mV (0.81 mV/V, line bench at ff_hot); over its allocation
+     - 0.15 mV (0.64 mV/V, line bench at ff_hot); over its allocation
    * - Total systematic
      - 2.5 mV
-     - -0.72 mV at 1.32 V and -0.93 mV at 1.08 V (-0.52 % and -0.67 %) with the 3 um ratio finger; with the 4.5 um finger 0.00 mV and -0.16 mV (+0.00 % and -0.12 %, extracted top cell, CI run of fe3fdf3); met
+     - -0.78 mV at 1.08 V and -0.63 mV at 1.32 V (-0.53 % and -0.42 %, extracted top cell); met
+
+The budget closes line by line only for the two drain pairs. The UICM line
+closes only through the ratio finger, and the buffer and supply lines exceed
+their allocations by 0.32 mV and 0.05 mV, which the total absorbs at
+ff_hot. The total is not the sum of the lines at the other corners: with the
+ratio finger set for a flat drift at tt, the same finger leaves +1.1 % at tt
+and up to +1.36 % at ss_cold and 85 C (see below), which is inside the 2 %
+row and outside its 1 % stretch.
 
 Mismatch
 --------
@@ -204,7 +213,7 @@ Systematic error over corners
 
 Errors of the vt0 bench at every corner and temperature of the error row on
 the extracted top cell (``signoff run signoff/lacvt_top.toml`` in the CI run
-of fe3fdf3, ratio finger of 4.5 um). Each cell gives the figure at 1.08 V and
+of 902d259, ratio finger of 8 um). Each cell gives the figure at 1.08 V and
 at 1.32 V.
 
 .. list-table::
@@ -215,23 +224,22 @@ at 1.32 V.
      - 27 C
      - 85 C
    * - tt
-     - +0.54 %, +0.55 %
-     - +0.50 %, +0.51 %
-     - +0.15 %, +0.18 %
+     - +1.10 %, +1.10 %
+     - +1.10 %, +1.10 %
+     - +0.89 %, +0.91 %
    * - ss_cold
-     - +0.66 %, +0.68 %
-     - +0.66 %, +0.69 %
-     - +0.37 %, +0.42 %
+     - +1.26 %, +1.26 %
+     - +1.33 %, +1.34 %
+     - +1.34 %, +1.36 %
    * - ff_hot
-     - +0.27 %, +0.28 %
-     - +0.10 %, +0.12 %
-     - -0.12 %, +0.00 %
+     - +0.61 %, +0.62 %
+     - +0.33 %, +0.36 %
+     - -0.53 %, -0.42 %
 
-The error falls by about 0.3 % to 0.4 % from 0 C to 85 C on every corner, the
-curvature that the PTAT trim cannot remove. With the first ratio finger of
-3 um, chosen for the least error row figure, the schematic run gave -0.67 %
-to +0.41 % and a fall of 0.6 % to 0.8 %. The supply changes the error by less
-than 0.15 %.
+At tt the error falls by 0.21 % from 0 C to 85 C, inside the 0.35 % that the
+model row allows. The fast corner still falls by about 1.1 % and the slow
+corner hardly moves, so the process corner, not the temperature, sets the
+spread of the error row. The supply changes the error by less than 0.11 %.
 
 Recorded runs
 -------------

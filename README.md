@@ -4,7 +4,7 @@ lacvt is an always-on NMOS threshold-voltage monitor for IHP SG13G2. Its
 buffered output equals the zero-bias threshold voltage VT0 of a sg13_lv NMOS,
 as defined by the unified current-control model (UICM), and drives the 2 pF
 sampling capacitor of a housekeeping ADC. It runs from 1.08 V to 1.32 V over
-0 C to 85 C, draws @@POWER@@ at 1.2 V and 27 C (extracted leaves, sign-off
+0 C to 85 C, draws 1.96 uW at 1.2 V and 27 C (extracted leaves, sign-off
 run in the Results table), and contains no resistor, trim or external bias.
 The drawn monitor is 176.5 um by 261.4 um (0.046 mm^2), and every transistor
 is built from units of at most 10 um by 10 um, inside the kit's model range.
@@ -42,14 +42,14 @@ electrical characteristics with their sources and runs, the curves, the
 Verilog-A model and the layout.
 
 Every row below is from the `make check` that `.ci/run` made on a clean clone
-of fe3fdf3 (14 min 44 s on 8 cores, every configuration SIGNOFF PASS); it runs
-`signoff run` on each configuration in `signoff/`. Corners: tt at 1.2 V and
-27 C, ss_cold at 1.08 V and 0 C, ff_hot at 1.32 V and 85 C, with the
-temperature, supply, ramp and load points each row names. The Source column
-says what was simulated: "extracted top" is the Magic extraction of the drawn
-`lacvt` cell (`signoff/lacvt_top.toml`), "extracted leaves" the extractions of
-the drawn `vt0_core` and `vt0_buffer` joined by `spice/lacvt.spice`
-(`signoff/lacvt.toml`), "schematic" the xschem netlists
+of 902d259 with an empty HOME (55 min 53 s on 8 cores shared with the mismatch record, every configuration
+SIGNOFF PASS); it runs `signoff run` on each configuration in `signoff/`.
+Corners: tt at 1.2 V and 27 C, ss_cold at 1.08 V and 0 C, ff_hot at 1.32 V
+and 85 C, with the temperature, supply, ramp and load points each row names.
+The Source column says what was simulated: "extracted top" is the Magic
+extraction of the drawn `lacvt` cell (`signoff/lacvt_top.toml`), "extracted
+leaves" the extractions of the drawn `vt0_core` and `vt0_buffer` joined by
+`spice/lacvt.spice` (`signoff/lacvt.toml`), "schematic" the xschem netlists
 (`signoff/lacvt_schematic.toml`, for the rows that read device currents,
 which an extracted netlist cannot give), and "model" the Verilog-A model
 `model/lacvt.va` against the extracted leaves. The specification's rows on
@@ -58,35 +58,41 @@ settling) are judged on both extractions; the table gives the top cell's.
 
 | Row | Limit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|
-| Output minus reference VT0, tt alone | -2 to 2 % | 0.506 % | tt | | extracted leaves | met |
-| Output minus reference VT0, without mismatch | -2 to 2 % | 0.691 % | ss_cold 27 C 1.32 V | -0.118 to 0.691 % | extracted top | met |
-| Same, stretch | -1 to 1 % | 0.691 % | ss_cold 27 C 1.32 V | | extracted top | met |
-| Mismatch sigma over mean, 30 samples | at most 1.5 % | 1.07 % | tt | | extracted leaves | met |
-| Line sensitivity, 1.08 to 1.32 V | at most 10 mV/V | 0.704 mV/V | ff_hot | 0.064 to 0.704 | extracted top | met |
-| Supply rejection at 1 kHz | at most -30 dB | -53.4 dB | ss_cold | -63.9 to -53.4 | extracted top | met |
-| Supply rejection at 100 kHz, stretch | at most -25 dB | -43.4 dB | ff_hot | -43.8 to -43.4 | extracted leaves | met |
-| Supply power, 1.2 V and 27 C | at most 3 uW | 2.21 uW | tt | | extracted leaves | met |
+| Output minus reference VT0, tt alone | -2 to 2 % | 1.10 % | tt | | extracted leaves | met |
+| Output minus reference VT0, without mismatch | -2 to 2 % | 1.36 % | ss_cold 85 C 1.32 V | -0.53 to 1.36 % | extracted top | met |
+| Same, stretch | -1 to 1 % | 1.36 % | ss_cold 85 C 1.32 V | 10 of 18 points outside | extracted top | missed, on `signoff/pending` |
+| Mismatch sigma over mean, 30 samples | at most 1.5 % | 0.98 % | tt | | extracted leaves | met |
+| Line sensitivity, 1.08 to 1.32 V | at most 10 mV/V | 0.642 mV/V | ff_hot | 0.044 to 0.642 | extracted top | met |
+| Supply rejection at 1 kHz | at most -30 dB | -51.6 dB | ff_hot | -54.1 to -51.6 | extracted top | met |
+| Supply rejection at 100 kHz, stretch | at most -25 dB | -40.2 dB | ff_hot | -41.2 to -40.2 | extracted leaves | met |
+| Supply power, 1.2 V and 27 C | at most 3 uW | 1.96 uW | tt | | extracted leaves | met |
+| Supply power, 1.2 V and 27 C (project target) | at most 2.0 uW | 1.96 uW | tt | | extracted leaves | met |
 | Settling 5 ms after a 10 us ramp | at most 1 % | 0 % | every corner | | extracted top | met |
-| Buffer phase margin into 2 pF | at least 55 deg | 84.4 deg | tt | 84.4 to 85.3 | extracted leaves | met |
-| Core loop phase margin | at least 45 deg | 68.2 deg | tt | 68.2 to 75.6 | extracted leaves | met |
-| Verilog-A model against the transistors, 0 to 85 C | at most 0.5 % | 0.400 % | tt 85 C 1.08 V | | model | met |
-| Buffer phase margin at 50 fF (project) | at least 45 deg | 67.7 deg | ss_cold | 67.7 to 71.7 | extracted leaves | met |
+| Buffer phase margin into 2 pF | at least 55 deg | 80.2 deg | tt | 80.2 to 81.4 | extracted leaves | met |
+| Core loop phase margin | at least 45 deg | 78.6 deg | ss_cold | 78.6 to 85.9 | extracted leaves | met |
+| Verilog-A model against the transistors, 0 to 85 C | at most 0.5 % | 0.229 % | tt | | model | met |
+| Buffer phase margin at 50 fF (project) | at least 45 deg | 64.3 deg | ss_cold | 64.3 to 68.5 | extracted leaves | met |
 | Settling after 1 ms and 10 ms ramps (project) | at most 1 % | 0 % | every corner | | extracted leaves | met |
 | Settling after a 100 us dip to 0.6 V (project) | at most 1 % | 0 % | every corner | | extracted leaves | met |
-| Smallest branch current (project) | at least 100 nA | 119.4 nA | ff_hot 85 C | 119.4 to 141.0 | schematic | met |
-| Buffer tail headroom at 1.08 V (project) | at least 100 mV | 343 mV | ss_cold | 343 to 583 | schematic | met |
-| Core alone, vt0 minus reference (project) | -2 to 2 % | 0.563 % | ss_cold 0 C 1.32 V | 0.124 to 0.563 % | extracted core | met |
-| Buffer alone, phase margin into 2 pF (project) | at least 55 deg | 83.2 deg | ff_hot | 83.2 to 84.2 | extracted buffer | met |
+| Smallest path current, 0, 27 and 85 C (project) | at least 100 nA | 104.8 nA | ss_cold 0 C (F1) | 104.8 to 112.0 | schematic | met |
+| Largest start-up current once settled, 0, 27 and 85 C (project) | at most 1 nA | 0.49 nA | ff_hot 85 C (Pch) | 0.012 to 0.49 | schematic | met |
+| Buffer tail headroom at 1.08 V (project) | at least 100 mV | 314 mV | ss_cold | 314 to 563 | schematic | met |
+| Core alone, vt0 minus reference (project) | -2 to 2 % | 1.36 % | ss_cold 85 C 1.32 V | 0.18 to 1.36 % | extracted core | met |
+| Buffer alone, phase margin into 2 pF (project) | at least 55 deg | 79.1 deg | ff_hot | 79.1 to 79.9 | extracted buffer | met |
+| Top cell area (goal) | at most 80 000 um^2 | 46 135 um^2 | | | layout | met |
+| LEF abstract, pins on the cell's edge | signoff's lef check | 3 of 3 items | | | layout | met |
 
-The planted faults fail their rows in the same run: one M2 finger missing
-fails function_tt (13.3 %), the start-up capacitor on the wrong node fails
-settling (no live output at ss_cold), M4 one unit finger short fails the
-model row (0.975 % at 85 C), and the buffer pair's well tied to vdd fails lvs.
+The planted faults fail their rows in the same run: one M2 finger missing in
+each unit of the stack fails function_tt (12.8 %), the start-up capacitor on
+the wrong node fails settling (no live output at tt and ss_cold), M4 one unit
+finger short fails the model row (0.730 %), and the buffer pair's well tied
+to vdd fails lvs.
 
-The M4 ratio finger was widened from 3 um to 4.5 um for the model row, which
-tilts the error row towards positive values (design notes, "Model error at
-the hot end"). Before that change the error row ran from -0.672 % to
-+0.410 % and the model missed with 0.554 %.
+The ratio finger of M4 (8 um) is set first so that the relative error drifts
+by at most 0.35 % from 0 to 85 C at tt, which the model row needs, and only
+then for the error row. That puts the error near +1.1 % at tt and +1.3 % at
+ss_cold, inside the 2 % row but outside its 1 % stretch (design notes,
+"Ratio finger set for the drift").
 
 ![Error against temperature](doc/datasheet_error.png)
 
@@ -94,13 +100,12 @@ the hot end"). Before that change the error row ran from -0.672 % to
 (`scripts/datasheet_plots.py`) from the last `make check`, from
 `make datasheet-runs` and from the mismatch record.
 
-The 200-sample mismatch record gives a sigma of 1.00 % of the output on the
-extracted leaves (`make mismatch-200`, circuit at f857317). When the ADC
-switches a discharged 2 pF capacitor onto out, the output is back within 1 %
-of its final value after 1.7 us at tt, 2.1 us at ss_cold and 1.4 us at ff_hot
-(`make adc-reconnect`, schematic, circuit at f857317). The records of the
-range crossings, loop steps and dip depths were made on the schematic before
-the drawing and the present trim, and were not run again.
+@@MISMATCH200@@ When the ADC switches a discharged 2 pF capacitor onto
+out, the output is back within 1 % of its final value after 2.3 us at tt,
+2.9 us at ss_cold and 1.9 us at ff_hot (`make adc-reconnect`, schematic). The
+records of the range crossings, loop steps, dip depths, ADC reconnect,
+200-sample mismatch and datasheet runs under `runs/` were made on the circuit
+at 4fd9879, the circuit of 902d259.
 
 ## Use
 
