@@ -121,7 +121,7 @@ Electrical characteristics
      - CI
    * - Mismatch, sigma over mean
      - tt, 27 C, 1.2 V, 200 samples
-     - 1.00 % (sigma 2.02 mV, largest deviation -3.2 %)
+     - 1.03 % (sigma 2.22 mV, largest deviation +2.8 %)
      - at most 1.5 %
      - extracted leaves
      - mismatch record
@@ -145,7 +145,7 @@ Electrical characteristics
      - CI
    * - Supply rejection, worst from 10 Hz to 10 MHz
      - every corner
-     - -42.1 dB at 158 kHz (tt)
+     - -39.5 dB at 2.0 MHz (ff_hot)
      -
      - extracted leaves
      - datasheet runs
@@ -157,7 +157,7 @@ Electrical characteristics
      - CI
    * - Supply for out within 1 % of its 1.2 V value
      - slow supply ramp, every corner
-     - from 0.84 V (ff_hot) to 0.98 V (ss_cold)
+     - from 0.85 V (ff_hot) to 0.96 V (ss_cold)
      -
      - extracted leaves
      - datasheet runs
@@ -181,7 +181,7 @@ Electrical characteristics
      - CI
    * - Start-up, out within 1 % of final, from the start of the ramp
      - 10 us, 1 ms and 10 ms ramps, every corner
-     - 67 to 116 us, 0.81 to 0.95 ms, 6.7 to 9.0 ms
+     - 180 to 287 us, 0.97 to 1.21 ms, 7.1 to 8.9 ms
      -
      - extracted leaves
      - datasheet runs

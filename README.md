@@ -100,7 +100,10 @@ ss_cold, inside the 2 % row but outside its 1 % stretch (design notes,
 (`scripts/datasheet_plots.py`) from the last `make check`, from
 `make datasheet-runs` and from the mismatch record.
 
-@@MISMATCH200@@ When the ADC switches a discharged 2 pF capacitor onto
+The 200-sample mismatch record gives a sigma of 1.03 % of the output (2.22 mV)
+on the extracted leaves (`make mismatch-200`), against the 1.5 % limit and
+the 0.75 % that the design aimed at (design notes, "Mismatch after the
+tape-out changes"). When the ADC switches a discharged 2 pF capacitor onto
 out, the output is back within 1 % of its final value after 2.3 us at tt,
 2.9 us at ss_cold and 1.9 us at ff_hot (`make adc-reconnect`, schematic). The
 records of the range crossings, loop steps, dip depths, ADC reconnect,
