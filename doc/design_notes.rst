@@ -415,6 +415,24 @@ not start (scratch). The 10 us, 1 ms and 10 ms ramps now settle at tt,
 ss_cold and ff_hot, the 10 ms ramp also at 0 and 85 C on each, and the
 100 us dip to 0.6 V restarts at every corner (scratch, schematic).
 
+Mismatch after the tape-out changes
+-----------------------------------
+
+The plan aimed the mismatch sigma at 0.75 % of the output, half the 1.5 %
+limit. The buffer's mirror and pair were made larger for it (45 um2 and
+160 um2 a device against 30 um2 and 40 um2), but the 200-sample sigma came
+out at 1.03 % (2.22 mV, ``make mismatch-200`` at 4fd9879) against 1.00 %
+before the stacks, and the VT-step budget gives 1.04 % (``make
+mismatch-budget``). The first buffer mirror of three 6 um by 10 um units
+(180 um2) had to go, because its gate capacitance slowed the ADC reconnect
+(see "Buffer offset and reconnect after the tail cut"). The core now leads:
+the clamp pair, the clamp mirror branches, M2, M1 and the amplifier each give
+0.48 to 0.73 mV. Reaching 0.75 % needs about twice the area on all of them.
+M1 is also the reference device, so a larger M1 moves VT0 and with it the
+ratio finger, the drift and every record, and the amplifier inputs and clamp
+devices would add about 6,000 um2 of gate. The aim stays on the pending list
+with its figure.
+
 Core block loaded by the buffer
 -------------------------------
 

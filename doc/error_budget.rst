@@ -106,12 +106,14 @@ Loop factors
 ------------
 
 The loop settles where the two cells' VX agree. Its slope per unit of ln IX
-is g(if1) - g(if2) - g(if3) + g(if4) with g(i) = (sqrt(1+i) + 1)/2, 0.326 for
-the built sizes (if1 = 3.30, if2 = 0.47, if3 = 0.52, if4 = 0.049 in UICM, from
-``python3 scripts/uicm_design.py balanced --fingers 2,6,12,58``). A VT step
-on a core device moves the output by the factors below. The measured factors
-come from the vt0 bench with the device's VT raised by 1 mV at tt, 27 C and
-1.2 V (``make mismatch-budget``, ``runs/mismatch_budget.rst``).
+is g(if1) - g(if2) - g(if3) + g(if4) with g(i) = (sqrt(1+i) + 1)/2, 0.316 for
+the built sizes (if1 = 3.42, if2 = 0.59, if3 = 0.53, if4 = 0.061 in UICM,
+from the design script with the sizes that the README gives). A VT step on a
+core device moves the output by the factors below. The measured factors come
+from the vt0 bench on the schematic with the VT of every unit of the device's
+stack raised by 1 mV at tt, 27 C and 1.2 V, summed over the units
+(``make mismatch-budget``, ``runs/mismatch_budget.rst``, at 4fd9879; M1 and
+M2 also as whole stacks in ``runs/loop_factor.txt``, -3.17 and +4.01).
 
 .. list-table::
    :header-rows: 1
@@ -121,23 +123,23 @@ come from the vt0 bench with the device's VT raised by 1 mV at tt, 27 C and
      - Measured (mV per mV)
    * - M1
      - -2.98
-     - -3.31
+     - -3.15
    * - M2
      - +3.98
-     - +4.12
+     - +4.08
    * - M3
-     - +4.23
-     - +4.42
+     - +4.29
+     - +4.38
    * - M4
-     - -4.23
-     - -4.52
+     - -4.29
+     - -4.30 (-4.42 with the ratio finger)
    * - Mc1, Mc2
-     - -4.72, +4.72
-     - -5.19, +5.02
+     - -4.91, +4.91
+     - -5.03, +4.98
 
 The four cell factors add up to one, so a VT0 shift common to the unit
 follows the output one to one, which is what the monitor measures. The
-measured factors are 4 % to 10 % above UICM, because PSP's n falls towards
+measured factors are up to 6 % above UICM, because PSP's n falls towards
 threshold.
 
 Allocations at ff and 85 C
@@ -191,22 +193,25 @@ row and outside its 1 % stretch.
 Mismatch
 --------
 
-VT steps on every device give the sigma below (``make mismatch-budget``),
-which adds the terms as independent draws with AVT of 3.9 mV um (NMOS) and
-2.2 mV um (PMOS): 2.17 mV, 1.08 % of the output. The 30 fixed-seed samples of
-the mismatch row give 1.19 % on the schematic and 1.07 % on the extracted
-leaves (CI run of fe3fdf3). The 200 samples of ``make mismatch-200`` on the
-extracted leaves give 2.02 mV, 0.997 %, with the largest deviation -6.45 mV
-(-3.2 %, 3.2 sigma) in sample 151 (``runs/mismatch_200.txt``, circuit at
-f857317). The limit is 1.5 % and the target 1.0 %, which both meet. Note that every added
-instance changes the draws of the others: the same seeds gave 0.83 % over 30
-samples before the ratio finger of M4 was added.
+VT steps on every unit give the sigma below (``make mismatch-budget`` at
+4fd9879), which adds the terms as independent draws with AVT of 3.9 mV um
+(NMOS) and 2.2 mV um (PMOS): 2.24 mV, 1.04 % of the output. The 30 fixed-seed
+samples of the mismatch row give 0.98 % on the extracted leaves (CI run of
+902d259). The 200 samples of ``make mismatch-200`` on the extracted leaves
+give 2.22 mV, 1.03 %, with the largest deviation +5.92 mV (+2.8 %, 2.7 sigma)
+in sample 54 (``runs/mismatch_200.txt``, circuit at 4fd9879). The limit is
+1.5 %, which both meet; the design aimed at 0.75 % and missed it (design
+notes, "Mismatch after the tape-out changes"). Note that every added instance
+changes the draws of the others, so sample sets of different circuits are not
+comparable sample by sample.
 
 .. include:: ../runs/mismatch_budget.rst
 
-M1, the clamp pair and M2 lead, as the plan expected. The buffer's mirror
-(MB3, MB4, 3 um by 10 um) is next at 0.49 mV each and is the cheapest term to
-cut if more margin is needed.
+Grouped by device, the clamp pair leads (0.73 and 0.72 mV), then the clamp
+mirror branches Pc1 and Pc2 (0.70 and 0.69 mV), M2 (0.59 mV), the amplifier
+loads and M1 (0.50 mV each), the amplifier inputs (0.48 mV each), M3 and the
+clamp-drain diodes (0.45 and 0.44 mV). The buffer's mirror is now 0.39 and
+0.41 mV.
 
 Systematic error over corners
 -----------------------------

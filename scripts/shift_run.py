@@ -13,15 +13,18 @@ FIGURE = re.compile(r"\boutput_mv=([-+0-9.eE]+)")
 
 
 def shifted_netlist(text, device, shift):
-    # Feed the device's gate through a source, which raises its VT by shift
-    pattern = re.compile(rf"^(X{re.escape(device)}) (\S+) (\S+) (.*)$", re.M | re.I)
-    match = pattern.search(text)
-    if not match:
-        raise SystemExit(f"shift_run: no instance X{device} in the core netlist")
-    name, drain, gate, rest = match.groups()
-    node = f"{gate}_shifted_{device.lower()}"
-    replacement = f"{name} {drain} {node} {rest}\nvshift_{device.lower()} {node} {gate} dc {-shift:g}"
-    return text[: match.start()] + replacement + text[match.end():]
+    # Feed the gate of the device, or of every unit of its stack, through a source that raises its VT by shift
+    pattern = re.compile(rf"^(X{re.escape(device)}(?:_\d+)?) (\S+) (\S+) (.*)$", re.M | re.I)
+    exact = [match for match in pattern.finditer(text) if match.group(1).lower() == f"x{device.lower()}"]
+    matches = exact or list(pattern.finditer(text))
+    if not matches:
+        raise SystemExit(f"shift_run: no instance X{device} or stack of it in the core netlist")
+    for match in reversed(matches):
+        name, drain, gate, rest = match.groups()
+        node = f"{gate}_shifted_{name[1:].lower()}"
+        replacement = f"{name} {drain} {node} {rest}\nvshift_{name[1:].lower()} {node} {gate} dc {-shift:g}"
+        text = text[: match.start()] + replacement + text[match.end():]
+    return text
 
 
 def write_shifted(folder, device, shift, cell="vt0_core"):
@@ -38,7 +41,8 @@ def write_shifted(folder, device, shift, cell="vt0_core"):
 
 
 def output_mv(netlists, out, corner):
-    command = ["signoff", "sim", "signoff/lacvt.toml", "vt0", "--corner", corner, "--samples", "0",
+    # The records configuration simulates the schematic netlists, which the shift edits
+    command = ["signoff", "sim", "runs/records.toml", "vt0", "--corner", corner, "--samples", "0",
                "--at", "temp=27", "--at", "vdd=1.2", "--at", "ramp=10u", "-D", f"netlists={netlists}", "--out", str(out)]
     done = subprocess.run(command, capture_output=True, text=True)
     found = FIGURE.findall(done.stdout)
