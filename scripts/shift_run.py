@@ -15,8 +15,8 @@ FIGURE = re.compile(r"\boutput_mv=([-+0-9.eE]+)")
 def shifted_netlist(text, device, shift):
     # Feed the gate of the device, or of every unit of its stack, through a source that raises its VT by shift
     pattern = re.compile(rf"^(X{re.escape(device)}(?:_\d+)?) (\S+) (\S+) (.*)$", re.M | re.I)
-    exact = [match for match in pattern.finditer(text) if match.group(1).lower() == f"x{device.lower()}"]
-    matches = exact or list(pattern.finditer(text))
+    found = list(pattern.finditer(text))
+    matches = [match for match in found if match.group(1).lower() == f"x{device.lower()}"] or found
     if not matches:
         raise SystemExit(f"shift_run: no instance X{device} or stack of it in the core netlist")
     for match in reversed(matches):

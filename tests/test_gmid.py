@@ -1,6 +1,5 @@
 # gm/ID extraction tests
 
-import math
 import re
 import subprocess
 import sys
@@ -8,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.optimize import brentq
 
 import gmid
+from uicm_level import level
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -21,15 +20,6 @@ SLOPE = 1.27
 ISQ = 200e-9
 WIDTH = 2e-6
 LENGTH = 1e-6
-
-
-def level(value):
-    # Solve F on a log scale with brentq, independently of the Lambert W inverse in gmid
-    def excess(log_level):
-        root = math.sqrt(1.0 + math.exp(log_level))
-        return root - 2.0 + math.log(math.exp(log_level) / (root + 1.0)) - value
-
-    return math.exp(brentq(excess, -120.0, 30.0, xtol=1e-14, rtol=1e-15))
 
 
 def uicm_curve(temp_c, vt0=VT0, vds=None, start=-0.2, stop=1.2, floor=1e-16):

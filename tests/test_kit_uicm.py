@@ -12,6 +12,7 @@ import pytest
 from scipy.optimize import brentq
 
 import gmid
+from uicm_level import level
 import kit_uicm
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,15 +25,6 @@ ISQ = 200e-9
 WIDTH = 12e-6
 LENGTH = 20e-6
 TEMP = 27.0
-
-
-def level(value):
-    # Solve F on a log scale with brentq, independently of the Lambert W inverse in gmid
-    def excess(log_level):
-        root = math.sqrt(1.0 + math.exp(log_level))
-        return root - 2.0 + math.log(math.exp(log_level) / (root + 1.0)) - value
-
-    return math.exp(brentq(excess, -120.0, 30.0, xtol=1e-14, rtol=1e-15))
 
 
 class Device:

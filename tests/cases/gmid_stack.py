@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # Stack sweep for the gm/ID tests
 
-import math
 import sys
 from pathlib import Path
 
-from scipy.optimize import brentq
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from uicm_level import level  # noqa: E402
 
 OUT = Path(__file__).resolve().with_name("gmid_stack.txt")
 
@@ -19,15 +19,6 @@ FLOOR = 1e-16
 
 PHI_T = 1.380649e-23 * (TEMP_C + 273.15) / 1.602176634e-19
 VDS = PHI_T / 2.0
-
-
-def level(value):
-    # Solve the UICM relation on a log scale, apart from the inverse in gmid
-    def excess(log_level):
-        root = math.sqrt(1.0 + math.exp(log_level))
-        return root - 2.0 + math.log(math.exp(log_level) / (root + 1.0)) - value
-
-    return math.exp(brentq(excess, -120.0, 30.0, xtol=1e-14, rtol=1e-15))
 
 
 def stack_current(gate):
