@@ -433,6 +433,34 @@ ratio finger, the drift and every record, and the amplifier inputs and clamp
 devices would add about 6,000 um2 of gate. The aim stays on the pending list
 with its figure.
 
+Drawing over its area goal after the resize
+-------------------------------------------
+
+The first compact drawing, made from the sizes before the branch and buffer
+changes, gave a top cell of 49,823 um2. With the new sizes the same plans
+gave 81,894 um2, over the 80,000 um2 goal (``make layout`` and ``signoff run
+signoff/lacvt_top.toml --only drc,lvs,lef,goals``). The clamp-drain stacks,
+drawn as four interleaved levels, put about 17 nets on every row, so their
+rows grew to the height of their tracks, and every dummy took the widest unit
+of its block, so the 8 um ratio finger made every row of cell 2 8 um tall. In
+the same drawing, finger widths such as 22.9 um in six fingers put half a
+finger off the 5 nm grid, and DRC found 612 off-grid Metal1, Metal2 and Via1
+shapes. Fix: each stack level is a common-centroid grid of its own, nets whose
+spans do not meet share a track, dummies take their neighbour's width, finger
+widths are drawn on a 10 nm grid and the schematic's widths lie on it
+(22.8 um for the clamp-drain diodes). The top cell is 46,135 um2 (CI run of
+902d259).
+
+VT-step runs on the drawn configuration
+---------------------------------------
+
+``make mismatch-budget`` and ``make loop-factor`` edit the schematic netlists
+and ran the vt0 bench of ``signoff/lacvt.toml``, which simulates the
+extracted layout since the leaves were drawn, so every shifted run failed
+with nodes the extraction does not have, and the names M1 and M2 no longer
+matched the stacks. Fix: the runs use ``runs/records.toml``, which simulates
+the schematic, and a device name shifts every unit of its stack.
+
 Core block loaded by the buffer
 -------------------------------
 

@@ -306,6 +306,49 @@ and the item is listed in ``signoff/pending``.
      - The model row and the error row in one CI run (``make check``);
        design notes, "Ratio finger set for the drift".
      - covered
+   * - R19
+     - The model's out is an ideal source, so a discharged 2 pF switched onto
+       it charges in 19 ns with no dip, where the transistors dip and take
+       microseconds.
+     - medium
+     - Out through the buffer's output stage (gm, a tail current limit, the
+       loop's pole), and out falling to zero below the start-up supply.
+     - Not built yet (``model_output_stage`` and ``model_supply_edge`` in
+       ``signoff/pending``). The model bench prints tau (0.581 us) today.
+     - open
+   * - R20
+     - Model cards only at tt, with unclear units.
+     - low
+     - One card a corner in SI units from one make target.
+     - Not built yet (``model_cards`` in ``signoff/pending``).
+     - open
+   * - R24
+     - Both monitors cannot share the 3 uW row.
+     - high
+     - The PMOS monitor is its own cell lacvtp, and the dual cell lacvt2 has
+       rows of its own.
+     - Not built yet (``lacvtp`` and ``lacvt2`` in ``signoff/pending``);
+       lacvt alone meets 3 uW and the 2.0 uW target (1.96 uW, CI run of
+       902d259).
+     - open
+   * - R26
+     - A turned-over NMOS core does not fit 1.08 V.
+     - high
+     - No follower lift in the PMOS monitor.
+     - Not built yet (``lacvtp`` in ``signoff/pending``).
+     - open
+   * - R27
+     - The PMOS monitor's NMOS mirror moves with the corner.
+     - high
+     - Every ratio-setting NMOS copy with its drain at the cells' drain level.
+     - Not built yet (``lacvtp`` in ``signoff/pending``).
+     - open
+   * - R28
+     - The PMOS output cannot use vt0_buffer.
+     - medium
+     - A buffer of its own, vt0p_buffer, with its mirror near if = 15.
+     - Not built yet (``lacvtp`` in ``signoff/pending``).
+     - open
 
 Lesser points of the same review are settled in the files they name. M4t is
 called a ratio finger, because the IP has no trim. The comment on Kb gives
