@@ -253,7 +253,8 @@ SPICE top level, "schematic" the xschem netlists with junction areas, and
    * - CI
      - ``.ci/run`` on a clean clone of 902d259 with an empty HOME, which runs
        ``make check``: ``signoff run`` on every configuration in ``signoff/``
-       (55 min 53 s on 8 cores shared with the mismatch record, every configuration SIGNOFF PASS)
+       (55 min 53 s on 8 cores shared with the mismatch record, every configuration SIGNOFF PASS);
+       a second ``.ci/run`` on a clean clone of 54befeb gave the same figures
    * - datasheet runs
      - ``make datasheet-runs`` with the circuit at 4fd9879
        (``runs/datasheet.toml``)

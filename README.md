@@ -6,8 +6,9 @@ as defined by the unified current-control model (UICM), and drives the 2 pF
 sampling capacitor of a housekeeping ADC. It runs from 1.08 V to 1.32 V over
 0 C to 85 C, draws 1.96 uW at 1.2 V and 27 C (extracted leaves, sign-off
 run in the Results table), and contains no resistor, trim or external bias.
-The drawn monitor is 176.5 um by 261.4 um (0.046 mm^2), and every transistor
-is built from units of at most 10 um by 10 um, inside the kit's model range.
+The drawn monitor is 176.5 um by 261.4 um (0.046 mm^2, lvs area figure of the
+CI run below), and every transistor is built from units of at most 10 um by
+10 um, inside the kit's model range.
 
 The core is the balanced monitor. Two self-cascode cells are clamped at one
 intermediate voltage VX: cell 1 (M1 in triode with its source grounded, M2 on
@@ -43,7 +44,9 @@ Verilog-A model and the layout.
 
 Every row below is from the `make check` that `.ci/run` made on a clean clone
 of 902d259 with an empty HOME (55 min 53 s on 8 cores shared with the mismatch record, every configuration
-SIGNOFF PASS); it runs `signoff run` on each configuration in `signoff/`.
+SIGNOFF PASS); it runs `signoff run` on each configuration in `signoff/`. A
+second `.ci/run` on a clean clone of 54befeb beside the checkout, where the
+locked limits were compared, passed in 32 min 35 s with the same figures.
 Corners: tt at 1.2 V and 27 C, ss_cold at 1.08 V and 0 C, ff_hot at 1.32 V
 and 85 C, with the temperature, supply, ramp and load points each row names.
 The Source column says what was simulated: "extracted top" is the Magic
