@@ -1,7 +1,9 @@
 # Model bench tests
 
+import math
 import re
 
+import numpy as np
 import pytest
 
 import model_bench
@@ -47,9 +49,69 @@ def test_circuit_terms_needs_every_supply():
 
 
 def test_model_output_follows_the_equation():
-    params = {"vt0_nom": 0.2, "kt": -0.6e-3, "kt2": -1e-6, "e": 0.01, "s": 0.002, "vos": 0.0005}
+    params = {"vt0_nom": 0.2, "kt": -0.6e-3, "kt2": -1e-6, "e": 0.01, "s": 0.002, "vos": 0.0005, "vstart": 0.9}
     expected = (0.2 - 0.6e-3 * 58 - 1e-6 * 58**2) * 1.01 + 0.002 * 0.12 + 0.0005
     assert model_bench.model_output(params, 85.0, 1.32) == pytest.approx(expected, rel=1e-12)
+
+
+def test_model_output_falls_below_the_start_edge():
+    params = {"vt0_nom": 0.2, "kt": 0.0, "kt2": 0.0, "e": 0.0, "s": 0.0, "vos": 0.0, "vstart": 0.9}
+    assert model_bench.model_output(params, 27.0, 0.9) == pytest.approx(0.99 * 0.2, rel=1e-9)
+    assert model_bench.model_output(params, 27.0, 0.6) < 1e-9
+    assert model_bench.model_output(params, 27.0, 1.0) == pytest.approx(0.2, rel=1e-6)
+
+
+def doublet(frequency, gm, tau, cout, share=0.5):
+    omega = 2 * math.pi * np.asarray(frequency)
+    admittance = gm * (1 - share) + gm * share / (1 + 1j * omega * tau) + 1j * omega * cout
+    common = np.full(len(omega), share, dtype=complex)
+    mirror = common * 1.4 / (1 + 1j * omega * tau)
+    return admittance, common, mirror
+
+
+def test_stage_terms_recover_a_known_follower():
+    print("output stage of a synthetic five-transistor follower")
+    frequency = 10.0 ** np.arange(1, 7.01, 0.1)
+    found = model_bench.stage_terms(frequency, *doublet(frequency, 4.2e-6, 150e-9, 240e-15))
+    assert found["gm"] == pytest.approx(4.2e-6, rel=1e-3)
+    assert found["tau"] == pytest.approx(150e-9, rel=1e-6)
+    assert found["cout"] == pytest.approx(240e-15, rel=1e-6)
+
+
+def test_stage_terms_refuse_bad_runs():
+    frequency = 10.0 ** np.arange(1, 7.01, 0.1)
+    admittance, common, mirror = doublet(frequency, 4.2e-6, 150e-9, 240e-15)
+    with pytest.raises(ModelError, match="monotonically"):
+        model_bench.stage_terms(frequency[::-1], admittance, common, mirror)
+    with pytest.raises(ModelError, match="differ in length"):
+        model_bench.stage_terms(frequency[:-1], admittance, common, mirror)
+    with pytest.raises(ModelError, match="no point at"):
+        model_bench.stage_terms(frequency[:50], admittance[:50], common[:50], mirror[:50])
+    with pytest.raises(ModelError, match="not positive"):
+        model_bench.stage_terms(frequency, -admittance, common, mirror)
+    with pytest.raises(ModelError, match="lags"):
+        model_bench.stage_terms(frequency, admittance, common, np.conj(mirror))
+    broken = admittance.copy()
+    broken[5] = complex("nan")
+    with pytest.raises(ModelError, match="not finite"):
+        model_bench.stage_terms(frequency, broken, common, mirror)
+
+
+def test_relative_error_known_answer_and_refusal():
+    assert model_bench.relative_pct(2.5e-6, 2.0e-6, "recovery") == pytest.approx(25.0)
+    assert model_bench.relative_pct(1.5e-6, 2.0e-6, "recovery") == pytest.approx(-25.0)
+    with pytest.raises(ModelError, match="not positive"):
+        model_bench.relative_pct(1.0, 0.0, "dip")
+
+
+@pytest.mark.parametrize("text", [None, "warm", "nan"])
+def test_corner_temperature_refuses_a_missing_or_garbled_value(text):
+    with pytest.raises(ModelError):
+        model_bench.corner_temperature(text)
+
+
+def test_corner_temperature_reads_a_number():
+    assert model_bench.corner_temperature("85") == 85.0
 
 
 def test_errors_known_answer():
@@ -104,11 +166,14 @@ def test_failed_simulation_raises(tmp_path):
 
 
 def test_main_needs_its_run_folder(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main([]) == 2
-    assert model_bench.main(["--dir", str(tmp_path), "--header", str(tmp_path / "none.spice"),
-                             "--netlist", str(tmp_path / "none.spice")]) == 1
+    folder = ["--dir", str(tmp_path), "--header", str(tmp_path / "none.spice"), "--netlist", str(tmp_path / "none.spice")]
+    assert model_bench.main(folder) == 2
+    assert model_bench.main(folder + ["--corner", "tt"]) == 1
+    assert model_bench.main(folder + ["--corner", "tt", "--temp", "27"]) == 1
+    assert model_bench.main(folder + ["--corner", "tt", "--temp", "27", "--jobs", "0"]) == 1
 
 
 def test_model_parameter_reads_the_model_file():
@@ -138,10 +203,45 @@ def test_model_parameter_refuses_garbled_and_missing(tmp_path):
         model_bench.model_parameter("tau", tmp_path / "absent.va")
 
 
-def test_report_prints_the_time_constant(capsys):
+def fitted():
+    return {"vt0_nom": 0.2, "kt": -0.6e-3, "kt2": -1e-6, "e": 0.003, "s": 60e-6, "vos": 0.4e-3, "gm": 4e-6,
+            "itail": 0.28e-6, "tau": 150e-9, "cout": 0.25e-12, "idd": 1.8e-6, "vstart": 0.9, "vedge": 0.01,
+            "ileak": 1e-9}
+
+
+def test_report_prints_every_parameter_and_the_reconnect(capsys):
     print("report of a one-point comparison")
-    params = {"vt0_nom": 0.2, "kt": -0.6e-3, "kt2": -1e-6, "e": 0.003, "s": 60e-6, "vos": 0.4e-3, "idd": 1.8e-6}
-    model_bench.report(params, {(27.0, 1.2): 0.2012}, {(27.0, 1.2): 0.2010})
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["tau_us"]) == pytest.approx(model_bench.model_parameter("tau") * 1e6)
+    result = {
+        "params": fitted(),
+        "model": {(27.0, 1.2): 0.2012},
+        "transistors": {(27.0, 1.2): 0.2010},
+        "switched": {"transistors": {"dip": 0.185, "recovery": 2.3e-6, "final": 0.215},
+                     "model": {"dip": 0.180, "recovery": 2.76e-6, "final": 0.215}},
+        "below": {"out": 1e-12, "current": 1e-9},
+    }
+    text = model_bench.report(result, "tt")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line and not line.startswith("model_bench"))
+    assert float(printed["tau_ns"]) == pytest.approx(150.0)
     assert float(printed["error_pct"]) == pytest.approx(0.2 / 201.0 * 100, rel=1e-4)
+    assert float(printed["reconnect_dip_error_pct"]) == pytest.approx(5 / 185 * 100, rel=1e-4)
+    assert float(printed["reconnect_recovery_error_pct"]) == pytest.approx(20.0, rel=1e-4)
+    assert float(printed["vstart_v"]) == pytest.approx(0.9)
+    assert ".model lacvt_tt lacvt" in text
+
+
+def test_card_holds_every_parameter_of_the_model_file():
+    print("card against the parameters of model/lacvt.va")
+    text = model_bench.card(fitted(), "ss_cold")
+    written = dict(line[2:].split("=") for line in text.splitlines() if line.startswith("+ "))
+    declared = re.findall(r"parameter real (\w+) =", model_bench.MODEL.read_text())
+    assert list(written) == declared
+    assert float(written["itail"]) == pytest.approx(0.28e-6)
+    assert text.splitlines()[1] == ".model lacvt_ss_cold lacvt"
+
+
+def test_card_refuses_a_missing_parameter():
+    params = fitted()
+    del params["gm"]
+    with pytest.raises(ModelError, match="gm"):
+        model_bench.card(params, "tt")

@@ -4,7 +4,9 @@ import math
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.integrate import solve_ivp
 
 MODEL = Path(__file__).resolve().parents[1] / "model" / "lacvt.va"
 
@@ -26,9 +28,9 @@ def simulate(folder, osdi, body):
     assert result.returncode == 0, result.stdout + result.stderr
     values = {}
     for line in result.stdout.splitlines():
-        fields = line.split("=")
-        if len(fields) == 2 and fields[0].strip().startswith("result_"):
-            values[fields[0].strip()] = float(fields[1])
+        fields = line.split()
+        if len(fields) >= 3 and fields[0].startswith("result_") and fields[1] == "=":
+            values[fields[0]] = float(fields[2])
     return values
 
 
@@ -45,12 +47,48 @@ def test_output_follows_the_equation(tmp_path, compiled):
     assert values["result_idd"] == pytest.approx(1.5e-6, rel=1e-6)
 
 
-def test_single_pole_settling(tmp_path, compiled):
+def test_out_falls_to_zero_below_the_start_edge(tmp_path, compiled):
+    print("model at 0.6 V, below its start edge")
     values = simulate(tmp_path, compiled, {
-        "model": "vt0_nom=0.2 kt=0 kt2=0 e=0 s=0 vos=0 tau=1u",
-        "circuit": "vsup vdd 0 dc 1.2\nn1 vdd 0 out fit\ncload out 0 2p",
-        "control": "tran 10n 5u 0 10n uic\nmeas tran result_one_tau find v(out) at=1u\n"
-                   "meas tran result_five_tau find v(out) at=5u",
+        "model": "vt0_nom=0.2 vstart=0.9 ileak=2n idd=1.5u",
+        "circuit": "vsup vdd 0 dc 0.6\nn1 vdd 0 out fit\ncload out 0 2p",
+        "control": "op\nlet result_out = v(out)\nlet result_current = -i(vsup)\nprint result_out result_current\n"
+                   "alter vsup dc=0.9\nop\nlet result_edge = v(out)\nprint result_edge",
     })
-    assert values["result_one_tau"] == pytest.approx(0.2 * (1 - math.exp(-1)), rel=2e-3)
-    assert values["result_five_tau"] == pytest.approx(0.2 * (1 - math.exp(-5)), rel=2e-3)
+    assert abs(values["result_out"]) < 1e-6
+    assert values["result_current"] == pytest.approx(2e-9, rel=1e-3)
+    assert values["result_edge"] == pytest.approx(0.99 * 0.2 * 1.00995, rel=2e-3)
+
+
+def follower(time, target, gm, itail, load):
+    """Output of a tail-limited transconductor charging its load from zero, with no mirror delay."""
+    solution = solve_ivp(lambda t, v: [itail * np.tanh(gm * (target - v[0]) / itail) / load],
+                         (0.0, time[-1]), [0.0], t_eval=time, rtol=1e-9, atol=1e-12)
+    return solution.y[0]
+
+
+def test_output_stage_slews_at_the_tail_current_and_settles_through_gm(tmp_path, compiled):
+    print("model charging 2 pF from zero")
+    values = simulate(tmp_path, compiled, {
+        "model": "vt0_nom=0.2 kt=0 kt2=0 e=0 s=0 vos=0 gm=4u itail=0.3u tau=1n cout=0 idd=1.5u",
+        "circuit": "vsup vdd 0 dc 1.2\nn1 vdd 0 out fit\ncload out 0 2p",
+        "control": "tran 5n 3u 0 5n uic\nmeas tran result_half find v(out) at=0.5u\n"
+                   "meas tran result_late find v(out) at=2u\nmeas tran result_current avg i(vsup) from=0.1u to=0.5u",
+    })
+    expected = follower(np.array([0.0, 0.5e-6, 2e-6]), 0.2, 4e-6, 0.3e-6, 2e-12)
+    assert values["result_half"] == pytest.approx(expected[1], rel=5e-3)
+    assert values["result_late"] == pytest.approx(expected[2], rel=5e-3)
+    assert -values["result_current"] == pytest.approx(1.5e-6, rel=1e-3)
+
+
+def test_mirror_pole_delays_the_sink(tmp_path, compiled):
+    print("model pulled down from above its target")
+    values = simulate(tmp_path, compiled, {
+        "model": "vt0_nom=0.2 kt=0 kt2=0 e=0 s=0 vos=0 gm=4u itail=0.3u tau=100n cout=0",
+        "circuit": "vsup vdd 0 dc 1.2\nn1 vdd 0 out fit\ncload out 0 2p ic=0.4",
+        "control": "tran 5n 3u 0 5n uic\nmeas tran result_early find v(out) at=0.2u\n"
+                   "meas tran result_final find v(out) at=3u",
+    })
+    reference = follower(np.array([0.0, 0.2e-6]), -0.2, 4e-6, 0.3e-6, 2e-12)
+    assert 0.4 + reference[1] < values["result_early"] < 0.4
+    assert values["result_final"] == pytest.approx(0.2, abs=2e-3)
