@@ -67,7 +67,7 @@ build/netlist/%.spice: xschem/%.sch
 vt0: netlist layout model venv
 	signoff sim signoff/lacvt.toml vt0 --corner tt --samples 0 --at temp=27 --at vdd=1.2 --at ramp=10u
 
-test: venv
+test: netlist venv
 	$(PYTHON) -m pytest -q tests
 
 check: netlist layout model venv test
