@@ -29,11 +29,12 @@ Connect ``vdd`` and ``vss`` to the always-on supply and ``out`` to the ADC
 input. Nothing else is needed. After the supply comes up, wait for the
 start-up time in the table below before the first conversion. The ADC may
 switch its discharged sampling capacitor onto ``out`` at any time. Keep the
-sampling switch closed for at least 3 us, because out needs up to 2.9 us (at
-ss_cold) to come back within 1 % of its final value after the capacitor is
-connected.
-With the switch open ``out`` sees only its wiring and the switch (about 50 fF), and the buffer
-stays stable there.
+sampling switch closed for at least 3 us, because out needs up to 2.9 us to
+come back within 1 % of its final value after the capacitor is connected.
+That time is reached at ss_cold, the slow process at 0 C and 1.08 V, one of
+the three corners listed under "Electrical characteristics". With the switch
+open ``out`` sees only its wiring and the switch (about 50 fF), and the
+buffer stays stable there.
 
 The output is VT0 itself, not a code or a ratio. Compare the reading with the
 typical VT0 of the table to get the process and temperature shift of the
@@ -58,12 +59,6 @@ table, so one reading per die is good to about 1 % (one sigma).
      - Buffered VT0 into the ADC sampling capacitor (2 pF), within 2 % of the
        gm/ID reference
 
-The top cell has ``vdd``, ``vss`` and ``out`` as Metal3 pins on its left
-edge, 0.5 um wide and 2 um deep, at y = 226.3, 227.3 and 229.3 um from the
-cell's lower edge. ``make layout`` writes the LEF abstract
-``build/lef/lacvt.lef`` (CLASS BLOCK, 176.5 um by 261.39 um) with these pins
-and the obstructions of every metal layer.
-
 .. list-table:: Operating conditions
    :header-rows: 1
 
@@ -78,6 +73,38 @@ and the obstructions of every metal layer.
 
 Electrical characteristics
 --------------------------
+
+The figures below are given at three corners of process, supply and
+temperature: tt, ss_cold and ff_hot. The passives (the MIM capacitors of
+the core) take their worst case at the slow corner and their best case at the
+fast one.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow NMOS and PMOS
+     - 1.08 V
+     - 0 C
+     - worst case
+   * - ff_hot
+     - fast NMOS and PMOS
+     - 1.32 V
+     - 85 C
+     - best case
+
+Rows that name a corner and a temperature or supply of their own take the
+corner's process and passives at that temperature and supply.
 
 .. list-table::
    :header-rows: 1
@@ -96,8 +123,9 @@ Electrical characteristics
      - extracted leaves
      - CI
    * - Output over corners
-     - ss_cold (1.08 V) at 0 C to ff_hot (1.32 V) at 85 C
-     - 261.4 mV to 146.7 mV
+     - ss_cold (0 C, 1.08 V), tt (27 C, 1.2 V), ff_hot (85 C, 1.32 V)
+     - 261.4 mV, 215.3 mV, 146.7 mV (references 258.1 mV, 213.0 mV,
+       147.3 mV)
      -
      - extracted leaves
      - CI
@@ -306,84 +334,228 @@ Curves
    Output over 200 fixed-seed mismatch samples at tt, 27 C and 1.2 V
    (mismatch record).
 
+Placing the cell
+----------------
+
+In a schematic, add the IP's ``xschem`` folder to your library path (for
+example ``append XSCHEM_LIBRARY_PATH :<ip>/xschem`` in your xschemrc) and
+place ``lacvt.sym``. It has the pins vdd, vss and out, in the order of the
+subcircuit, and netlists to a call of the subcircuit ``lacvt``, for example
+``x1 vdd 0 out lacvt``. xschem writes no definition of lacvt, so your deck
+includes ``spice/lacvt.spice``, which calls the two leaves ``vt0_core`` and
+``vt0_buffer``, and the leaves themselves. ``make netlist`` writes the leaves
+from their xschem schematics into ``build/netlist/vt0_core.spice`` and
+``build/netlist/vt0_buffer.spice``. The test schematic
+``tests/cases/lacvt_place.sch`` shows the symbol placed with a supply ramp
+and the 2 pF load.
+
+The leaves use the kit's sg13_lv NMOS and PMOS and its MIM capacitor
+cap_cmim, so a deck includes the kit's ``cornerMOSlv.lib`` and
+``cornerCAP.lib`` at the corner you want, and loads the kit's PSP model
+through the kit's ``.spiceinit``. Copy ``libs.tech/ngspice/.spiceinit`` of the
+kit beside your deck and set ``PDK_ROOT`` and ``PDK=ihp-sg13g2``, so that
+ngspice finds the kit's model libraries by name. This deck, run from a folder
+that holds the lacvt checkout as ``lacvt``, starts the monitor and settles out
+at 215.3 mV with 1.63 uA from the supply at 1 ms:
+
+.. code-block:: spice
+
+   * lacvt placed in a testbench
+   .lib cornerMOSlv.lib mos_tt
+   .lib cornerCAP.lib cap_typ
+   .include lacvt/build/netlist/vt0_core.spice
+   .include lacvt/build/netlist/vt0_buffer.spice
+   .include lacvt/spice/lacvt.spice
+   vsup vdd 0 pwl(0 0 10u 1.2)
+   xmon vdd 0 out lacvt
+   xadc out 0 cap_cmim w=36.5u l=36.5u m=1
+   .tran 1u 1m 0 1u uic
+   .end
+
+Feed vdd from the always-on supply with a real source impedance (the benches
+use 10 ohm) and an edge of 10 us or slower, and load out with the ADC's
+sampling capacitor and switch. No bias, reference or clock is needed.
+
+``make layout`` draws the cell and writes its LEF abstract
+``build/lef/lacvt.lef`` (CLASS BLOCK). The cell is 176.5 um wide and
+261.39 um tall with its origin at the lower left corner. The three pins lie
+on the left edge, on Metal3. The abstract blocks Metal1 to Metal4 over the
+cell, leaving only the pins open, and Metal5 and TopMetal1 over the MIM
+capacitors in the lower part of the cell (up to y = 153 um), so route to the
+pins from the left.
+
+.. list-table:: Pins of the LEF abstract
+   :header-rows: 1
+
+   * - Pin
+     - Use
+     - Layer
+     - x (um)
+     - y (um)
+   * - vdd
+     - power
+     - Metal3
+     - 0.000 to 2.000
+     - 226.050 to 226.550
+   * - vss
+     - ground
+     - Metal3
+     - 0.000 to 2.000
+     - 227.050 to 227.550
+   * - out
+     - signal, output
+     - Metal3
+     - 0.000 to 2.000
+     - 229.050 to 229.550
+
 Verilog-A model
 ---------------
 
 ``model/lacvt.va`` is a behavioural model of lacvt for system simulation, for
-example of the ADC that reads it. Run ``make model`` to compile it with
-OpenVAF into ``build/model/lacvt.osdi``, and load it in ngspice with
-``pre_osdi build/model/lacvt.osdi`` (or an ``osdi`` line in ``.spiceinit``).
-It has the ports of the IP:
+example of the ADC that reads it. It has the ports of the IP. Run ``make
+model`` to compile it with OpenVAF into ``build/model/lacvt.osdi``, load that
+file in ngspice with ``pre_osdi build/model/lacvt.osdi`` (or an ``osdi`` line
+in ``.spiceinit``), and include the card of the corner you want from
+``model/lacvt_cards.lib``:
 
 .. code-block:: spice
 
-   .model lacvt_typ lacvt
-   n1 vdd 0 out lacvt_typ
+   .include model/lacvt_cards.lib
+   n1 vdd 0 out lacvt_tt
 
-The model computes
+The model's output target is
 
-   out = VT0(T) (1 + e) + S (VDD - 1.2 V) + Vos
+   T = on(VDD) [VT0(T) (1 + e) + S (VDD - 1.2 V) + Vos]
 
-behind a single pole of time constant tau, and draws idd from vdd. VT0(T) is
-the gm/ID reference device's VT0, fitted as a quadratic around 27 C. Only e, S
-and Vos come from the circuit, at 27 C: e is the core's relative error with
-the buffer as its load, Vos the buffer's input-to-output difference, and S
-the slope of the output between 1.08 V and 1.32 V. The defaults are the fit
-at tt.
+where VT0(T) is the gm/ID reference device's VT0, fitted as a quadratic
+around 27 C, e is the core's relative error with the buffer as its load, S
+the slope of the output between 1.08 V and 1.32 V, and Vos the buffer's
+input-to-output difference, all three at 27 C. A circuit whose error drifts
+with temperature shows up as a model error, because e is held at its 27 C
+value.
+
+The output reaches ``out`` through the follower's own output stage, so a
+discharged sampling capacitor dips and recovers as it does on the
+transistors. The input pair steers the tail current itail by
+
+   x = tanh(gm (T - V(out)) / itail)
+
+The output device's share, itail (1 + x) / 2, flows into out at once. The
+other share passes the NMOS mirror, whose gate u (in units of n UT) follows
+(tau / 2) du/dt = (1 - x) / 2 - exp(u) / 2, and the mirror sinks
+itail exp(u) / 2 from out. The mirror time constant tau is the loop's second
+pole, and a mirror starved during a large step takes longer to return, as the
+transistors' mirror does. cout is the capacitance the buffer itself puts on
+out. At low frequency out has an output resistance of 1/gm, and into 2 pF the
+loop crosses unity near gm / (2 pi (2 pF + cout)). The supply current is
+idd, whatever out does, because the tail current is only steered.
+
+Below the lowest supply at which the monitor starts, the model's output falls
+to zero and its supply current to the leakage:
+
+   on(VDD) = (1 + tanh((VDD - vstart) / vedge + atanh 0.98)) / 2
+
+so on is 0.99 at vstart. vstart is the lowest supply from which the
+transistors' out stays within 1 % of its 1.2 V value during the slow supply
+sweep of the datasheet runs (30 mV/ms from 0.3 V), taken at the corner's own
+temperature: 0.881 V at tt and 27 C (model bench in the CI run). ileak is the
+transistors' supply current while the sweep holds 0.3 V. On the transistors
+out rises gradually below vstart (150 mV at 0.6 V at tt), so the model marks
+the supplies where out is not a valid reading rather than following that
+curve. The model has no start-up delay: after a supply ramp its out comes up
+within microseconds, where the transistors need the start-up time of the
+table.
 
 .. list-table:: Model parameters
    :header-rows: 1
 
    * - Parameter
-     - Default (fit at tt)
+     - Default (card at tt)
+     - Unit
      - Meaning
    * - vt0_nom
-     - 212.951 mV
+     - 0.212951
+     - V
      - VT0 of the reference device at tnom
    * - kt
-     - -610.5 uV/K
+     - -610.53e-6
+     - V/K
      - First-order temperature coefficient of VT0
    * - kt2
-     - -0.853 uV/K^2
+     - -0.8526e-6
+     - V/K^2
      - Second-order temperature coefficient of VT0
    * - tnom
-     - 27 C
+     - 27
+     - C
      - Temperature of the fit
    * - e
-     - +0.995 %
+     - 10.13e-3
+     - fraction
      - Relative error of the core at 27 C and 1.2 V
    * - s
-     - 53.4 uV/V
+     - 50.5e-6
+     - V/V
      - Output slope against the supply
    * - vos
-     - 0.191 mV
+     - 0.1914e-3
+     - V
      - Buffer input-to-output difference at 27 C and 1.2 V
    * - vdd_nom
-     - 1.2 V
+     - 1.2
+     - V
      - Supply at which e and vos hold
+   * - gm
+     - 4.175e-6
+     - S
+     - Transconductance of the follower's pair
+   * - itail
+     - 0.2758e-6
+     - A
+     - Tail current, the largest current into or out of out
    * - tau
-     - 0.581 us
-     - Settling time constant, 1/(2 pi 274 kHz), from the buffer loop
-       unity crossing into 2 pF at tt
+     - 154.7e-9
+     - s
+     - Time constant of the mirror pole
+   * - cout
+     - 0.2443e-12
+     - F
+     - Capacitance of the buffer on out
    * - idd
-     - 1.636 uA
-     - Supply current
+     - 1.637e-6
+     - A
+     - Supply current once started
+   * - vstart
+     - 0.8809
+     - V
+     - Supply from which out is within 1 % of its settled value
+   * - vedge
+     - 10e-3
+     - V
+     - Width of the start edge, a modelling choice and not fitted
+   * - ileak
+     - 0.637e-9
+     - A
+     - Supply current below the start edge
+
+The model bench fits every parameter from block simulations on the extracted
+leaves. VT0(T) comes from the reference device at 0, 27, 55 and 85 C. e, S
+and Vos come from the core loaded by the buffer and from the buffer alone at
+27 C. gm, tau and cout come from an ac run of the buffer with out driven at
+its own level: gm is the conductance at out at 10 Hz, tau the lag of the
+mirror node behind the common source at 100 kHz, and cout the capacitance
+left at 10 MHz once the pair and mirror are taken out. itail is the buffer's
+supply current. Run ``make model-cards`` to fit the model at tt, ss_cold and
+ff_hot and print one card for each in SI units. It writes
+``model/lacvt_cards.lib`` and the record ``runs/model_cards.txt``, and needs
+only the tools that the README installs.
 
 At tt the model follows the transistors within 0.01 % at 0 C and 27 C, and
-its error grows to +0.09 % at 55 C and +0.24 % at 85 C, because the
+its error grows to +0.08 % at 55 C and +0.23 % at 85 C, because the
 circuit's relative error falls by about 0.25 % from 27 C to 85 C while the
-model holds e fixed (``signoff sim signoff/lacvt.toml model --corner tt`` at
-a870513, which also gave the defaults above). A circuit whose PTAT offset
-changes, for example a cell 2 ratio one unit short, moves that error past the
-0.5 % limit (0.730 % in the planted fault's run).
-
-The model holds from 1.08 V to 1.32 V and from 0 C to 85 C once the monitor
-has started. It has no start-up behaviour, so it gives its output at any
-supply, and its pole stands for the small-signal settling after the ADC
-connects (the buffer's unity crossing into 2 pF), not for the slew-limited
-start-up. To model another corner, refit it with the model bench at that
-corner (``signoff sim signoff/lacvt.toml model --corner ff_hot``), which
-prints every parameter.
+model holds e fixed. A circuit whose PTAT offset changes, for example a cell 2
+ratio one unit short, moves that error past the 0.5 % limit (0.730 % in the
+planted fault's run).
 
 Layout
 ------

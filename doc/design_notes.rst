@@ -398,6 +398,27 @@ The recovery is then 2.3, 2.9 and 2.0 us at tt, ss_cold and ff_hot (scratch),
 the buffer margin 81 degrees at tt, and its in-to-out difference +0.11 to
 +0.27 mV.
 
+Model reconnect with the mirror pole read from out
+--------------------------------------------------
+
+The first output stage of the Verilog-A model steered the tail current by a
+tanh of the pair's input and passed the mirror's half through a linear pole.
+Its tau of 63 ns came from the phase of the admittance at out at low
+frequency, where the cap on out and the mirror pole fold together. Against
+the transistors' 2.30 us the model recovered from the ADC reconnect in
+2.99 us (+30 %), on the model bench's reconnect deck at tt (scratch). A
+mirror whose gate moves in units of n UT, so that a starved mirror is slow to
+turn on again, gave 2.93 us (scratch). A capacitance on the pair's common
+source, fitted to the same admittance, could not be told apart from the
+other terms: fits up to 1 MHz and 10 MHz gave 242 fF and 48 fF (scratch).
+Fix: tau is read from the lag of the mirror node behind the common source,
+which sees the mirror alone and gives 155 ns at every frequency up to 1 MHz,
+and cout from the admittance at 10 MHz once the pair and mirror are taken
+out. The common source moves by half of out at every frequency, as the model
+assumes, so the model has no node for it. The model now recovers in 2.50 us
+(+8.9 %) and dips by 185.4 mV against 185.0 mV (model bench at tt, ``signoff
+sim signoff/lacvt.toml model --corner tt`` at b5b1775).
+
 Start-up on a slow ramp with a narrow Mdn
 -----------------------------------------
 

@@ -272,12 +272,16 @@ and the item is listed in ``signoff/pending``.
    * - R21
      - No integrator's views: no symbol, pins inside the cell, no abstract.
      - medium
-     - vdd, vss and out are pins on the top cell's edge on Metal3, and the
-       drawing script writes the LEF abstract ``build/lef/lacvt.lef``.
-     - signoff's lef check in ``signoff/lacvt_top.toml`` (``make check``).
-       The xschem symbol and the datasheet's section on placing the cell are
-       not built yet (``lacvt_symbol`` in ``signoff/pending``).
-     - open in part
+     - vdd, vss and out are pins on the top cell's edge on Metal3, the
+       drawing script writes the LEF abstract ``build/lef/lacvt.lef``, the
+       xschem symbol ``xschem/lacvt.sym`` netlists to the subcircuit of
+       ``spice/lacvt.spice``, and the datasheet's "Placing the cell" gives the
+       files, libraries, pins and a deck.
+     - signoff's lef check in ``signoff/lacvt_top.toml`` (``make check``);
+       tests/test_lacvt_symbol.py places the symbol in
+       ``tests/cases/lacvt_place.sch``, netlists it with the kit's xschemrc
+       and simulates the netlist.
+     - covered
    * - R22
      - The drawn cell was 0.199 mm2, 19 % of it gates and MIM plates.
      - medium
@@ -311,17 +315,27 @@ and the item is listed in ``signoff/pending``.
        it charges in 19 ns with no dip, where the transistors dip and take
        microseconds.
      - medium
-     - Out through the buffer's output stage (gm, a tail current limit, the
-       loop's pole), and out falling to zero below the start-up supply.
-     - Not built yet (``model_output_stage`` and ``model_supply_edge`` in
-       ``signoff/pending``). The model bench prints tau (0.581 us) today.
-     - open
+     - Out through the follower's output stage: the pair's gm steering the
+       tail current, a mirror pole, and the cap on out, each read from an ac
+       run of the buffer; out falls to zero and the supply current to the
+       leakage below vstart, the transistors' start supply on the slow sweep.
+     - Project rows ``model_reconnect_dip`` and ``model_reconnect_recovery``
+       (within 30 %) and ``model_below_start`` (out at most 5 mV at 0.6 V) at
+       tt in ``signoff/lacvt.toml``; tests/test_model_va.py for the slew,
+       the mirror delay and the edge; design notes, "Model reconnect with the
+       mirror pole read from out".
+     - covered
    * - R20
      - Model cards only at tt, with unclear units.
      - low
-     - One card a corner in SI units from one make target.
-     - Not built yet (``model_cards`` in ``signoff/pending``).
-     - open
+     - The model bench writes one card a corner in SI units, and ``make
+       model-cards`` fits tt, ss_cold and ff_hot on the extracted leaves and
+       writes ``model/lacvt_cards.lib``; the datasheet gives the unit of
+       every parameter.
+     - ``make model-cards`` on a fresh clone (``runs/model_cards.txt``);
+       tests/test_model_bench.py checks that a card holds every parameter of
+       the model file.
+     - covered
    * - R24
      - Both monitors cannot share the 3 uW row.
      - high
