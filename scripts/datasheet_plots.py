@@ -25,6 +25,13 @@ BAND = 0.01
 TONES = {"at_1khz_db": 1.0e3, "at_100khz_db": 100.0e3}
 PSRR_LIMITS = {1.0e3: (-30.0, "limit at 1 kHz"), 100.0e3: (-25.0, "stretch limit at 100 kHz")}
 MISMATCH_LIMIT = 0.015
+BOLTZMANN = 1.380649e-23
+LOAD = 2.0e-12
+NOISE_SPOT = 1.0e3
+IMPEDANCE_SPOTS = {"zout_10hz_kohm": 10.0, "zout_1khz_kohm": 1.0e3, "zout_100khz_kohm": 100.0e3}
+
+# The band total of the spectrum and the one ngspice prints must agree this well
+NOISE_AGREEMENT = 0.02
 
 # 800 x 500 pixels
 SIZE = (8.0, 5.0)
@@ -135,6 +142,80 @@ def settle_time(time, out, final, band=BAND):
     return settled
 
 
+def overshoot(out, final):
+    out = np.asarray(out, dtype=float)
+    if len(out) < 2:
+        raise FigureError("the record holds fewer than two points")
+    if not final > 0:
+        raise FigureError(f"the final output {final * 1e3:.3f} mV is not positive")
+    peak = int(np.argmax(out))
+    excess = max(float(out[peak]) - final, 0.0)
+    return {"overshoot_mv": excess * 1e3, "overshoot_pct": excess / final * 100.0}, peak
+
+
+def log_interpolate(frequency, magnitude, spot, what):
+    if not frequency[0] <= spot <= frequency[-1]:
+        raise FigureError(f"the {what} does not reach {spot:g} Hz")
+    if np.any(magnitude <= 0):
+        raise FigureError(f"the {what} holds a value that is not positive")
+    return float(10 ** np.interp(math.log10(spot), np.log10(frequency), np.log10(magnitude)))
+
+
+def check_frequencies(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    if len(frequency) < 2 or not frequency[0] > 0:
+        raise FigureError("the sweep needs at least two positive frequencies")
+    if not np.all(np.diff(frequency) > 0):
+        raise FigureError("the frequencies do not rise monotonically")
+    return frequency
+
+
+def band_power(frequency, density):
+    # Integrate density squared with a power law on each segment, as ngspice does
+    power = np.asarray(density, dtype=float) ** 2
+    low, high = frequency[:-1], frequency[1:]
+    ratio = high / low
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+        powered = power[:-1] * low / (slope + 1) * (ratio ** (slope + 1) - 1)
+    logarithmic = power[:-1] * low * np.log(ratio)
+    trapezoid = (power[:-1] + power[1:]) / 2 * (high - low)
+    segments = np.where(np.abs(slope + 1) < 1e-6, logarithmic, powered)
+
+    # Segments that touch zero have no power law
+    segments = np.where((power[:-1] > 0) & (power[1:] > 0), segments, trapezoid)
+    return float(segments.sum())
+
+
+def noise_figures(frequency, density, temp_c, total=None):
+    frequency = check_frequencies(frequency)
+    density = np.asarray(density, dtype=float)
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise FigureError("the noise density holds a negative or infinite value")
+    rms = math.sqrt(band_power(frequency, density))
+
+    # Compare with the total that ngspice integrated itself
+    if total is not None and not math.isclose(rms, total, rel_tol=NOISE_AGREEMENT):
+        raise FigureError(f"the spectrum gives {rms * 1e6:.3f} uV rms, ngspice {total * 1e6:.3f} uV rms")
+    kelvin = temp_c + 273.15
+    return {
+        "estimated_density_1khz_nv": log_interpolate(frequency, density, NOISE_SPOT, "noise sweep") * 1e9,
+        "estimated_rms_uv": rms * 1e6,
+        "band_low_hz": float(frequency[0]),
+        "band_high_hz": float(frequency[-1]),
+        "ktc_uv": math.sqrt(BOLTZMANN * kelvin / LOAD) * 1e6,
+    }
+
+
+def impedance_figures(frequency, impedance):
+    frequency = check_frequencies(frequency)
+    magnitude = np.abs(np.asarray(impedance))
+    found = {"zout_low_kohm": float(magnitude[0]) / 1e3, "low_frequency_hz": float(frequency[0])}
+    for name, spot in IMPEDANCE_SPOTS.items():
+        found[name] = log_interpolate(frequency, magnitude, spot, "impedance sweep") / 1e3
+    return found
+
+
 def run_figures(bench, folder, temp_c):
     folder = Path(folder)
     values = figures.read_values(folder / "run.log")
@@ -147,6 +228,7 @@ def run_figures(bench, folder, temp_c):
         return {}
 
     found = {"reference_mv": reference * 1e3}
+    operating = {"out_mv": out * 1e3, "supply_current_ua": abs(current) * 1e6}
     if bench == "supply_sweep":
         start, stop = figures.need(values, "raw_sweep_start", "raw_sweep_stop")
         _, supply, swept = sweep_window(table(folder / "supply_sweep.txt", 6), start, stop)
@@ -160,6 +242,16 @@ def run_figures(bench, folder, temp_c):
         found["final_mv"] = out * 1e3
         found["startup_us"] = settle_time(record[:, 0], record[:, 3], out) * 1e6
         found["ramp_us"] = ramp * 1e6
+        excess, peak = overshoot(record[:, 3], out)
+        found |= excess
+        found["overshoot_at_us"] = record[peak, 0] * 1e6
+    elif bench == "noise":
+        (total,) = figures.need(values, "raw_noise_total")
+        record = table(folder / "noise.txt", 2)
+        found |= operating | noise_figures(record[:, 0], record[:, 1], temp_c, total)
+    elif bench == "output_impedance":
+        frequency, impedance = impedance_table(folder / "output_impedance.txt")
+        found |= operating | impedance_figures(frequency, impedance)
     else:
         raise FigureError(f"unknown bench {bench}")
     return found
@@ -178,6 +270,12 @@ def psrr_table(path):
     supply = record[:, 1] + 1j * record[:, 2]
     out = record[:, 4] + 1j * record[:, 5]
     return record[:, 0], rejection(supply, out)
+
+
+def impedance_table(path):
+    # out for a unit current, as a complex pair
+    record = table(path, 3)
+    return record[:, 0], record[:, 1] + 1j * record[:, 2]
 
 
 # Readers of the runs and records
@@ -295,7 +393,7 @@ def read_startup_waves(folder):
     for corner in CORNERS:
         for run in grouped[corner]:
             found = read_post(run)
-            (ramp_us, _, _) = need(found, ["ramp_us", "startup_us", "final_mv"], run / "post.log")
+            (ramp_us, _, _, _) = need(found, ["ramp_us", "startup_us", "final_mv", "overshoot_mv"], run / "post.log")
             ramp = min(RAMPS, key=lambda known: abs(known - ramp_us * 1e-6))
             if not math.isclose(ramp, ramp_us * 1e-6, rel_tol=1e-3):
                 raise DatasheetError(f"{run}: a ramp of {ramp_us:g} us is not one of the plotted ramps")
@@ -308,6 +406,28 @@ def read_startup_waves(folder):
     if missing:
         raise DatasheetError(f"{Path(folder) / 'spec' / 'startup_wave'}: no run at {', '.join(missing)}")
     return waves
+
+
+def read_noise_runs(folder):
+    found = {}
+    grouped = corner_runs(folder, "noise")
+    for corner in CORNERS:
+        run = one_run(grouped, corner, "noise")
+        found[corner] = read_post(run)
+        need(found[corner], ["estimated_density_1khz_nv", "estimated_rms_uv", "band_low_hz", "band_high_hz", "ktc_uv"], run / "post.log")
+        say(f"noise {corner}: figures from {run}")
+    return found
+
+
+def read_impedance_runs(folder):
+    found = {}
+    grouped = corner_runs(folder, "output_impedance")
+    for corner in CORNERS:
+        run = one_run(grouped, corner, "output_impedance")
+        found[corner] = read_post(run)
+        need(found[corner], ["zout_low_kohm", "low_frequency_hz"] + list(IMPEDANCE_SPOTS), run / "post.log")
+        say(f"output_impedance {corner}: figures from {run}")
+    return found
 
 
 def read_mismatch(path):
@@ -482,7 +602,7 @@ def plot_mismatch(values, path):
 
 # Commands
 
-def report(errors, sweeps, psrr, waves, mismatch):
+def report(errors, sweeps, psrr, waves, noise, impedance, mismatch):
     worst = max(((corner, vdd, temp, value) for corner in CORNERS for vdd, points in errors[corner].items()
                  for temp, value in points), key=lambda point: abs(point[3]))
     say(f"largest error {worst[3]:+.3f} % at {worst[0]}, {worst[2]:g} C, {worst[1]:g} V")
@@ -497,6 +617,18 @@ def report(errors, sweeps, psrr, waves, mismatch):
     for corner in CORNERS:
         times = ", ".join(f"{waves[(corner, ramp)]['figures']['startup_us']:.4g} us after a {ramp * 1e6:g} us ramp" for ramp in RAMPS)
         say(f"{corner}: out within 1 % of its final value {times}")
+    for corner in CORNERS:
+        found = waves[(corner, RAMPS[0])]["figures"]
+        say(f"{corner}: out rises {found['overshoot_mv']:.3g} mV above its final value after a {RAMPS[0] * 1e6:g} us ramp")
+    for corner in CORNERS:
+        found = noise[corner]
+        say(f"{corner}: estimated output noise {found['estimated_density_1khz_nv']:.4g} nV/sqrt(Hz) at 1 kHz, "
+            f"{found['estimated_rms_uv']:.4g} uV rms from {found['band_low_hz']:g} Hz to {found['band_high_hz']:g} Hz "
+            f"(kT/C of 2 pF {found['ktc_uv']:.3g} uV)")
+    for corner in CORNERS:
+        found = impedance[corner]
+        say(f"{corner}: output impedance {found['zout_low_kohm']:.4g} kohm at {found['low_frequency_hz']:g} Hz, "
+            f"{found['zout_1khz_kohm']:.4g} kohm at 1 kHz, {found['zout_100khz_kohm']:.4g} kohm at 100 kHz")
     say(f"mismatch: {len(mismatch)} samples, mean {mismatch.mean():.3f} mV, sigma/mean {mismatch.std(ddof=1) / mismatch.mean():.3%}")
 
 
@@ -513,6 +645,8 @@ def plot(args):
     sweeps = read_supply_sweeps(runs / "supply_sweep")
     psrr = read_psrr_sweeps(runs / "psrr_sweep")
     waves = read_startup_waves(runs / "startup_wave")
+    noise = read_noise_runs(runs / "noise")
+    impedance = read_impedance_runs(runs / "output_impedance")
     say(f"reading the mismatch record {args.mismatch}")
     mismatch = read_mismatch(args.mismatch)
 
@@ -521,7 +655,7 @@ def plot(args):
     plot_psrr(psrr, out / "datasheet_psrr.png")
     plot_startup(waves, out / "datasheet_startup.png")
     plot_mismatch(mismatch, out / "datasheet_mismatch.png")
-    report(errors, sweeps, psrr, waves, mismatch)
+    report(errors, sweeps, psrr, waves, noise, impedance, mismatch)
     return 0
 
 
@@ -550,7 +684,7 @@ def main(argv=None):
     drawing.add_argument("--out", default="doc", help="folder for the PNG files")
 
     figuring = commands.add_parser("figures", help="print the figures of one run, as a bench's post")
-    figuring.add_argument("bench", choices=["supply_sweep", "psrr_sweep", "startup_wave"])
+    figuring.add_argument("bench", choices=["supply_sweep", "psrr_sweep", "startup_wave", "noise", "output_impedance"])
     figuring.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     figuring.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"), help="temperature in C")
 

@@ -78,8 +78,33 @@ def write_startup_runs(folder, ramps=tuple(RAMP_FOLDERS)):
             out = CORNER_LEVELS[corner] * (1 - np.exp(-time / (ramp + 1e-4)))
             write_run(folder / "spec" / "startup_wave" / f"{corner}_ramp_{RAMP_FOLDERS[ramp]}",
                       f"reference_mv = 201.39\nfinal_mv = {CORNER_LEVELS[corner] * 1e3}\nstartup_us = {(ramp + 1e-4) * 4.60517e6}\n"
-                      f"ramp_us = {ramp * 1e6:g}\n",
+                      f"ramp_us = {ramp * 1e6:g}\novershoot_mv = 0\novershoot_pct = 0\n",
                       f"raw_ramp_time = {ramp:e}\n", "startup_wave.txt", np.column_stack([time, supply, time, out]))
+    return folder
+
+
+def pole_density(frequency, level=1e-6, corner=10e3):
+    return level / np.sqrt(1 + (frequency / corner) ** 2)
+
+
+def write_noise_runs(folder, corners=datasheet_plots.CORNERS):
+    frequency = np.logspace(0, 8, 161)
+    for corner in corners:
+        found = datasheet_plots.noise_figures(frequency, pole_density(frequency), 27.0)
+        post = "".join(f"{name} = {value:.6g}\n" for name, value in found.items())
+        write_run(folder / "spec" / "noise" / corner, post, "raw_noise_total = 1.25e-04\n", "noise.txt",
+                  np.column_stack([frequency, pole_density(frequency)]))
+    return folder
+
+
+def write_impedance_runs(folder, corners=datasheet_plots.CORNERS):
+    frequency = np.logspace(0, 7, 141)
+    impedance = 240e3 / (1 + 2j * np.pi * frequency * 240e3 * 2e-12)
+    for corner in corners:
+        found = datasheet_plots.impedance_figures(frequency, impedance)
+        post = "".join(f"{name} = {value:.6g}\n" for name, value in found.items())
+        write_run(folder / "spec" / "output_impedance" / corner, post, "raw_out = 2.0e-01\n", "output_impedance.txt",
+                  np.column_stack([frequency, impedance.real, impedance.imag]))
     return folder
 
 
@@ -168,6 +193,164 @@ def test_settle_time_of_an_unsettled_record_fails():
         datasheet_plots.settle_time(time, 0.1 + 0.2 * time / 1e-3, 0.2)
 
 
+def test_overshoot_known_answer():
+    # Damped ring, whose first peak is at (pi - atan(a/w)) / w
+    time = np.linspace(0.0, 1e-3, 100001)
+    decay, angular = 2e4, 2 * np.pi * 5e3
+    out = 0.2 * (1 - np.exp(-decay * time) * np.cos(angular * time))
+    found, peak = datasheet_plots.overshoot(out, 0.2)
+    print(f"overshoot {found} at {time[peak] * 1e6:g} us")
+    first = (math.pi - math.atan(decay / angular)) / angular
+    expected = -0.2 * math.exp(-decay * first) * math.cos(angular * first)
+    assert found["overshoot_mv"] == pytest.approx(expected * 1e3, rel=1e-5)
+    assert found["overshoot_pct"] == pytest.approx(expected / 0.2 * 100.0, rel=1e-5)
+    assert time[peak] == pytest.approx(first, abs=1e-8)
+
+
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_overshoot_in_both_orders(peak_first):
+    # a 4 mV peak and a 6 mV dip about a 200 mV final value
+    bumps = [0.204, 0.194] if peak_first else [0.194, 0.204]
+    out = np.array([0.0, 0.1, bumps[0], 0.2, bumps[1], 0.2, 0.2])
+    found, peak = datasheet_plots.overshoot(out, 0.2)
+    assert found["overshoot_mv"] == pytest.approx(4.0)
+    assert found["overshoot_pct"] == pytest.approx(2.0)
+    assert peak == (2 if peak_first else 4)
+
+
+def test_overshoot_of_a_monotonic_rise_is_zero():
+    found, _ = datasheet_plots.overshoot(np.linspace(0.0, 0.2, 50), 0.2)
+    assert found == {"overshoot_mv": 0.0, "overshoot_pct": 0.0}
+
+
+@pytest.mark.parametrize("out, final, message", [([0.2], 0.2, "fewer than two points"), ([0.0, 0.1], -0.01, "not positive")])
+def test_overshoot_of_a_bad_record_fails(out, final, message):
+    with pytest.raises(FigureError, match=message):
+        datasheet_plots.overshoot(out, final)
+
+
+def test_band_power_of_flicker_noise_is_exact():
+    # 1/f power integrates to its coefficient times ln(f2/f1)
+    frequency = np.logspace(0, 8, 17)
+    power = datasheet_plots.band_power(frequency, np.sqrt(1e-12 / frequency))
+    assert power == pytest.approx(1e-12 * math.log(1e8), rel=1e-12)
+
+
+def test_band_power_of_a_white_floor_is_exact():
+    frequency = np.array([10.0, 1e3, 1e5])
+    assert datasheet_plots.band_power(frequency, np.full(3, 2e-8)) == pytest.approx(4e-16 * (1e5 - 10.0), rel=1e-12)
+
+
+def test_noise_figures_of_a_single_pole():
+    frequency = np.logspace(0, 8, 161)
+    exact = 1e-12 * 10e3 * (math.atan(1e8 / 10e3) - math.atan(1 / 10e3))
+    found = datasheet_plots.noise_figures(frequency, pole_density(frequency), 27.0, total=math.sqrt(exact))
+    print(f"noise figures {found}")
+    assert found["estimated_density_1khz_nv"] == pytest.approx(1e3 / math.sqrt(1.01), rel=1e-9)
+    assert found["estimated_rms_uv"] == pytest.approx(math.sqrt(exact) * 1e6, rel=1e-3)
+    assert found["band_low_hz"] == pytest.approx(1.0)
+    assert found["band_high_hz"] == pytest.approx(1e8)
+    assert found["ktc_uv"] == pytest.approx(45.52, abs=0.01)
+
+
+def test_noise_figures_disagreeing_with_ngspice_fail():
+    frequency = np.logspace(0, 8, 161)
+    with pytest.raises(FigureError, match="ngspice 130.000 uV rms"):
+        datasheet_plots.noise_figures(frequency, pole_density(frequency), 27.0, total=130e-6)
+
+
+@pytest.mark.parametrize("frequency, message", [(np.logspace(8, 0, 161), "do not rise"), (np.logspace(4, 8, 81), "does not reach 1000 Hz"),
+                                                (np.linspace(0, 1e8, 161), "positive frequencies")])
+def test_noise_figures_of_a_bad_sweep_fail(frequency, message):
+    with pytest.raises(FigureError, match=message):
+        datasheet_plots.noise_figures(frequency, pole_density(frequency), 27.0)
+
+
+def test_noise_figures_of_a_negative_density_fail():
+    frequency = np.logspace(0, 8, 161)
+    density = pole_density(frequency)
+    density[40] = -1e-9
+    with pytest.raises(FigureError, match="negative"):
+        datasheet_plots.noise_figures(frequency, density, 27.0)
+
+
+def test_impedance_figures_of_a_resistor_and_the_load():
+    frequency = np.logspace(0, 7, 141)
+    impedance = 240e3 / (1 + 2j * np.pi * frequency * 240e3 * 2e-12)
+    found = datasheet_plots.impedance_figures(frequency, -impedance)
+    print(f"impedance figures {found}")
+    assert found["zout_low_kohm"] == pytest.approx(240.0, rel=1e-6)
+    assert found["low_frequency_hz"] == pytest.approx(1.0)
+    for name, spot in datasheet_plots.IMPEDANCE_SPOTS.items():
+        assert found[name] == pytest.approx(240.0 / math.hypot(1, 2 * math.pi * spot * 240e3 * 2e-12), rel=1e-6)
+
+
+def test_impedance_figures_of_a_short_sweep_fail():
+    frequency = np.logspace(0, 4, 81)
+    with pytest.raises(FigureError, match="does not reach 100000 Hz"):
+        datasheet_plots.impedance_figures(frequency, np.full(81, 240e3 + 0j))
+
+
+# Posts of the new benches
+
+def write_post_run(folder, log, data_name, rows):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text(log)
+    np.savetxt(folder / data_name, np.asarray(rows))
+    return folder
+
+
+@pytest.fixture
+def fixed_reference(monkeypatch):
+    monkeypatch.setattr(datasheet_plots.figures, "reference_vt0", lambda folder, values, temp_c: 0.213)
+
+
+def test_noise_post_known_answer(tmp_path, fixed_reference):
+    frequency = np.logspace(0, 8, 161)
+    exact = math.sqrt(1e-12 * 10e3 * (math.atan(1e8 / 10e3) - math.atan(1 / 10e3)))
+    write_post_run(tmp_path, f"raw_out = 2.153e-01\nraw_supply_current = -1.637e-06\nraw_noise_total = {exact:e}\n",
+                   "noise.txt", np.column_stack([frequency, pole_density(frequency)]))
+    found = datasheet_plots.run_figures("noise", tmp_path, 27.0)
+    assert found["out_mv"] == pytest.approx(215.3)
+    assert found["supply_current_ua"] == pytest.approx(1.637)
+    assert found["estimated_rms_uv"] == pytest.approx(exact * 1e6, rel=1e-3)
+
+
+def test_noise_post_without_the_ngspice_total_fails(tmp_path, fixed_reference):
+    frequency = np.logspace(0, 8, 161)
+    write_post_run(tmp_path, "raw_out = 2.153e-01\nraw_supply_current = -1.637e-06\n",
+                   "noise.txt", np.column_stack([frequency, pole_density(frequency)]))
+    with pytest.raises(FigureError, match="no raw_noise_total"):
+        datasheet_plots.run_figures("noise", tmp_path, 27.0)
+
+
+def test_noise_post_of_a_dead_bias_gives_nothing(tmp_path, fixed_reference):
+    write_post_run(tmp_path, "raw_out = 1.0e-03\nraw_supply_current = -1.0e-09\nraw_noise_total = 1e-4\n",
+                   "noise.txt", np.ones((3, 2)))
+    assert datasheet_plots.run_figures("noise", tmp_path, 27.0) == {}
+
+
+def test_impedance_post_known_answer(tmp_path, fixed_reference, capsys):
+    frequency = np.logspace(0, 7, 141)
+    impedance = 240e3 / (1 + 2j * np.pi * frequency * 240e3 * 2e-12)
+    write_post_run(tmp_path, "raw_out = 2.153e-01\nraw_supply_current = -1.637e-06\n", "output_impedance.txt",
+                   np.column_stack([frequency, impedance.real, impedance.imag]))
+    status = datasheet_plots.main(["figures", "output_impedance", "--dir", str(tmp_path), "--temp", "27"])
+    printed = capsys.readouterr().out
+    assert status == 0
+    assert "zout_low_kohm = 240\n" in printed
+    assert "zout_1khz_kohm = 239.999\n" in printed
+    assert "supply_current_ua = 1.637\n" in printed
+
+
+def test_impedance_post_of_a_garbled_table_fails(tmp_path, fixed_reference, capsys):
+    write_post_run(tmp_path, "raw_out = 2.153e-01\nraw_supply_current = -1.637e-06\n", "output_impedance.txt",
+                   np.ones((5, 2)))
+    status = datasheet_plots.main(["figures", "output_impedance", "--dir", str(tmp_path), "--temp", "27"])
+    assert status == 1
+    assert "has 2 columns, expected 3" in capsys.readouterr().err
+
+
 # Run folders
 
 def test_supply_sweeps_known_answer(tmp_path):
@@ -227,6 +410,39 @@ def test_startup_waves_missing_ramp_fails(tmp_path):
         datasheet_plots.read_startup_waves(write_startup_runs(tmp_path, ramps=(10e-6, 1e-3)))
 
 
+def test_noise_runs_known_answer(tmp_path):
+    found = datasheet_plots.read_noise_runs(write_noise_runs(tmp_path))
+    assert found["ff_hot"]["estimated_density_1khz_nv"] == pytest.approx(995.037, abs=1e-3)
+    assert found["tt"]["ktc_uv"] == pytest.approx(45.5193, abs=1e-4)
+
+
+def test_noise_runs_missing_corner_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no run at ss_cold"):
+        datasheet_plots.read_noise_runs(write_noise_runs(tmp_path, corners=("tt", "ff_hot")))
+
+
+def test_noise_runs_without_a_figure_fail(tmp_path):
+    write_noise_runs(tmp_path)
+    post = tmp_path / "spec" / "noise" / "tt" / "post.log"
+    post.write_text(post.read_text().replace("estimated_rms_uv", "rms_uv"))
+    with pytest.raises(DatasheetError, match="no estimated_rms_uv"):
+        datasheet_plots.read_noise_runs(tmp_path)
+
+
+def test_impedance_runs_known_answer(tmp_path):
+    found = datasheet_plots.read_impedance_runs(write_impedance_runs(tmp_path))
+    assert found["ss_cold"]["zout_low_kohm"] == pytest.approx(240.0)
+    assert found["ss_cold"]["zout_100khz_kohm"] == pytest.approx(240.0 / math.hypot(1, 2 * math.pi * 0.048), rel=1e-5)
+
+
+def test_impedance_runs_garbled_figure_fails(tmp_path):
+    write_impedance_runs(tmp_path)
+    with open(tmp_path / "spec" / "output_impedance" / "tt" / "post.log", "a") as stream:
+        stream.write("zout_1khz_kohm = 24O\n")
+    with pytest.raises(DatasheetError, match="is not a number"):
+        datasheet_plots.read_impedance_runs(tmp_path)
+
+
 # Mismatch record
 
 def test_mismatch_known_answer(tmp_path):
@@ -272,6 +488,8 @@ def test_plot_draws_every_figure(tmp_path, capsys):
     write_supply_runs(runs / "supply_sweep")
     write_psrr_runs(runs / "psrr_sweep")
     write_startup_runs(runs / "startup_wave")
+    write_noise_runs(runs / "noise")
+    write_impedance_runs(runs / "output_impedance")
     rng = np.random.default_rng(1)
     write_mismatch(tmp_path / "record.txt", 201.9 + 2.3 * rng.standard_normal(200))
     out = tmp_path / "doc"
@@ -284,6 +502,8 @@ def test_plot_draws_every_figure(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "tt: supply rejection -60.0 dB at 1 kHz" in printed
     assert "mismatch: 200 samples" in printed
+    assert "tt: estimated output noise 995 nV/sqrt(Hz) at 1 kHz" in printed
+    assert "ff_hot: output impedance 240 kohm at 1 Hz" in printed
 
 
 def test_plot_fails_on_a_missing_run_folder(tmp_path, capsys):
