@@ -220,7 +220,8 @@ datasheet-runs: netlist layout venv
 	for corner in $$(echo $(DATASHEET_CORNERS) | tr , ' '); do \
 	  for entry in $(DATASHEET_FIGURES); do \
 	    bench=$${entry%%:*}; rest=$${entry#*:}; figure=$${rest%%:*}; runs=$${rest#*:}; \
-	    test $$(grep -c "^$$bench $$corner[ :].* $$figure=" $(DATASHEET_RECORD)) -eq $$runs || { echo "datasheet-runs: $$bench at $$corner gave no $$figure in each of $$runs runs"; status=1; }; \
+	    found=$$(grep -c "^$$bench $$corner[ :].* $$figure=" $(DATASHEET_RECORD)); \
+	    test $$found -eq $$runs || { echo "datasheet-runs: $$bench at $$corner printed $$figure in $$found of $$runs runs"; status=1; }; \
 	  done; \
 	done; \
 	! grep -q 'not measured\|cannot measure\|exited with' $(DATASHEET_RECORD) || { echo "datasheet-runs: a run gave no figures"; status=1; }; \
