@@ -27,7 +27,9 @@ Using the IP
 
 Connect ``vdd`` and ``vss`` to the always-on supply and ``out`` to the ADC
 input. Nothing else is needed. After the supply comes up, wait for the
-start-up time in the table below before the first conversion. The ADC may
+start-up time in the table below before the first conversion. A reading
+taken earlier can be high: after a fast (10 us) supply ramp out overshoots
+its final value by up to 36 % before it settles. The ADC may
 switch its discharged sampling capacitor onto ``out`` at any time. Keep the
 sampling switch closed for at least 3 us, because out needs up to 2.9 us to
 come back within 1 % of its final value after the capacitor is connected.
@@ -213,6 +215,14 @@ corner's process and passives at that temperature and supply.
      -
      - extracted leaves
      - datasheet runs
+   * - Start-up overshoot, largest excursion of out above its final value
+     - 10 us ramp, every corner
+     - 45.3 to 55.9 mV (17 % to 36 % of final, largest share at ff_hot),
+       about 30 us after the ramp starts; under 0.06 mV after 1 ms and 10 ms
+       ramps
+     -
+     - extracted leaves
+     - datasheet runs
    * - Recovery after the ADC connects a discharged 2 pF capacitor, to within 1 %
      - tt, ss_cold, ff_hot
      - 2.30 us, 2.91 us, 1.95 us
@@ -255,10 +265,55 @@ corner's process and passives at that temperature and supply.
      - at least 100 mV (project)
      - schematic
      - CI
+   * - Output noise density at out (estimate from .noise)
+     - 1 kHz, 2 pF load, every corner
+     - 1.05 to 1.37 uV/sqrt(Hz) (worst at ff_hot)
+     -
+     - extracted leaves
+     - datasheet runs
+   * - Output noise at out (estimate from .noise)
+     - 1 Hz to 100 MHz, 2 pF load, every corner
+     - 106 to 131 uV rms (worst at ff_hot), against 43 to 50 uV for the
+       kT/C of 2 pF
+     -
+     - extracted leaves
+     - datasheet runs
+   * - Output resistance at out
+     - 1 Hz to 1 kHz, 2 pF load, every corner
+     - 227 to 280 kohm (240 kohm at tt, 280 kohm at ff_hot)
+     -
+     - extracted leaves
+     - datasheet runs
+   * - Output impedance at out
+     - 100 kHz, 2 pF load, every corner
+     - 218 to 270 kohm
+     -
+     - extracted leaves
+     - datasheet runs
    * - Model against the transistors
      - tt, 0 to 85 C, 1.08 and 1.32 V
      - 0.23 % (worst at 85 C, 1.08 V)
      - at most 0.5 %
+     - model
+     - CI
+   * - Model against the transistors, dip when the ADC connects a
+       discharged 2 pF capacitor
+     - tt, 27 C, 1.2 V
+     - 185.4 mV against 185.0 mV on the transistors (+0.2 %)
+     - within 30 % (project)
+     - model
+     - CI
+   * - Model against the transistors, recovery to within 1 % after the ADC
+       connects a discharged 2 pF capacitor
+     - tt, 27 C, 1.2 V
+     - 2.50 us against 2.30 us on the transistors (+8.9 %)
+     - within 30 % (project)
+     - model
+     - CI
+   * - Model output below its start edge
+     - tt, 0.6 V supply
+     - 0.0 mV, with 0.64 nA from the supply
+     - at most 5 mV (project)
      - model
      - CI
    * - Area
@@ -285,17 +340,20 @@ SPICE top level, "schematic" the xschem netlists with junction areas, and
        a second ``.ci/run`` on a clean clone of 54befeb gave the same figures
    * - datasheet runs
      - ``make datasheet-runs`` with the circuit at 4fd9879
-       (``runs/datasheet.toml``)
+       (benches in ``runs/datasheet.toml``, record ``runs/datasheet_runs.txt``)
    * - mismatch record
      - ``make mismatch-200`` with the circuit at 4fd9879
        (``runs/mismatch_200.txt``)
    * - ADC reconnect record
      - ``make adc-reconnect`` with the circuit at 4fd9879
        (``runs/adc_reconnect.txt``)
+   * - model cards
+     - ``make model-cards`` on a fresh clone of CARDS_COMMIT
+       (``runs/model_cards.txt``, cards in ``model/lacvt_cards.lib``)
 
 The circuit at 4fd9879 is the circuit of 902d259. The buffer headroom was
-also read at 1.08 V on the other corners (at most 563 mV). The records of the
-range crossings, the local loop steps and the supply dip depths under
+also read at 1.08 V on the other corners (at most 563 mV, CI). The records of
+the range crossings, the local loop steps and the supply dip depths under
 ``runs/`` were made on the schematic at 4fd9879 too.
 
 Curves
@@ -304,35 +362,38 @@ Curves
 .. figure:: datasheet_error.png
    :width: 600
 
-   Output minus reference VT0 against temperature on the extracted top cell
-   at every corner and both supply ends (CI).
+   Output minus reference VT0 against temperature at every corner and both
+   supply ends. Source: extracted top cell, CI run.
 
 .. figure:: datasheet_supply.png
    :width: 600
 
    Output during a slow supply sweep from 0.3 V to 1.35 V at 30 mV/ms, and
-   its deviation from the 1.2 V value across the supply range (datasheet
-   runs).
+   its deviation from the 1.2 V value across the supply range. Source:
+   extracted leaves, datasheet runs (``runs/datasheet_runs.txt``).
 
 .. figure:: datasheet_psrr.png
    :width: 600
 
    Supply rejection from 10 Hz to 10 MHz into 2 pF, from an AC analysis on a
-   live operating point (datasheet runs). At 1 kHz it agrees with the
-   transient tones of the psrr bench within 0.5 dB.
+   live operating point. At 1 kHz it agrees with the transient tones of the
+   psrr bench within 0.5 dB. Source: extracted leaves, datasheet runs
+   (``runs/datasheet_runs.txt``).
 
 .. figure:: datasheet_startup.png
    :width: 600
 
    Output after supply ramps of 10 us, 1 ms and 10 ms from zero, with every
-   node at zero at the start (datasheet runs). The dots mark where out stays
-   within 1 % of its final value.
+   node at zero at the start. The dots mark where out stays within 1 % of
+   its final value. After the 10 us ramp out overshoots its final value by
+   up to 56 mV about 30 us after the ramp starts, inside the start-up time.
+   Source: extracted leaves, datasheet runs (``runs/datasheet_runs.txt``).
 
 .. figure:: datasheet_mismatch.png
    :width: 600
 
-   Output over 200 fixed-seed mismatch samples at tt, 27 C and 1.2 V
-   (mismatch record).
+   Output over 200 fixed-seed mismatch samples at tt, 27 C and 1.2 V.
+   Source: extracted leaves, mismatch record (``runs/mismatch_200.txt``).
 
 Placing the cell
 ----------------
