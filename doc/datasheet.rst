@@ -348,7 +348,8 @@ SPICE top level, "schematic" the xschem netlists with junction areas, and
      - ``make adc-reconnect`` with the circuit at 4fd9879
        (``runs/adc_reconnect.txt``)
    * - model cards
-     - ``make model-cards`` on a fresh clone of CARDS_COMMIT
+     - ``make model-cards`` on a fresh clone of 491e594, with only the
+       README's tools on PATH
        (``runs/model_cards.txt``, cards in ``model/lacvt_cards.lib``)
 
 The circuit at 4fd9879 is the circuit of 902d259. The buffer headroom was
@@ -614,7 +615,38 @@ only the tools that the README installs.
 At tt the model follows the transistors within 0.01 % at 0 C and 27 C, and
 its error grows to +0.08 % at 55 C and +0.23 % at 85 C, because the
 circuit's relative error falls by about 0.25 % from 27 C to 85 C while the
-model holds e fixed. A circuit whose PTAT offset changes, for example a cell 2
+model holds e fixed (CI run). When the ADC connects a discharged 2 pF
+capacitor at tt, the model dips by 185.4 mV against 185.0 mV on the
+transistors and recovers to within 1 % in 2.50 us against 2.30 us. Each card
+was also compared with the transistors of its own corner (``make
+model-cards``):
+
+.. list-table:: Cards against the transistors
+   :header-rows: 1
+
+   * - Card
+     - Output, 0 to 85 C, 1.08 and 1.32 V
+     - Reconnect dip, model against transistors
+     - Reconnect recovery, model against transistors
+   * - lacvt_tt
+     - within 0.23 %
+     - 185.4 mV against 185.0 mV
+     - 2.50 us against 2.30 us (+8.9 %)
+   * - lacvt_ss_cold
+     - within 0.08 %
+     - 214.1 mV against 213.6 mV
+     - 3.03 us against 2.80 us (+8.3 %)
+   * - lacvt_ff_hot
+     - within 0.88 % (at 85 C, 1.08 V)
+     - 157.2 mV against 156.9 mV
+     - 2.06 us against 2.81 us (-26.5 %)
+
+The reconnect runs are at 27 C on each corner's process. At ff the
+transistors overshoot their final value by 1.2 % about 2.5 us after the
+connect and only then settle inside the 1 % band, which the model does not
+do, so the model's recovery there is the shorter. The fast card's output
+error at 85 C is the drift of the fast circuit's relative error, which the
+model holds at its 27 C value; the specification's model row holds at tt. A circuit whose PTAT offset changes, for example a cell 2
 ratio one unit short, moves that error past the 0.5 % limit (0.730 % in the
 planted fault's run).
 

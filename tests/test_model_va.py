@@ -1,6 +1,7 @@
 # Verilog-A model tests
 
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -92,3 +93,30 @@ def test_mirror_pole_delays_the_sink(tmp_path, compiled):
     reference = follower(np.array([0.0, 0.2e-6]), -0.2, 4e-6, 0.3e-6, 2e-12)
     assert 0.4 + reference[1] < values["result_early"] < 0.4
     assert values["result_final"] == pytest.approx(0.2, abs=2e-3)
+
+
+CARDS = MODEL.parent / "lacvt_cards.lib"
+
+
+def test_every_committed_card_loads_and_holds_every_parameter(tmp_path, compiled):
+    print(f"cards in {CARDS.name}")
+    text = CARDS.read_text()
+    declared = re.findall(r"parameter real (\w+) =", MODEL.read_text())
+    cards = re.findall(r"^\.model (lacvt_\w+) lacvt\n((?:\+ .*\n)+)", text, flags=re.MULTILINE)
+    assert [name for name, _ in cards] == ["lacvt_tt", "lacvt_ss_cold", "lacvt_ff_hot"]
+    for name, body in cards:
+        assert [line[2:].split("=")[0] for line in body.splitlines()] == declared, name
+
+    # Load each card at 1.2 V and read out
+    circuit = f".include {CARDS}\n" + "\n".join(
+        f"vsup_{name} vdd_{name} 0 dc 1.2\nn_{name} vdd_{name} 0 out_{name} {name}" for name, _ in cards)
+    control = "op\n" + "\n".join(f"let result_{name} = v(out_{name})\nprint result_{name}" for name, _ in cards)
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"* lacvt cards\n{circuit}\n.control\npre_osdi {compiled}\n{control}\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = {fields[0]: float(fields[2]) for fields in (line.split() for line in result.stdout.splitlines())
+              if len(fields) >= 3 and fields[0].startswith("result_") and fields[1] == "="}
+    assert 0.23 < values["result_lacvt_ss_cold"] < 0.28
+    assert 0.19 < values["result_lacvt_tt"] < 0.24
+    assert 0.16 < values["result_lacvt_ff_hot"] < 0.21
