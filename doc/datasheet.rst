@@ -487,7 +487,7 @@ in ``.spiceinit``), and include the card of the corner you want from
 
 The model's output target is
 
-   T = on(VDD) [VT0(T) (1 + e) + S (VDD - 1.2 V) + Vos]
+   Vtarget = on(VDD) [VT0(T) (1 + e) + S (VDD - 1.2 V) + Vos]
 
 where VT0(T) is the gm/ID reference device's VT0, fitted as a quadratic
 around 27 C, e is the core's relative error with the buffer as its load, S
@@ -500,7 +500,7 @@ The output reaches ``out`` through the follower's own output stage, so a
 discharged sampling capacitor dips and recovers as it does on the
 transistors. The input pair steers the tail current itail by
 
-   x = tanh(gm (T - V(out)) / itail)
+   x = tanh(gm (Vtarget - V(out)) / itail)
 
 The output device's share, itail (1 + x) / 2, flows into out at once. The
 other share passes the NMOS mirror, whose gate u (in units of n UT) follows
@@ -520,9 +520,10 @@ to zero and its supply current to the leakage:
 so on is 0.99 at vstart. vstart is the lowest supply from which the
 transistors' out stays within 1 % of its 1.2 V value during the slow supply
 sweep of the datasheet runs (30 mV/ms from 0.3 V), taken at the corner's own
-temperature: 0.881 V at tt and 27 C (model bench in the CI run). ileak is the
+temperature: 0.881 V at tt and 27 C (model bench in the CI run), 0.956 V
+at ss_cold and 0 C and 0.851 V at ff_hot and 85 C (``make model-cards``). ileak is the
 transistors' supply current while the sweep holds 0.3 V. On the transistors
-out rises gradually below vstart (150 mV at 0.6 V at tt), so the model marks
+out rises gradually below vstart (150 mV at 0.6 V at tt, datasheet runs), so the model marks
 the supplies where out is not a valid reading rather than following that
 curve. The model has no start-up delay: after a supply ramp its out comes up
 within microseconds, where the transistors need the start-up time of the
