@@ -334,10 +334,11 @@ SPICE top level, "schematic" the xschem netlists with junction areas, and
    * - Run
      - What was run
    * - CI
-     - ``.ci/run`` on a clean clone of 902d259 with an empty HOME, which runs
+     - ``.ci/run`` on a clean clone of 20564d4 with an empty HOME, which runs
        ``make check``: ``signoff run`` on every configuration in ``signoff/``
-       (55 min 53 s on 8 cores shared with the mismatch record, every configuration SIGNOFF PASS);
-       a second ``.ci/run`` on a clean clone of 54befeb gave the same figures
+       (36 min 28 s on 8 cores, every configuration SIGNOFF PASS); the runs
+       on 902d259 and 54befeb, with the same circuit, gave the same figures
+       for the rows they share
    * - datasheet runs
      - ``make datasheet-runs`` with the circuit at 4fd9879
        (benches in ``runs/datasheet.toml``, record ``runs/datasheet_runs.txt``)

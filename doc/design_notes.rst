@@ -416,8 +416,8 @@ which sees the mirror alone and gives 155 ns at every frequency up to 1 MHz,
 and cout from the admittance at 10 MHz once the pair and mirror are taken
 out. The common source moves by half of out at every frequency, as the model
 assumes, so the model has no node for it. The model now recovers in 2.50 us
-(+8.9 %) and dips by 185.4 mV against 185.0 mV (model bench at tt, ``signoff
-sim signoff/lacvt.toml model --corner tt`` at b5b1775).
+(+8.9 %) and dips by 185.4 mV against 185.0 mV (model bench at tt in the CI
+run of 20564d4).
 
 Start-up on a slow ramp with a narrow Mdn
 -----------------------------------------

@@ -321,7 +321,8 @@ and the item is listed in ``signoff/pending``.
        leakage below vstart, the transistors' start supply on the slow sweep.
      - Project rows ``model_reconnect_dip`` and ``model_reconnect_recovery``
        (within 30 %) and ``model_below_start`` (out at most 5 mV at 0.6 V) at
-       tt in ``signoff/lacvt.toml``; tests/test_model_va.py for the slew,
+       tt in ``signoff/lacvt.toml`` (0.2 %, 8.9 % and 0.0 mV, CI run of
+       20564d4); tests/test_model_va.py for the slew,
        the mirror delay and the edge; design notes, "Model reconnect with the
        mirror pole read from out".
      - covered

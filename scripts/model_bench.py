@@ -41,9 +41,9 @@ BUFFER_LIVE_CURRENT = 0.2e-6
 # Kit MIM capacitor of 2 pF
 LOAD_CAP = "cap_cmim w=36.5u l=36.5u m=1"
 
-# Output stage from an ac run of the buffer with out driven: gm at the lowest
-# frequency, the mirror pole from the mirror node's lag at a tenth of it, and
-# the cap on out at the highest frequency, where the ADC's charge arrives
+# Output stage from an ac run of the buffer with out driven: gm at 10 Hz, the
+# mirror pole from the mirror node's lag at 100 kHz, and the cap on out at
+# 10 MHz, where the ADC's charge arrives
 STAGE_FREQUENCIES = {"gm": 10.0, "tau": 100.0e3, "cout": 10.0e6}
 
 # ADC reconnect: switched at 1 ms, long after the 10 us start-up ramp has settled
@@ -587,7 +587,7 @@ def report(result, corner):
     dip_error = relative_pct(switched["model"]["dip"], switched["transistors"]["dip"], "dip")
     recovery_error = relative_pct(switched["model"]["recovery"], switched["transistors"]["recovery"], "recovery")
 
-    # Set every fitted value beside the model file's default
+    # Print every fitted value beside the model file's default
     for name, unit in CARD:
         value = {"tnom": NOMINAL_TEMP, "vdd_nom": NOMINAL_SUPPLY, **params}[name]
         print(f"model_bench: {name} = {value:.6g} {unit} (default {model_parameter(name):.6g})")

@@ -44,10 +44,11 @@ the cell (symbol, netlists, kit libraries, LEF pins and a deck to copy), the
 Verilog-A model and the layout.
 
 Every row below is from the `make check` that `.ci/run` made on a clean clone
-of 902d259 with an empty HOME (55 min 53 s on 8 cores shared with the mismatch record, every configuration
-SIGNOFF PASS); it runs `signoff run` on each configuration in `signoff/`. A
-second `.ci/run` on a clean clone of 54befeb beside the checkout, where the
-locked limits were compared, passed in 32 min 35 s with the same figures.
+of 20564d4 beside the checkout, with an empty HOME (36 min 28 s on 8 cores,
+every configuration SIGNOFF PASS, the locked limits compared); it runs
+`signoff run` on each configuration in `signoff/`. The circuit has not
+changed since 902d259, and the rows that earlier runs on 902d259 and 54befeb
+also gave came out the same.
 Corners: tt at 1.2 V and 27 C, ss_cold at 1.08 V and 0 C, ff_hot at 1.32 V
 and 85 C, with the temperature, supply, ramp and load points each row names.
 The Source column says what was simulated: "extracted top" is the Magic
