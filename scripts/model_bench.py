@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figures  # noqa: E402
 import reconnect  # noqa: E402
-from datasheet_plots import supply_figures  # noqa: E402
+from datasheet_plots import DatasheetError, number, supply_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_DEVICE = ROOT / "benches" / "reference_device.spice"
@@ -50,8 +50,9 @@ STAGE_FREQUENCIES = {"gm": 10.0, "tau": 100.0e3, "cout": 10.0e6}
 SWITCH_TIME = 1.0e-3
 RECONNECT_END = 1.02e-3
 
-# Slow supply sweep of the datasheet: 0.3 V held for 1 ms, then 30 mV/ms to 1.35 V
-SWEEP = ((0.0, 0.0), (0.01, 0.3), (1.0, 0.3), (36.0, 1.35), (37.0, 1.35))
+# Slow supply sweep of the datasheet as steps in ms: 0.3 V held for 1 ms, then
+# 30 mV/ms to 1.35 V from the second step to the third
+SWEEP = ((0.0, 0.3), (1.0, 0.3), (36.0, 1.35), (37.0, 1.35))
 LEAK_WINDOW_MS = (0.5, 1.0)
 LOW_SUPPLY = 0.6
 
@@ -242,6 +243,16 @@ def plateau_measures(steps, signals):
     return "\n".join(lines)
 
 
+def top_under_test(steps):
+    return f"""
+.include {TOP_LEVEL}
+vsup source 0 dc 0 pwl({pwl(steps)})
+rsup source vdd 10
+xdut vdd 0 out lacvt
+xload out 0 {LOAD_CAP}
+"""
+
+
 def reference_vt0(setup, temp_c):
     log = run_deck(setup["dir"], f"reference_{temp_c:g}c", header(setup, f"reference device at {temp_c:g} C", temp_c) + f"""
 .include {REFERENCE_DEVICE}
@@ -307,7 +318,7 @@ print raw_out raw_inp raw_supply_current
     out, inp, current = values_of(log, "raw_out", "raw_inp", "raw_supply_current")
     if abs(current) < BUFFER_LIVE_CURRENT:
         raise ModelError(f"the buffer draws {abs(current) * 1e6:.3f} uA at {supply:g} V, so its bias is not live")
-    return {"offset": out - inp, "out": out, "tail": abs(current)}
+    return {"offset": out - inp, "out": out}
 
 
 def output_stage(setup, vt0, vsg, out):
@@ -344,12 +355,7 @@ def circuit(setup, temp_c, reference):
     signals = {"out": "v(out)", "supply": "v(vdd)", "current": "i(vsup)"}
     end = CIRCUIT_STEPS[-1][0]
     name = f"circuit_{temp_c:g}c"
-    log = run_deck(setup["dir"], name, header(setup, f"lacvt at {temp_c:g} C", temp_c) + f"""
-.include {TOP_LEVEL}
-vsup source 0 dc 0 pwl({pwl(CIRCUIT_STEPS)})
-rsup source vdd 10
-xdut vdd 0 out lacvt
-xload out 0 {LOAD_CAP}
+    log = run_deck(setup["dir"], name, header(setup, f"lacvt at {temp_c:g} C", temp_c) + top_under_test(CIRCUIT_STEPS) + f"""\
 .control
 save v(out) v(vdd) i(vsup)
 tran 1u {end:g}m 0 1u uic
@@ -402,14 +408,10 @@ print raw_below_out raw_below_current
 
 def start_edge(setup, temp_c, reference):
     # Run the datasheet's slow sweep, whose first plateau gives the leakage
-    start, stop = SWEEP[2][0], SWEEP[3][0]
+    start, stop = SWEEP[1][0], SWEEP[2][0]
     end = SWEEP[-1][0]
-    log = run_deck(setup["dir"], "sweep", header(setup, f"lacvt in a slow supply sweep at {temp_c:g} C", temp_c) + f"""
-.include {TOP_LEVEL}
-vsup source 0 dc 0 pwl({" ".join(f"{time:g}m {level:g}" for time, level in SWEEP)})
-rsup source vdd 10
-xdut vdd 0 out lacvt
-xload out 0 {LOAD_CAP}
+    log = run_deck(setup["dir"], "sweep", header(setup, f"lacvt in a slow supply sweep at {temp_c:g} C", temp_c)
+                   + top_under_test(SWEEP) + f"""\
 .control
 save v(out) v(vdd) i(vsup)
 tran 2u {end:g}m 0 2u uic
@@ -479,12 +481,9 @@ def corner_temperature(text):
     if text is None:
         raise ModelError("SIGNOFF_TEMP is not set, so the corner's temperature is unknown")
     try:
-        value = float(text)
-    except ValueError:
-        raise ModelError(f"SIGNOFF_TEMP {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ModelError(f"SIGNOFF_TEMP {text!r} is not finite")
-    return value
+        return number(text, "SIGNOFF_TEMP")
+    except DatasheetError as error:
+        raise ModelError(str(error)) from None
 
 
 def compare(setup, jobs):
@@ -558,8 +557,12 @@ CARD = (("vt0_nom", "V"), ("kt", "V/K"), ("kt2", "V/K^2"), ("tnom", "C"), ("e", 
         ("vstart", "V"), ("vedge", "V"), ("ileak", "A"))
 
 
+def card_values(params):
+    return {"tnom": NOMINAL_TEMP, "vdd_nom": NOMINAL_SUPPLY, **params}
+
+
 def card(params, corner):
-    values = {"tnom": NOMINAL_TEMP, "vdd_nom": NOMINAL_SUPPLY, **params}
+    values = card_values(params)
     missing = [name for name, _ in CARD if name not in values]
     if missing:
         raise ModelError(f"the fit has no {', '.join(missing)}")
@@ -588,9 +591,9 @@ def report(result, corner):
     recovery_error = relative_pct(switched["model"]["recovery"], switched["transistors"]["recovery"], "recovery")
 
     # Print every fitted value beside the model file's default
+    values = card_values(params)
     for name, unit in CARD:
-        value = {"tnom": NOMINAL_TEMP, "vdd_nom": NOMINAL_SUPPLY, **params}[name]
-        print(f"model_bench: {name} = {value:.6g} {unit} (default {model_parameter(name):.6g})")
+        print(f"model_bench: {name} = {values[name]:.6g} {unit} (default {model_parameter(name):.6g})")
 
     below = result["below"]
     lines = {
