@@ -408,26 +408,24 @@ def read_startup_waves(folder):
     return waves
 
 
-def read_noise_runs(folder):
+def read_corner_figures(folder, bench, names):
     found = {}
-    grouped = corner_runs(folder, "noise")
+    grouped = corner_runs(folder, bench)
     for corner in CORNERS:
-        run = one_run(grouped, corner, "noise")
+        run = one_run(grouped, corner, bench)
         found[corner] = read_post(run)
-        need(found[corner], ["estimated_density_1khz_nv", "estimated_rms_uv", "band_low_hz", "band_high_hz", "ktc_uv"], run / "post.log")
-        say(f"noise {corner}: figures from {run}")
+        need(found[corner], names, run / "post.log")
+        say(f"{bench} {corner}: figures from {run}")
     return found
+
+
+def read_noise_runs(folder):
+    return read_corner_figures(folder, "noise",
+                               ["estimated_density_1khz_nv", "estimated_rms_uv", "band_low_hz", "band_high_hz", "ktc_uv"])
 
 
 def read_impedance_runs(folder):
-    found = {}
-    grouped = corner_runs(folder, "output_impedance")
-    for corner in CORNERS:
-        run = one_run(grouped, corner, "output_impedance")
-        found[corner] = read_post(run)
-        need(found[corner], ["zout_low_kohm", "low_frequency_hz"] + list(IMPEDANCE_SPOTS), run / "post.log")
-        say(f"output_impedance {corner}: figures from {run}")
-    return found
+    return read_corner_figures(folder, "output_impedance", ["zout_low_kohm", "low_frequency_hz"] + list(IMPEDANCE_SPOTS))
 
 
 def read_mismatch(path):
