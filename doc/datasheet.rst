@@ -419,7 +419,8 @@ through the kit's ``.spiceinit``. Copy ``libs.tech/ngspice/.spiceinit`` of the
 kit beside your deck and set ``PDK_ROOT`` and ``PDK=ihp-sg13g2``, so that
 ngspice finds the kit's model libraries by name. This deck, run from a folder
 that holds the lacvt checkout as ``lacvt``, starts the monitor and settles out
-at 215.3 mV with 1.63 uA from the supply at 1 ms:
+at 215.3 mV with 1.63 uA from the supply at 1 ms (schematic netlists, one run
+of the deck as printed with the circuit of 20564d4):
 
 .. code-block:: spice
 
@@ -620,7 +621,7 @@ circuit's relative error falls by about 0.25 % from 27 C to 85 C while the
 model holds e fixed (CI run). When the ADC connects a discharged 2 pF
 capacitor at tt, the model dips by 185.4 mV against 185.0 mV on the
 transistors and recovers to within 1 % in 2.50 us against 2.30 us. Each card
-was also compared with the transistors of its own corner (``make
+was also compared with the extracted leaves of its own corner (``make
 model-cards``):
 
 .. list-table:: Cards against the transistors

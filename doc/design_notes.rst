@@ -406,7 +406,8 @@ tanh of the pair's input and passed the mirror's half through a linear pole.
 Its tau of 63 ns came from the phase of the admittance at out at low
 frequency, where the cap on out and the mirror pole fold together. Against
 the transistors' 2.30 us the model recovered from the ADC reconnect in
-2.99 us (+30 %), on the model bench's reconnect deck at tt (scratch). A
+2.99 us (+30 %), on the model bench's reconnect deck at tt with the
+transistors as extracted leaves (scratch). A
 mirror whose gate moves in units of n UT, so that a starved mirror is slow to
 turn on again, gave 2.93 us (scratch). A capacitance on the pair's common
 source, fitted to the same admittance, could not be told apart from the
@@ -418,6 +419,27 @@ out. The common source moves by half of out at every frequency, as the model
 assumes, so the model has no node for it. The model now recovers in 2.50 us
 (+8.9 %) and dips by 185.4 mV against 185.0 mV (model bench at tt in the CI
 run of 20564d4).
+
+Model cards stopped by a row missed at a corner
+-----------------------------------------------
+
+The first ``make model-cards`` on a fresh clone wrote all three cards but
+exited with an error and kept none of them. ``signoff sim`` judges every row
+at each corner it is given, so the model row, which the specification holds
+at tt, failed at ff_hot (0.88 % at 85 C and 1.08 V, ``runs/model_cards.txt``),
+and the target took that exit status for its own. Fix: the target records the
+run whatever its status and fails only when a corner gives no card.
+
+Symbol netlisted as an empty subcircuit
+---------------------------------------
+
+The first xschem symbol of lacvt had type subcircuit. With no lacvt.sch
+beside it, xschem netlisted the test schematic with an empty ``.subckt lacvt
+vdd vss out`` and ``.ends``, and ngspice keeps the first definition of a
+subcircuit without a warning, so a deck that reads that netlist first
+simulates an empty cell (scratch netlist of ``tests/cases/lacvt_place.sch``).
+Fix: the symbol is a primitive that writes only the call, and the placement
+test fails when the netlist holds any ``.subckt lacvt``.
 
 Start-up on a slow ramp with a narrow Mdn
 -----------------------------------------
