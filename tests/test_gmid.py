@@ -22,7 +22,8 @@ WIDTH = 2e-6
 LENGTH = 1e-6
 
 
-def uicm_curve(temp_c, vt0=VT0, vds=None, start=-0.2, stop=1.2, floor=1e-16):
+def uicm_curve(temp_c, vt0=VT0, vds=None, start=-0.2, stop=1.2, floor=1e-16, slope=SLOPE,
+               scale=ISQ * WIDTH / LENGTH):
     phi_t = gmid.thermal_voltage(temp_c)
     vds = phi_t / 2.0 if vds is None else vds
     gate = np.round(start + 1e-3 * np.arange(round((stop - start) / 1e-3) + 1), 6)
@@ -30,8 +31,8 @@ def uicm_curve(temp_c, vt0=VT0, vds=None, start=-0.2, stop=1.2, floor=1e-16):
     # Add a leakage floor so gm/ID peaks inside the sweep as on a real device
     current = np.empty_like(gate)
     for index, voltage in enumerate(gate):
-        pinch = (voltage - vt0) / (SLOPE * phi_t)
-        current[index] = ISQ * WIDTH / LENGTH * (level(pinch) - level(pinch - vds / phi_t)) + floor
+        pinch = (voltage - vt0) / (slope * phi_t)
+        current[index] = scale * (level(pinch) - level(pinch - vds / phi_t)) + floor
     return gate, current
 
 
@@ -332,3 +333,96 @@ def test_stack_needs_its_whole_length(tmp_path):
 
 def test_stack_case_with_its_title_is_refused():
     assert_clean_failure(run_cli(STACK, "--temp", 27), r"line 1 has \d+ columns")
+
+
+# PMOS reference sweep
+PMOS_VT0 = 0.365
+PMOS_SLOPE = 1.2
+PMOS_ISQ = 47.7e-9
+PMOS_WIDTH = 12e-6
+PMOS_LENGTH = 10e-6
+PMOS_DECK = ROOT / "benches" / "reference_device_p.spice"
+NMOS_DECK = ROOT / "benches" / "reference_device.spice"
+
+
+def pmos_curve(temp_c):
+    # Sweep VSG as the PMOS deck does, with a positive source current
+    return uicm_curve(temp_c, vt0=PMOS_VT0, start=-0.2, stop=1.0, slope=PMOS_SLOPE,
+                      scale=PMOS_ISQ * PMOS_WIDTH / PMOS_LENGTH)
+
+
+def write_wrdata(path, gate, current):
+    # Write as ngspice wrdata does, with a sign column and a space after each value
+    with open(path, "w") as handle:
+        for voltage, value in zip(gate, current):
+            handle.write(f"{voltage: .8e} {value: .8e} \n")
+    return path
+
+
+def pmos_values(stdout):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", stdout, re.MULTILINE)}
+
+
+@pytest.mark.parametrize("temp", [0.0, 27.0, 85.0])
+def test_pmos_curve_recovered(tmp_path, temp):
+    print(f"PMOS of VT0 = {PMOS_VT0 * 1e3:.0f} mV and n = {PMOS_SLOPE} at {temp:g} C, read from a wrdata file")
+    path = write_wrdata(tmp_path / "reference.txt", *pmos_curve(temp))
+    gate, current = gmid.read_sweep(path)
+    assert len(gate) == 1201 and np.all(current > 0)
+    result = gmid.extract(gate, current, temp, width=PMOS_WIDTH, length=PMOS_LENGTH)
+    error_mv = (result.vt0 - PMOS_VT0) * 1e3
+    print(f"VT0 error {error_mv:+.4f} mV, n = {result.slope_factor:.4f}, ISQ = {result.isq * 1e9:.2f} nA")
+    assert abs(error_mv) < 0.1
+    assert result.slope_factor == pytest.approx(PMOS_SLOPE, rel=1e-3)
+    assert result.isq == pytest.approx(PMOS_ISQ, rel=5e-3)
+
+
+def test_pmos_cli_known_answer(tmp_path):
+    print("PMOS sweep at 85 C through the command line")
+    phi_t = gmid.thermal_voltage(85.0)
+    path = write_wrdata(tmp_path / "reference.txt", *pmos_curve(85.0))
+    result = run_cli(path, "--temp", 85, "--vds", phi_t / 2.0, "--width", PMOS_WIDTH, "--length", PMOS_LENGTH)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    values = pmos_values(result.stdout)
+    assert values["reference_mv"] == pytest.approx(PMOS_VT0 * 1e3, abs=0.1)
+    assert values["slope_factor"] == pytest.approx(PMOS_SLOPE, abs=2e-3)
+    assert values["isq_na"] == pytest.approx(PMOS_ISQ * 1e9, abs=0.5)
+
+
+def test_pmos_garbled_sweep():
+    assert_clean_failure(run_cli(CASES / "gmid_pmos_garbled.txt", "--temp", 27), r"line 4 is not numeric")
+
+
+def test_pmos_short_sweep():
+    assert_clean_failure(run_cli(CASES / "gmid_pmos_short.txt", "--temp", 27), r"too short: 20 points")
+
+
+def deck_names(path):
+    elements, nodes = set(), set()
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".")):
+            continue
+        elements.add(fields[0].lower())
+        count = 4 if fields[0][0].lower() == "x" else 2
+        nodes.update(field.lower() for field in fields[1:1 + count])
+    return elements, nodes - {"0"}
+
+
+def test_pmos_deck_stays_apart_from_the_nmos_deck():
+    print("only vgate, the swept source, is shared by the two reference devices")
+    pmos_elements, pmos_nodes = deck_names(PMOS_DECK)
+    nmos_elements, nmos_nodes = deck_names(NMOS_DECK)
+    print(sorted(pmos_elements), sorted(pmos_nodes))
+    assert {"vgate", "bref_p", "vref_p", "xref_p"} <= pmos_elements
+    assert pmos_elements & nmos_elements == {"vgate"}
+    assert not pmos_nodes & nmos_nodes
+
+
+def test_pmos_deck_names_its_control_lines():
+    text = PMOS_DECK.read_text()
+    for line in ("alter vsup dc=0", "option reltol=1e-6", "dc vgate -0.2 1.0 1m",
+                 "meas dc raw_reference_vds avg v(sref_p)", "wrdata reference.txt i(vref_p)"):
+        assert re.search(rf"^\*\s+{re.escape(line)}$", text, re.MULTILINE), line
+    assert re.search(r"^xref_p drain_p gate_p sref_p sref_p sg13_lv_pmos w=12u l=10u ng=2 m=1$", text, re.MULTILINE)
