@@ -606,7 +606,7 @@ def balanced_parser():
         prog="uicm_design.py",
         description="Design the balanced lacvt core from inversion levels, or solve it for given finger counts. "
                     "A stack is given as W,L,NG,SERIES, the schematic's w, l and ng of one unit and the units "
-                    "in series.",
+                    "in series. 'uicm_design.py pmos' sizes the PMOS monitor instead.",
     )
     stack = {"type": stack_text, "metavar": "W,L,NG,SERIES"}
     parser.add_argument("--if1", type=float, help=f"forward level of M1 (default {defaults['if1']:g})")
@@ -831,8 +831,168 @@ def balanced_main(argv):
     return 0
 
 
+# PMOS monitor
+# The PMOS ISQ at ss 0 C is 0.782 of its tt 27 C value, and every path scales with it.
+PMOS_SLOW_COLD_SCALE = 0.782
+PMOS_UNIT = Stack(1, 6.0, 10.0)
+PMOS_OUTPUT_LEVEL = 3.0
+PMOS_DEFAULTS = {
+    "if1": 3.0,
+    "if2": 0.6,
+    "if3": 0.5,
+    "isq": 47.7e-9,
+    "n": 1.2,
+    "vt0": 0.365,
+    "output_size": 1.2,
+    "k1": 1.0,
+    "supply": 1.2,
+}
+PMOS_DEVICES = ("m1p", "m2p", "m3p", "m4p", "mc1p", "mc2p", "m12p", "m13p", "m14p", "pa", "pb")
+
+
+@dataclass
+class PmosDesign:
+    iref_ratio: float
+    if4: float
+    levels: dict
+    reverse: dict
+    sizes: dict
+    paths: dict
+
+
+def design_pmos(if1, if2, if3, output_size, k1):
+    check_positive("value", {"M14p W/L": output_size, "K1": k1})
+    check_positive("level", {"if1": if1, "if2": if2})
+    if if2 >= if1:
+        raise DesignError(f"if2 = {if2} must be below if1 = {if1} to put VX below vdd")
+
+    # Set Iref so that K1 Iref puts M14p at forward level 3
+    iref_ratio = PMOS_OUTPUT_LEVEL * output_size / k1
+    core = design_balanced(if1, if2, if3, iref_ratio)
+    if4 = core.levels["if4"]
+
+    # Size the K1 branch, output and amplifier inputs
+    # Pa and Pb sit on ncl1, which Mc1p at the level of M2p holds on the gate of M1p, so they run at if1.
+    sizes = {"m1p": core.sizes["m1"], "m2p": core.sizes["m2"], "m3p": core.sizes["m3"], "m4p": core.sizes["m4"],
+             "mc1p": core.sizes["mc"], "mc2p": core.sizes["mc"], "m12p": output_size, "m13p": output_size,
+             "m14p": output_size, "pa": iref_ratio / if1, "pb": iref_ratio / if1}
+    levels = {"m1p": if1, "m2p": if2, "m3p": if3, "m4p": if4, "mc1p": if2, "mc2p": if2, "pa": if1, "pb": if1}
+    levels |= dict.fromkeys(("m12p", "m13p", "m14p"), PMOS_OUTPUT_LEVEL)
+    reverse = dict.fromkeys(PMOS_DEVICES, 0.0) | {"m1p": if2, "m3p": if4}
+
+    # List the paths in multiples of Iref
+    # The buffer tail copies M13p twice over, so each half of the pair carries K1 Iref.
+    paths = {"cell 1": 1.0, "clamp 1": 1.0, "cell 2": 1.0, "clamp 2": 1.0, "K1": k1, "output": k1, "Pa": 1.0,
+             "Pb": 1.0, "buffer 1": k1, "buffer 2": k1}
+    return PmosDesign(iref_ratio=iref_ratio, if4=if4, levels=levels, reverse=reverse, sizes=sizes, paths=paths)
+
+
+def pmos_units(size):
+    return fingers_for(size, PMOS_UNIT.finger_width_um, PMOS_UNIT.length_um, PMOS_UNIT.series)
+
+
+def pmos_stack(size):
+    return stack_for(size, PMOS_UNIT.finger_width_um, PMOS_UNIT.length_um, PMOS_UNIT.series)
+
+
+def pmos_floor(paths):
+    smallest = smallest_path(paths)
+    slow_cold = paths[smallest] * PMOS_SLOW_COLD_SCALE
+    return smallest, slow_cold, slow_cold - BRANCH_FLOOR
+
+
+def pmos_label(name):
+    return {"pa": "Pa", "pb": "Pb"}.get(name, device_label(name))
+
+
+def pmos_parser():
+    defaults = PMOS_DEFAULTS
+    parser = argparse.ArgumentParser(
+        prog="uicm_design.py pmos",
+        description="Size the PMOS monitor lacvtp from inversion levels, in 6 um by 10 um PMOS units.",
+    )
+    parser.add_argument("--if1", type=float, default=defaults["if1"], help="forward level of M1p")
+    parser.add_argument("--if2", type=float, default=defaults["if2"], help="forward level of M2p and the clamps")
+    parser.add_argument("--if3", type=float, default=defaults["if3"], help="forward level of M3p")
+    parser.add_argument("--isq", type=float, default=defaults["isq"], help="PMOS sheet specific current in A at tt")
+    parser.add_argument("--n", type=float, default=defaults["n"], help="PMOS slope factor")
+    parser.add_argument("--vt0", type=float, default=defaults["vt0"], help="PMOS |VT0| in V")
+    parser.add_argument("--output-size", type=float, default=defaults["output_size"], help="W/L of M14p")
+    parser.add_argument("--k1", type=float, default=defaults["k1"], help="K1 branch current over Iref")
+    parser.add_argument("--supply", type=float, default=defaults["supply"], help="supply in V for the power")
+    return parser
+
+
+def pmos_main(argv):
+    args = pmos_parser().parse_args(argv)
+    try:
+        check_positive("value", {"ISQ": args.isq, "n": args.n, "VT0": args.vt0, "supply": args.supply})
+        phi_t = thermal_voltage(BALANCED_DEFAULTS["temp"])
+        print(f"uicm_design: sizing the PMOS monitor for if1 = {args.if1:g}, if2 = {args.if2:g}, if3 = {args.if3:g}, "
+              f"M14p W/L = {args.output_size:g}, K1 = {args.k1:g}", flush=True)
+        plan = design_pmos(args.if1, args.if2, args.if3, args.output_size, args.k1)
+        iref = plan.iref_ratio * args.isq
+
+        # Print the devices
+        print()
+        print(f"{'device':<8}{'if':>9}{'ir':>9}{'W/L':>9}{'units':>8}{'built':>7}  schematic")
+        for name in PMOS_DEVICES:
+            size = plan.sizes[name]
+            print(f"{pmos_label(name):<8}{plan.levels[name]:>9.4f}{plan.reverse[name]:>9.4f}{size:>9.4f}"
+                  f"{pmos_units(size):>8.2f}{pmos_stack(size).fingers:>7}  {pmos_stack(size).schematic()}")
+        print()
+        print(f"if4 = {plan.if4:.5f}")
+        print(f"iref_over_isq = {plan.iref_ratio:.4f}")
+        print(f"iref_na = {iref * 1e9:.2f}")
+        print(f"iref_ss_0c_na = {iref * PMOS_SLOW_COLD_SCALE * 1e9:.2f}")
+
+        # List the paths from vdd to vss
+        print("uicm_design: listing the paths from vdd to vss", flush=True)
+        paths = {name: share * iref for name, share in plan.paths.items()}
+        print()
+        print(f"{'path':<10}{'tt_nA':>9}{'ss_0C_nA':>10}{'margin_nA':>11}")
+        for name, current in paths.items():
+            slow_cold = current * PMOS_SLOW_COLD_SCALE
+            print(f"{name:<10}{current * 1e9:>9.1f}{slow_cold * 1e9:>10.1f}{(slow_cold - BRANCH_FLOOR) * 1e9:>+11.1f}")
+        supply = sum(paths.values())
+        smallest, slow_cold, margin = pmos_floor(paths)
+        print()
+        print(f"supply_na = {supply * 1e9:.1f}")
+        print(f"supply_ss_0c_na = {supply * PMOS_SLOW_COLD_SCALE * 1e9:.1f}")
+        print(f"power_uw = {supply * args.supply * 1e6:.3f}")
+        print(f"smallest = {smallest}")
+        print(f"smallest_ss_0c_na = {slow_cold * 1e9:.1f}")
+        print(f"floor_margin_na = {margin * 1e9:+.1f}")
+
+        # Solve the sizes rounded to whole units
+        # Rounding M4p moves Iref and so the level of M14p, which shifts the output from |VT0p|.
+        print("uicm_design: solving the core with whole units", flush=True)
+        built = {name: pmos_stack(plan.sizes[f"{name}p"]).size for name in CELL_DEVICES}
+        built["mc"] = pmos_stack(plan.sizes["mc1p"]).size
+        core = solve_balanced(built, n=args.n, temp=BALANCED_DEFAULTS["temp"], vt0=args.vt0)
+        output_level = args.k1 * core.ix_ratio / pmos_stack(args.output_size).size
+        print()
+        print(f"built_if1 = {core.if1:.4f}")
+        print(f"built_if4 = {core.if4:.5f}")
+        print(f"built_iref_na = {core.ix_ratio * args.isq * 1e9:.2f}")
+        print(f"built_m14p_level = {output_level:.4f}")
+        print(f"built_output_minus_vt0_mv = {args.n * phi_t * uicm_f(output_level) * 1e3:+.2f}")
+    except (DesignError, SweepError, ValueError) as error:
+        print(f"uicm_design: error: {error}", file=sys.stderr)
+        return 1
+
+    if margin < 0:
+        print(f"uicm_design: error: {smallest} carries {slow_cold * 1e9:.1f} nA at ss 0 C, under the "
+              f"{BRANCH_FLOOR * 1e9:.0f} nA floor", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
-    return balanced_main(sys.argv[1:] if argv is None else list(argv))
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["pmos"]:
+        return pmos_main(argv[1:])
+    return balanced_main(argv)
 
 
 if __name__ == "__main__":

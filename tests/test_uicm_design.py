@@ -543,3 +543,135 @@ def test_cli_rejects_temperature():
     assert result.returncode != 0
     assert "Traceback" not in result.stderr
     assert "absolute zero" in result.stderr
+
+
+# PMOS monitor
+PMOS_LEVELS = {"if1": 3.0, "if2": 0.6, "if3": 0.5}
+PMOS_ISQ = 47.7e-9
+
+
+def pmos_plan(output_size=1.2, k1=1.0):
+    return design.design_pmos(**PMOS_LEVELS, output_size=output_size, k1=k1)
+
+
+def test_pmos_if4_known_answer():
+    if4 = design.balanced_if4(**PMOS_LEVELS)
+    print(f"if4 = {if4:.6f}, if3/if4 = {0.5 / if4:.2f}")
+    assert uicm_f(if4) == pytest.approx(uicm_f(0.5) - uicm_f(3.0) + uicm_f(0.6), abs=1e-12)
+    assert if4 == pytest.approx(0.07025, abs=5e-6)
+    assert pmos_plan().if4 == if4
+
+
+def test_pmos_sizes_and_units():
+    plan = pmos_plan()
+    units = {name: design.pmos_units(size) for name, size in plan.sizes.items()}
+    print({name: round(count, 2) for name, count in units.items()})
+    assert plan.iref_ratio == pytest.approx(3.6, rel=1e-12)
+    assert plan.sizes["m1p"] == pytest.approx(2.0 * 3.6 / 2.4, rel=1e-12)
+    assert plan.sizes["m2p"] == pytest.approx(6.0, rel=1e-12)
+    assert plan.sizes["m3p"] == pytest.approx(7.2 / (0.5 - plan.if4), rel=1e-12)
+    assert plan.sizes["m4p"] == pytest.approx(3.6 / plan.if4, rel=1e-12)
+    assert plan.sizes["mc1p"] == plan.sizes["mc2p"] == plan.sizes["m2p"]
+    for name in ("m12p", "m13p", "m14p", "pa", "pb"):
+        assert plan.sizes[name] == pytest.approx(1.2, rel=1e-12)
+    assert units["m1p"] == pytest.approx(5.0) and units["m2p"] == pytest.approx(10.0)
+    assert units["m3p"] == pytest.approx(27.92, abs=0.01)
+    assert units["m4p"] == pytest.approx(85.41, abs=0.01)
+    assert design.pmos_stack(plan.sizes["m14p"]).schematic() == "w=12u l=10u ng=2"
+
+
+def test_pmos_sizes_solve_back_to_their_levels():
+    plan = pmos_plan()
+    sizes = {name: plan.sizes[f"{name}p"] for name in design.CELL_DEVICES} | {"mc": plan.sizes["mc1p"]}
+    core = design.solve_balanced(sizes, n=1.2, temp=27.0, vt0=0.365)
+    print(f"if1 = {core.if1:.6f}, if3 = {core.if3:.6f}, if4 = {core.if4:.6f}, Iref/ISQ = {core.ix_ratio:.6f}")
+    assert core.ix_ratio == pytest.approx(3.6, rel=1e-6)
+    assert core.if1 == pytest.approx(3.0, rel=1e-6)
+    assert core.if4 == pytest.approx(plan.if4, rel=1e-6)
+    assert core.vout == pytest.approx(0.365, abs=1e-8)
+
+
+def test_pmos_paths_known_answer():
+    plan = pmos_plan()
+    paths = {name: share * plan.iref_ratio * PMOS_ISQ for name, share in plan.paths.items()}
+    smallest, slow_cold, margin = design.pmos_floor(paths)
+    print(f"Iref {paths['cell 1'] * 1e9:.2f} nA, {slow_cold * 1e9:.2f} nA at ss 0 C, supply "
+          f"{sum(paths.values()) * 1e9:.1f} nA")
+    assert len(paths) == 10
+    assert paths["cell 1"] == pytest.approx(171.72e-9, abs=0.01e-9)
+    assert slow_cold == pytest.approx(134.29e-9, abs=0.01e-9)
+    assert margin > 0
+    assert sum(paths.values()) == pytest.approx(10.0 * 3.6 * PMOS_ISQ, rel=1e-12)
+
+
+@pytest.mark.parametrize("k1, expected", [(0.5, "K1"), (2.0, "cell 1")])
+def test_pmos_smallest_path_in_both_orders(k1, expected):
+    plan = pmos_plan(k1=k1)
+    paths = {name: share * plan.iref_ratio * PMOS_ISQ for name, share in plan.paths.items()}
+    smallest, slow_cold, _ = design.pmos_floor(paths)
+    print(f"K1 = {k1}: smallest {smallest}, {slow_cold * 1e9:.1f} nA at ss 0 C")
+    assert smallest == expected
+    assert slow_cold == pytest.approx(3.6 * PMOS_ISQ * min(k1, 1.0) / k1 * 0.782, rel=1e-12)
+
+
+def test_pmos_floor_below_100_na():
+    paths = {name: share * 3.6 * 30e-9 for name, share in pmos_plan().paths.items()}
+    _, slow_cold, margin = design.pmos_floor(paths)
+    assert slow_cold == pytest.approx(84.46e-9, abs=0.01e-9)
+    assert margin < 0
+
+
+@pytest.mark.parametrize(
+    "levels, message",
+    [({"if1": 3.0, "if2": 3.0, "if3": 0.5}, "VX below vdd"), ({"if1": 3.0, "if2": -0.6, "if3": 0.5}, "if2 = -0.6"),
+     ({"if1": 3.0, "if2": 0.6, "if3": 0.0}, "if3 = 0.0")],
+)
+def test_pmos_design_rejects_levels(levels, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.design_pmos(**levels, output_size=1.2, k1=1.0)
+
+
+def test_cli_pmos_design():
+    result = run_balanced("pmos")
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert "uicm_design: listing the paths from vdd to vss" in result.stdout
+    assert re.search(r"^if4 = 0\.0702\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^iref_na = 171\.72$", result.stdout, re.MULTILINE)
+    assert re.search(r"^iref_ss_0c_na = 134\.29$", result.stdout, re.MULTILINE)
+    assert re.search(r"^supply_na = 1717\.2$", result.stdout, re.MULTILINE)
+    assert re.search(r"^M1p\s+3\.0000\s+0\.6000\s+3\.0000\s+5\.00\s+5  w=30u l=10u ng=5$", result.stdout, re.MULTILINE)
+    assert re.search(r"^M4p\s+0\.0702\s+0\.0000\s+51\.2488\s+85\.41\s+85  w=510u l=10u ng=85$", result.stdout,
+                     re.MULTILINE)
+    assert re.search(r"^Mc2p\s.*w=60u l=10u ng=10$", result.stdout, re.MULTILINE)
+    assert re.search(r"^M14p\s.*w=12u l=10u ng=2$", result.stdout, re.MULTILINE)
+    assert re.search(r"^Pb\s.*w=12u l=10u ng=2$", result.stdout, re.MULTILINE)
+    assert len(re.findall(r"^(cell|clamp|K1|output|Pa|Pb|buffer)\b.*\s\+34\.3$", result.stdout, re.MULTILINE)) == 10
+    assert re.search(r"^built_output_minus_vt0_mv = -1\.1\d$", result.stdout, re.MULTILINE)
+
+
+def test_cli_pmos_reports_the_floor():
+    print("an ISQ of 30 nA puts every path under 100 nA at ss 0 C")
+    result = run_balanced("pmos", "--isq", "30e-9")
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert re.search(r"^floor_margin_na = -15\.5$", result.stdout, re.MULTILINE)
+    assert "cell 1 carries 84.5 nA at ss 0 C, under the 100 nA floor" in result.stderr
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (["--if2", "abc"], "argument --if2: invalid float value: 'abc'"),
+        (["--if2", "4"], "VX below vdd"),
+        (["--k1", "0"], "K1 = 0.0 must be a positive"),
+        (["--output-size", "-1.2"], "M14p W/L = -1.2 must be a positive"),
+        (["--isq", "nan"], "ISQ = nan must be a positive"),
+        (["--fingers", "2,6,12,58"], "unrecognized arguments: --fingers"),
+    ],
+)
+def test_cli_pmos_rejects_inputs(arguments, message):
+    result = run_balanced("pmos", *arguments)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert message in result.stderr
