@@ -13,7 +13,10 @@ iprobe 0 inn dc 0 ac 0
 .control
 set loop_forward = inn
 set loop_return = out
+set reference_node = dref
+set reference_probe = vref
 .endc
 
+.include reference_device.spice
 .include loop_gain.spice
 .end

@@ -12,7 +12,10 @@ iprobe 0 vbp dc 0 ac 0
 .control
 set loop_forward = vbp
 set loop_return = vbp_amp
+set reference_node = dref
+set reference_probe = vref
 .endc
 
+.include reference_device.spice
 .include loop_gain.spice
 .end

@@ -1,13 +1,12 @@
 * lacvt loop gain, shared part
 
-* Each deck that includes this file sets loop_forward and loop_return in a
-* .control section of its own above the include, because ngspice takes no
-* node names from .param.
+* Each deck that includes this file sets loop_forward, loop_return,
+* reference_node and reference_probe in a .control section of its own above
+* the include, because ngspice takes no node names from .param, and includes
+* its own reference device.
 
 vsup source 0 dc {vdd}
 rsup source vdd 10
-
-.include reference_device.spice
 
 .control
 * take the operating point from a start-up transient, not from the zero-current state
@@ -30,6 +29,6 @@ wrdata current_injection.txt i(vprobe)
 alter vsup dc=0
 option reltol=1e-6
 dc vgate -0.2 1.0 1m
-meas dc raw_reference_vds avg v(dref)
-wrdata reference.txt i(vref)
+meas dc raw_reference_vds avg v($reference_node)
+wrdata reference.txt i($reference_probe)
 .endc

@@ -120,6 +120,15 @@ def vt0_figures(values, reference):
         first, second = f"raw_{pair}_1", f"raw_{pair}_2"
         if first in values and second in values:
             figures[f"{pair}_mv"] = (values[first] - values[second]) * 1e3
+
+    # Spread of the ratio copies' drains where the run probed them
+    drains = {name: value for name, value in values.items() if name.startswith("raw_copy_drain_")}
+    if drains:
+        if len(drains) < 2:
+            raise FigureError("the run printed one copy drain, so it shows no spread")
+        highest, lowest = max(drains, key=drains.get), min(drains, key=drains.get)
+        print(f"figures: copy drains from {highest[len('raw_copy_drain_'):]} down to {lowest[len('raw_copy_drain_'):]}")
+        figures["copy_drain_spread_mv"] = (drains[highest] - drains[lowest]) * 1e3
     return figures
 
 
@@ -155,6 +164,9 @@ def bias_figures(values):
         "headroom_mv": (abs(vds) - abs(vdss)) * 1e3,
         "pair_gm_id": abs(gm / ids),
     }
+    if "raw_copy_vds" in values:
+        copy_vds, copy_vdss = need(values, "raw_copy_vds", "raw_copy_vdss")
+        found["copy_headroom_mv"] = (abs(copy_vds) - abs(copy_vdss)) * 1e3
     found.update({f"path_{name}_na": current * 1e9 for name, current in paths.items()})
     return found
 
@@ -273,7 +285,13 @@ def phase_margin(frequency, gain):
     return min(margins)
 
 
+# The PMOS monitor's benches print the same figures as the NMOS monitor's
+PMOS_BENCHES = {"vt0p": "vt0", "biasp": "bias", "linep": "line", "psrrp": "psrr", "bufferp_loop": "buffer_loop",
+                "corep_loop": "core_loop", "supply_dipp": "supply_dip"}
+
+
 def figures(bench, folder, temp_c):
+    bench = PMOS_BENCHES.get(bench, bench)
     folder = Path(folder)
     values = read_values(folder / "run.log")
     out, current = need(values, "raw_out", "raw_supply_current")
@@ -319,7 +337,7 @@ def figures(bench, folder, temp_c):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print a bench's figures from its run folder.")
     parser.add_argument("bench", choices=["vt0", "bias", "core_alone", "line", "psrr", "buffer_loop", "core_loop",
-                                          "buffer_alone_loop", "supply_dip"])
+                                          "buffer_alone_loop", "supply_dip", *PMOS_BENCHES])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"), help="temperature in C")
     args = parser.parse_args(argv)
