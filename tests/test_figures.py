@@ -458,3 +458,89 @@ def test_supply_dip_needs_every_measure():
         figures.supply_dip_figures(values)
     with pytest.raises(figures.FigureError, match="not positive"):
         figures.supply_dip_figures(dip_values(out=0.0))
+
+
+# Ratio copy drains and headroom
+COPY_DRAINS = {"cell1": 0.5120, "clamp1": 0.5155, "k1": 0.5098, "cell2": 0.5131}
+
+
+@pytest.mark.parametrize("order", [("clamp1", "cell1", "cell2", "k1"), ("k1", "cell2", "cell1", "clamp1")])
+def test_copy_drain_spread_in_both_orders(capsys, order):
+    print(f"copy drains listed as {', '.join(order)}")
+    values = vt0_values() | {f"raw_copy_drain_{name}": COPY_DRAINS[name] for name in order}
+    found = figures.vt0_figures(values, 0.2186)
+    assert found["copy_drain_spread_mv"] == pytest.approx(5.7)
+    assert "copy drains from clamp1 down to k1" in capsys.readouterr().out
+
+
+def test_copy_drain_spread_needs_two_drains():
+    assert "copy_drain_spread_mv" not in figures.vt0_figures(vt0_values(), 0.2186)
+    with pytest.raises(figures.FigureError, match="one copy drain"):
+        figures.vt0_figures(vt0_values() | {"raw_copy_drain_cell1": 0.5120}, 0.2186)
+
+
+@pytest.mark.parametrize("vds, vdss, headroom", [(0.180, 0.065, 115.0), (0.065, 0.180, -115.0), (-0.180, -0.065, 115.0)])
+def test_copy_headroom_known_answer(vds, vdss, headroom):
+    found = figures.bias_figures(bias_values() | {"raw_copy_vds": vds, "raw_copy_vdss": vdss})
+    assert found["copy_headroom_mv"] == pytest.approx(headroom)
+    assert found["headroom_mv"] == pytest.approx(230.0)
+    assert "copy_headroom_mv" not in figures.bias_figures(bias_values())
+
+
+def test_copy_headroom_needs_its_saturation_voltage(tmp_path):
+    with pytest.raises(figures.FigureError, match="printed no raw_copy_vdss"):
+        figures.bias_figures(bias_values() | {"raw_copy_vds": 0.180})
+
+    lines = [f"{name} = {value!r}" for name, value in bias_values().items()] + ["raw_copy_vds = 0.180"]
+    write_run(tmp_path, lines)
+    done = run_cli(tmp_path, "biasp")
+    assert done.returncode != 0
+    assert "raw_copy_vdss" in done.stderr
+    assert " = " not in done.stdout
+
+
+# PMOS bench names
+def psrr_run(folder):
+    time = np.linspace(4e-3, 7e-3, 3001)
+    supply = 1.2 + 10e-3 * np.sin(2 * np.pi * 1e3 * time) + 10e-3 * np.sin(2 * np.pi * 100e3 * time)
+    out = 0.22 + 0.2e-3 * np.sin(2 * np.pi * 1e3 * time) + 0.5e-3 * np.sin(2 * np.pi * 100e3 * time)
+    np.savetxt(folder / "psrr.txt", np.column_stack([time, supply, time, out]))
+    return {"raw_window_start": 4e-3, "raw_window_stop": 7e-3}
+
+
+def loop_run(folder):
+    for name in ("voltage_injection.txt", "current_injection.txt"):
+        (folder / name).write_text((CASES / f"loop_{name}").read_text())
+    return {}
+
+
+# Values each NMOS bench reads besides out and the supply current
+BENCH_RUNS = {
+    "vt0": lambda folder: vt0_values() | {"raw_copy_drain_cell1": 0.5120, "raw_copy_drain_k1": 0.5098},
+    "bias": lambda folder: bias_values() | {"raw_copy_vds": 0.180, "raw_copy_vdss": 0.065},
+    "line": lambda folder: {"raw_out_low": 0.2200, "raw_out_high": 0.2202, "raw_supply_low": 1.08,
+                            "raw_supply_high": 1.32},
+    "psrr": psrr_run,
+    "buffer_loop": loop_run,
+    "core_loop": loop_run,
+    "supply_dip": lambda folder: dip_values(),
+}
+
+
+@pytest.mark.parametrize("pmos, nmos", sorted(figures.PMOS_BENCHES.items()))
+def test_pmos_bench_gives_the_nmos_figures(tmp_path, pmos, nmos):
+    print(f"{pmos} against {nmos} on one synthetic run")
+    values = {"raw_out": 0.2200, "raw_supply_current": -2.0e-6} | BENCH_RUNS[nmos](tmp_path)
+    write_run(tmp_path, [f"{name} = {value!r}" for name, value in values.items()])
+    found = figures.figures(pmos, tmp_path, 27.0)
+    assert found
+    assert found == figures.figures(nmos, tmp_path, 27.0)
+
+
+def test_pmos_bench_names_reach_the_command(tmp_path):
+    values = vt0_values() | {"raw_copy_drain_cell1": 0.5120, "raw_copy_drain_k1": 0.5098}
+    write_run(tmp_path, [f"{name} = {value!r}" for name, value in values.items()])
+    done = run_cli(tmp_path, "vt0p")
+    assert done.returncode == 0, done.stderr
+    assert printed_figures(done)["copy_drain_spread_mv"] == pytest.approx(2.2)
+    assert printed_figures(done) == printed_figures(run_cli(tmp_path, "vt0"))
