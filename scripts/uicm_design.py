@@ -847,7 +847,17 @@ PMOS_DEFAULTS = {
     "k1": 1.0,
     "supply": 1.2,
 }
-PMOS_DEVICES = ("m1p", "m2p", "m3p", "m4p", "mc1p", "mc2p", "m12p", "m13p", "m14p", "pa", "pb")
+PMOS_DEVICES = ("m1p", "m2p", "m3p", "m4p", "mc1p", "mc2p", "dp1", "dp2", "m12p", "m13p", "m14p", "pa", "pb")
+PMOS_CELLS = ("m1p", "m2p", "m3p", "m4p")
+PMOS_BUILT_UNITS = (5, 10, 28, 86)
+
+# NMOS copies of Iref into the core
+# Each clamp copy sinks two Iref, one through the clamp device and one through the diode beside it.
+PMOS_RATIOS = {"k2": 1.0, "kc1": 2.0, "kc2": 2.0, "k4": 1.0}
+PMOS_CLAMP_FRACTION = 0.5
+
+# Buffer tail in copies of M13p
+PMOS_TAIL_COPIES = 3
 
 
 @dataclass
@@ -868,22 +878,24 @@ def design_pmos(if1, if2, if3, output_size, k1):
 
     # Set Iref so that K1 Iref puts M14p at forward level 3
     iref_ratio = PMOS_OUTPUT_LEVEL * output_size / k1
-    core = design_balanced(if1, if2, if3, iref_ratio)
+    core = design_balanced(if1, if2, if3, iref_ratio, PMOS_RATIOS, PMOS_CLAMP_FRACTION)
     if4 = core.levels["if4"]
 
-    # Size the K1 branch, output and amplifier inputs
-    # Pa and Pb sit on ncl1, which Mc1p at the level of M2p holds on the gate of M1p, so they run at if1.
+    # Size the clamp diodes, K1 branch, output and amplifier inputs
+    # Dp1, Pa and Pb sit on ncl1, which Mc1p at the level of M2p holds on the gate of M1p, so they run at if1.
     sizes = {"m1p": core.sizes["m1"], "m2p": core.sizes["m2"], "m3p": core.sizes["m3"], "m4p": core.sizes["m4"],
-             "mc1p": core.sizes["mc"], "mc2p": core.sizes["mc"], "m12p": output_size, "m13p": output_size,
-             "m14p": output_size, "pa": iref_ratio / if1, "pb": iref_ratio / if1}
-    levels = {"m1p": if1, "m2p": if2, "m3p": if3, "m4p": if4, "mc1p": if2, "mc2p": if2, "pa": if1, "pb": if1}
+             "mc1p": core.sizes["mc"], "mc2p": core.sizes["mc"], "dp1": core.diode_size, "dp2": core.diode_size,
+             "m12p": output_size, "m13p": output_size, "m14p": output_size, "pa": iref_ratio / if1,
+             "pb": iref_ratio / if1}
+    levels = {"m1p": if1, "m2p": if2, "m3p": if3, "m4p": if4, "mc1p": if2, "mc2p": if2}
+    levels |= dict.fromkeys(("dp1", "dp2", "pa", "pb"), if1)
     levels |= dict.fromkeys(("m12p", "m13p", "m14p"), PMOS_OUTPUT_LEVEL)
     reverse = dict.fromkeys(PMOS_DEVICES, 0.0) | {"m1p": if2, "m3p": if4}
 
     # List the paths in multiples of Iref
-    # The buffer tail copies M13p twice over, so each half of the pair carries K1 Iref.
-    paths = {"cell 1": 1.0, "clamp 1": 1.0, "cell 2": 1.0, "clamp 2": 1.0, "K1": k1, "output": k1, "Pa": 1.0,
-             "Pb": 1.0, "buffer 1": k1, "buffer 2": k1}
+    half_tail = PMOS_TAIL_COPIES * k1 / 2.0
+    paths = {"cell 1": 1.0, "Mc1p": 1.0, "Dp1": 1.0, "cell 2": 1.0, "Mc2p": 1.0, "Dp2": 1.0, "K1": k1, "output": k1,
+             "Pa": 1.0, "Pb": 1.0, "buffer 1": half_tail, "buffer 2": half_tail}
     return PmosDesign(iref_ratio=iref_ratio, if4=if4, levels=levels, reverse=reverse, sizes=sizes, paths=paths)
 
 
@@ -895,8 +907,49 @@ def pmos_stack(size):
     return stack_for(size, PMOS_UNIT.finger_width_um, PMOS_UNIT.length_um, PMOS_UNIT.series)
 
 
+def pmos_built_stacks(sizes, units=PMOS_BUILT_UNITS):
+    if len(units) != len(PMOS_CELLS):
+        raise DesignError(f"expected {len(PMOS_CELLS)} unit counts (M1p, M2p, M3p, M4p), got {len(units)}")
+    stacks = {name: pmos_stack(size) for name, size in sizes.items()}
+    for name, count in zip(PMOS_CELLS, units):
+        stacks[name] = Stack(count, PMOS_UNIT.finger_width_um, PMOS_UNIT.length_um, PMOS_UNIT.series)
+    return stacks
+
+
+def solve_pmos(stacks, n, temp, vt0):
+    sizes = {name: stacks[f"{name}p"].size for name in CELL_DEVICES} | {"mc": stacks["mc1p"].size}
+    return solve_balanced(sizes, PMOS_RATIOS, diode=stacks["dp1"].size, n=n, temp=temp, vt0=vt0)
+
+
+def pmos_paths(core, stacks, k1, isq):
+    check_positive("value", {"ISQ": isq, "K1": k1})
+    if core.diode1 is None:
+        raise DesignError("the PMOS core was solved without its clamp diodes")
+    iref = core.ix_ratio * isq
+
+    # Split each clamp copy between the clamp device and its diode
+    # Pa shares the gate of Dp1 and Pb that of Dp2, with the amplifier offset at zero.
+    half_tail = PMOS_TAIL_COPIES * k1 * iref / 2.0
+    return {
+        "cell 1": PMOS_RATIOS["k2"] * iref,
+        "Mc1p": core.clamp1 * stacks["mc1p"].size * isq,
+        "Dp1": core.diode1 * stacks["dp1"].size * isq,
+        "cell 2": PMOS_RATIOS["k4"] * iref,
+        "Mc2p": core.clamp2 * stacks["mc2p"].size * isq,
+        "Dp2": core.diode2 * stacks["dp2"].size * isq,
+        "K1": k1 * iref,
+        "output": k1 * iref,
+        "Pa": core.diode1 * stacks["pa"].size * isq,
+        "Pb": core.diode2 * stacks["pb"].size * isq,
+        "buffer 1": half_tail,
+        "buffer 2": half_tail,
+    }
+
+
 def pmos_floor(paths):
-    smallest = smallest_path(paths)
+    # Take ties within 1 fA in the listed order, because the solve leaves equal paths apart in their last digits
+    least = paths[smallest_path(paths)]
+    smallest = next(name for name, current in paths.items() if current - least < 1e-15)
     slow_cold = paths[smallest] * PMOS_SLOW_COLD_SCALE
     return smallest, slow_cold, slow_cold - BRANCH_FLOOR
 
@@ -905,11 +958,27 @@ def pmos_label(name):
     return {"pa": "Pa", "pb": "Pb"}.get(name, device_label(name))
 
 
+def unit_counts(text):
+    try:
+        counts = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of whole unit counts") from None
+    if len(counts) != len(PMOS_CELLS):
+        raise argparse.ArgumentTypeError(
+            f"'{text}' gives {len(counts)} unit counts; M1p, M2p, M3p and M4p need {len(PMOS_CELLS)}"
+        )
+    if min(counts) <= 0:
+        raise argparse.ArgumentTypeError(f"'{text}' holds a unit count that is not positive")
+    return counts
+
+
 def pmos_parser():
     defaults = PMOS_DEFAULTS
+    built = ",".join(map(str, PMOS_BUILT_UNITS))
     parser = argparse.ArgumentParser(
         prog="uicm_design.py pmos",
-        description="Size the PMOS monitor lacvtp from inversion levels, in 6 um by 10 um PMOS units.",
+        description="Size the PMOS monitor lacvtp from inversion levels, in 6 um by 10 um PMOS units, and solve "
+                    "the core with the cells' units as built.",
     )
     parser.add_argument("--if1", type=float, default=defaults["if1"], help="forward level of M1p")
     parser.add_argument("--if2", type=float, default=defaults["if2"], help="forward level of M2p and the clamps")
@@ -919,6 +988,8 @@ def pmos_parser():
     parser.add_argument("--vt0", type=float, default=defaults["vt0"], help="PMOS |VT0| in V")
     parser.add_argument("--output-size", type=float, default=defaults["output_size"], help="W/L of M14p")
     parser.add_argument("--k1", type=float, default=defaults["k1"], help="K1 branch current over Iref")
+    parser.add_argument("--units", type=unit_counts, default=list(PMOS_BUILT_UNITS), metavar="M1P,M2P,M3P,M4P",
+                        help=f"units of the cells in the solved core (default {built}, as built)")
     parser.add_argument("--supply", type=float, default=defaults["supply"], help="supply in V for the power")
     return parser
 
@@ -927,11 +998,13 @@ def pmos_main(argv):
     args = pmos_parser().parse_args(argv)
     try:
         check_positive("value", {"ISQ": args.isq, "n": args.n, "VT0": args.vt0, "supply": args.supply})
-        phi_t = thermal_voltage(BALANCED_DEFAULTS["temp"])
+        temp = BALANCED_DEFAULTS["temp"]
+        phi_t = thermal_voltage(temp)
         print(f"uicm_design: sizing the PMOS monitor for if1 = {args.if1:g}, if2 = {args.if2:g}, if3 = {args.if3:g}, "
               f"M14p W/L = {args.output_size:g}, K1 = {args.k1:g}", flush=True)
         plan = design_pmos(args.if1, args.if2, args.if3, args.output_size, args.k1)
         iref = plan.iref_ratio * args.isq
+        stacks = pmos_built_stacks(plan.sizes, args.units)
 
         # Print the devices
         print()
@@ -939,16 +1012,35 @@ def pmos_main(argv):
         for name in PMOS_DEVICES:
             size = plan.sizes[name]
             print(f"{pmos_label(name):<8}{plan.levels[name]:>9.4f}{plan.reverse[name]:>9.4f}{size:>9.4f}"
-                  f"{pmos_units(size):>8.2f}{pmos_stack(size).fingers:>7}  {pmos_stack(size).schematic()}")
+                  f"{pmos_units(size):>8.2f}{stacks[name].fingers:>7}  {stacks[name].schematic()}")
         print()
+        for name in PMOS_CELLS:
+            rounded = pmos_stack(plan.sizes[name]).fingers
+            if stacks[name].fingers != rounded:
+                print(f"uicm_design: {pmos_label(name)} is built with {stacks[name].fingers} units, where its size "
+                      f"rounds to {rounded}")
         print(f"if4 = {plan.if4:.5f}")
         print(f"iref_over_isq = {plan.iref_ratio:.4f}")
         print(f"iref_na = {iref * 1e9:.2f}")
         print(f"iref_ss_0c_na = {iref * PMOS_SLOW_COLD_SCALE * 1e9:.2f}")
+        print(f"supply_over_iref = {sum(plan.paths.values()):.2f}")
+
+        # Solve the core as built
+        # Whole units move Iref and so the level of M14p, which shifts the output from |VT0p|.
+        print("uicm_design: solving the core as built", flush=True)
+        core = solve_pmos(stacks, args.n, temp, args.vt0)
+        output_level = args.k1 * core.ix_ratio / stacks["m14p"].size
+        print()
+        print(f"built_if1 = {core.if1:.4f}")
+        print(f"built_if4 = {core.if4:.5f}")
+        print(f"built_clamp_fraction = {core.fraction:.4f}")
+        print(f"built_iref_na = {core.ix_ratio * args.isq * 1e9:.2f}")
+        print(f"built_m14p_level = {output_level:.4f}")
+        print(f"built_output_minus_vt0_mv = {args.n * phi_t * uicm_f(output_level) * 1e3:+.2f}")
 
         # List the paths from vdd to vss
-        print("uicm_design: listing the paths from vdd to vss", flush=True)
-        paths = {name: share * iref for name, share in plan.paths.items()}
+        print("uicm_design: listing the paths from vdd to vss of the built core", flush=True)
+        paths = pmos_paths(core, stacks, args.k1, args.isq)
         print()
         print(f"{'path':<10}{'tt_nA':>9}{'ss_0C_nA':>10}{'margin_nA':>11}")
         for name, current in paths.items():
@@ -963,20 +1055,6 @@ def pmos_main(argv):
         print(f"smallest = {smallest}")
         print(f"smallest_ss_0c_na = {slow_cold * 1e9:.1f}")
         print(f"floor_margin_na = {margin * 1e9:+.1f}")
-
-        # Solve the sizes rounded to whole units
-        # Rounding M4p moves Iref and so the level of M14p, which shifts the output from |VT0p|.
-        print("uicm_design: solving the core with whole units", flush=True)
-        built = {name: pmos_stack(plan.sizes[f"{name}p"]).size for name in CELL_DEVICES}
-        built["mc"] = pmos_stack(plan.sizes["mc1p"]).size
-        core = solve_balanced(built, n=args.n, temp=BALANCED_DEFAULTS["temp"], vt0=args.vt0)
-        output_level = args.k1 * core.ix_ratio / pmos_stack(args.output_size).size
-        print()
-        print(f"built_if1 = {core.if1:.4f}")
-        print(f"built_if4 = {core.if4:.5f}")
-        print(f"built_iref_na = {core.ix_ratio * args.isq * 1e9:.2f}")
-        print(f"built_m14p_level = {output_level:.4f}")
-        print(f"built_output_minus_vt0_mv = {args.n * phi_t * uicm_f(output_level) * 1e3:+.2f}")
     except (DesignError, SweepError, ValueError) as error:
         print(f"uicm_design: error: {error}", file=sys.stderr)
         return 1

@@ -548,6 +548,7 @@ def test_cli_rejects_temperature():
 # PMOS monitor
 PMOS_LEVELS = {"if1": 3.0, "if2": 0.6, "if3": 0.5}
 PMOS_ISQ = 47.7e-9
+PMOS_SETUP = {"n": 1.2, "temp": 27.0, "vt0": 0.365}
 
 
 def pmos_plan(output_size=1.2, k1=1.0):
@@ -566,42 +567,110 @@ def test_pmos_sizes_and_units():
     plan = pmos_plan()
     units = {name: design.pmos_units(size) for name, size in plan.sizes.items()}
     print({name: round(count, 2) for name, count in units.items()})
+    assert list(plan.sizes) == list(design.PMOS_DEVICES)
     assert plan.iref_ratio == pytest.approx(3.6, rel=1e-12)
     assert plan.sizes["m1p"] == pytest.approx(2.0 * 3.6 / 2.4, rel=1e-12)
     assert plan.sizes["m2p"] == pytest.approx(6.0, rel=1e-12)
     assert plan.sizes["m3p"] == pytest.approx(7.2 / (0.5 - plan.if4), rel=1e-12)
     assert plan.sizes["m4p"] == pytest.approx(3.6 / plan.if4, rel=1e-12)
     assert plan.sizes["mc1p"] == plan.sizes["mc2p"] == plan.sizes["m2p"]
-    for name in ("m12p", "m13p", "m14p", "pa", "pb"):
+    for name in ("dp1", "dp2", "m12p", "m13p", "m14p", "pa", "pb"):
         assert plan.sizes[name] == pytest.approx(1.2, rel=1e-12)
+    assert plan.levels["dp1"] == plan.levels["dp2"] == 3.0
     assert units["m1p"] == pytest.approx(5.0) and units["m2p"] == pytest.approx(10.0)
     assert units["m3p"] == pytest.approx(27.92, abs=0.01)
     assert units["m4p"] == pytest.approx(85.41, abs=0.01)
-    assert design.pmos_stack(plan.sizes["m14p"]).schematic() == "w=12u l=10u ng=2"
+    assert design.pmos_stack(plan.sizes["dp1"]).schematic() == "w=12u l=10u ng=2"
 
 
 def test_pmos_sizes_solve_back_to_their_levels():
     plan = pmos_plan()
     sizes = {name: plan.sizes[f"{name}p"] for name in design.CELL_DEVICES} | {"mc": plan.sizes["mc1p"]}
-    core = design.solve_balanced(sizes, n=1.2, temp=27.0, vt0=0.365)
-    print(f"if1 = {core.if1:.6f}, if3 = {core.if3:.6f}, if4 = {core.if4:.6f}, Iref/ISQ = {core.ix_ratio:.6f}")
+    core = design.solve_balanced(sizes, design.PMOS_RATIOS, diode=plan.sizes["dp1"], **PMOS_SETUP)
+    print(f"if1 = {core.if1:.6f}, if4 = {core.if4:.6f}, Iref/ISQ = {core.ix_ratio:.6f}, Dp1 at {core.diode1:.6f}")
     assert core.ix_ratio == pytest.approx(3.6, rel=1e-6)
     assert core.if1 == pytest.approx(3.0, rel=1e-6)
     assert core.if4 == pytest.approx(plan.if4, rel=1e-6)
+    assert core.fraction == pytest.approx(0.5, rel=1e-6)
+    assert core.diode1 == pytest.approx(3.0, rel=1e-6)
     assert core.vout == pytest.approx(0.365, abs=1e-8)
 
 
-def test_pmos_paths_known_answer():
+def test_pmos_design_paths_known_answer():
     plan = pmos_plan()
     paths = {name: share * plan.iref_ratio * PMOS_ISQ for name, share in plan.paths.items()}
     smallest, slow_cold, margin = design.pmos_floor(paths)
     print(f"Iref {paths['cell 1'] * 1e9:.2f} nA, {slow_cold * 1e9:.2f} nA at ss 0 C, supply "
           f"{sum(paths.values()) * 1e9:.1f} nA")
-    assert len(paths) == 10
+    assert list(paths) == ["cell 1", "Mc1p", "Dp1", "cell 2", "Mc2p", "Dp2", "K1", "output", "Pa", "Pb", "buffer 1",
+                           "buffer 2"]
     assert paths["cell 1"] == pytest.approx(171.72e-9, abs=0.01e-9)
+    assert paths["buffer 1"] == paths["buffer 2"] == pytest.approx(1.5 * paths["cell 1"], rel=1e-12)
+    assert smallest == "cell 1"
     assert slow_cold == pytest.approx(134.29e-9, abs=0.01e-9)
     assert margin > 0
-    assert sum(paths.values()) == pytest.approx(10.0 * 3.6 * PMOS_ISQ, rel=1e-12)
+    assert sum(paths.values()) == pytest.approx(13.0 * 3.6 * PMOS_ISQ, rel=1e-12)
+
+
+def test_pmos_solved_paths_follow_the_plan():
+    plan = pmos_plan()
+
+    # Draw every design size exactly, in fingers of at most 10 um by 10 um
+    stacks = {name: design.Stack(math.ceil(size), 10.0 * size / math.ceil(size), 10.0)
+              for name, size in plan.sizes.items()}
+    core = design.solve_pmos(stacks, **PMOS_SETUP)
+    paths = design.pmos_paths(core, stacks, 1.0, PMOS_ISQ)
+    iref = core.ix_ratio * PMOS_ISQ
+    print({name: round(current / iref, 4) for name, current in paths.items()})
+    assert list(paths) == list(plan.paths)
+    for name, share in plan.paths.items():
+        assert paths[name] / iref == pytest.approx(share, rel=1e-6), name
+
+
+def test_pmos_built_core_known_answer():
+    plan = pmos_plan()
+    stacks = design.pmos_built_stacks(plan.sizes)
+    assert stacks["m4p"].schematic() == "w=516u l=10u ng=86"
+    assert stacks["m3p"].schematic() == "w=168u l=10u ng=28"
+    core = design.solve_pmos(stacks, **PMOS_SETUP)
+    paths = design.pmos_paths(core, stacks, 1.0, PMOS_ISQ)
+    output = 1.2 * thermal_voltage(27.0) * uicm_f(core.ix_ratio / 1.2)
+    print(f"86 units of M4p: Iref {core.ix_ratio * 47.7:.2f} nA, output {output * 1e3:+.2f} mV, supply "
+          f"{sum(paths.values()) * 1e9:.1f} nA")
+    assert core.ix_ratio * 47.7 == pytest.approx(173.77, abs=0.01)
+    assert output * 1e3 == pytest.approx(0.55, abs=0.01)
+    assert paths["Mc1p"] == pytest.approx(paths["Dp1"], rel=1e-9)
+    assert paths["Pb"] == pytest.approx(paths["cell 2"], rel=1e-9)
+    assert paths["buffer 2"] == pytest.approx(260.65e-9, abs=0.01e-9)
+    assert sum(paths.values()) == pytest.approx(2259.0e-9, abs=0.1e-9)
+    assert design.pmos_floor(paths)[0] == "cell 1"
+
+
+def test_pmos_one_unit_of_m4p_moves_the_output():
+    plan = pmos_plan()
+    outputs = []
+    for units in ((5, 10, 28, 85), (5, 10, 28, 86)):
+        core = design.solve_pmos(design.pmos_built_stacks(plan.sizes, units), **PMOS_SETUP)
+        outputs.append(1.2 * thermal_voltage(27.0) * uicm_f(core.ix_ratio / 1.2) * 1e3)
+    print(f"output against |VT0p|: {outputs[0]:+.2f} mV at 85 units, {outputs[1]:+.2f} mV at 86")
+    assert outputs[0] == pytest.approx(-1.17, abs=0.01)
+    assert outputs[1] - outputs[0] == pytest.approx(1.72, abs=0.01)
+
+
+def test_pmos_built_stacks_and_paths_reject():
+    plan = pmos_plan()
+    with pytest.raises(design.DesignError, match="expected 4 unit counts"):
+        design.pmos_built_stacks(plan.sizes, (5, 10, 28))
+    with pytest.raises(design.DesignError, match="positive whole number of fingers"):
+        design.pmos_built_stacks(plan.sizes, (5, 10, 0, 86))
+    stacks = design.pmos_built_stacks(plan.sizes)
+    plain = design.solve_balanced({name: stacks[f"{name}p"].size for name in design.CELL_DEVICES}
+                                  | {"mc": stacks["mc1p"].size}, **PMOS_SETUP)
+    with pytest.raises(design.DesignError, match="without its clamp diodes"):
+        design.pmos_paths(plain, stacks, 1.0, PMOS_ISQ)
+    core = design.solve_pmos(stacks, **PMOS_SETUP)
+    with pytest.raises(design.DesignError, match="ISQ = nan"):
+        design.pmos_paths(core, stacks, 1.0, float("nan"))
 
 
 @pytest.mark.parametrize("k1, expected", [(0.5, "K1"), (2.0, "cell 1")])
@@ -612,6 +681,16 @@ def test_pmos_smallest_path_in_both_orders(k1, expected):
     print(f"K1 = {k1}: smallest {smallest}, {slow_cold * 1e9:.1f} nA at ss 0 C")
     assert smallest == expected
     assert slow_cold == pytest.approx(3.6 * PMOS_ISQ * min(k1, 1.0) / k1 * 0.782, rel=1e-12)
+
+
+@pytest.mark.parametrize("order, first", [(("Mc1p", "Dp1", "K1"), "Mc1p"), (("K1", "Dp1", "Mc1p"), "Dp1")])
+def test_pmos_floor_takes_near_ties_in_order(order, first):
+    near = {"Mc1p": 170e-9, "Dp1": 170e-9 * (1 - 1e-12), "K1": 180e-9}
+    assert design.pmos_floor({name: near[name] for name in order})[0] == first
+    apart = {"Mc1p": 170e-9, "Dp1": 169e-9, "K1": 180e-9}
+    assert design.pmos_floor({name: apart[name] for name in order})[0] == "Dp1"
+    with pytest.raises(design.DesignError, match="Dp1 = nan"):
+        design.pmos_floor({name: (float("nan") if name == "Dp1" else near[name]) for name in order})
 
 
 def test_pmos_floor_below_100_na():
@@ -635,28 +714,49 @@ def test_cli_pmos_design():
     result = run_balanced("pmos")
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
-    assert "uicm_design: listing the paths from vdd to vss" in result.stdout
+    assert "uicm_design: listing the paths from vdd to vss of the built core" in result.stdout
     assert re.search(r"^if4 = 0\.0702\d$", result.stdout, re.MULTILINE)
     assert re.search(r"^iref_na = 171\.72$", result.stdout, re.MULTILINE)
     assert re.search(r"^iref_ss_0c_na = 134\.29$", result.stdout, re.MULTILINE)
-    assert re.search(r"^supply_na = 1717\.2$", result.stdout, re.MULTILINE)
+    assert re.search(r"^supply_over_iref = 13\.00$", result.stdout, re.MULTILINE)
     assert re.search(r"^M1p\s+3\.0000\s+0\.6000\s+3\.0000\s+5\.00\s+5  w=30u l=10u ng=5$", result.stdout, re.MULTILINE)
-    assert re.search(r"^M4p\s+0\.0702\s+0\.0000\s+51\.2488\s+85\.41\s+85  w=510u l=10u ng=85$", result.stdout,
+    assert re.search(r"^M4p\s+0\.0702\s+0\.0000\s+51\.2488\s+85\.41\s+86  w=516u l=10u ng=86$", result.stdout,
                      re.MULTILINE)
+    assert "M4p is built with 86 units, where its size rounds to 85" in result.stdout
     assert re.search(r"^Mc2p\s.*w=60u l=10u ng=10$", result.stdout, re.MULTILINE)
+    assert re.search(r"^Dp1\s+3\.0000\s+0\.0000\s+1\.2000\s+2\.00\s+2  w=12u l=10u ng=2$", result.stdout, re.MULTILINE)
+    assert re.search(r"^Dp2\s.*w=12u l=10u ng=2$", result.stdout, re.MULTILINE)
     assert re.search(r"^M14p\s.*w=12u l=10u ng=2$", result.stdout, re.MULTILINE)
     assert re.search(r"^Pb\s.*w=12u l=10u ng=2$", result.stdout, re.MULTILINE)
-    assert len(re.findall(r"^(cell|clamp|K1|output|Pa|Pb|buffer)\b.*\s\+34\.3$", result.stdout, re.MULTILINE)) == 10
-    assert re.search(r"^built_output_minus_vt0_mv = -1\.1\d$", result.stdout, re.MULTILINE)
+    assert re.search(r"^built_iref_na = 173\.77$", result.stdout, re.MULTILINE)
+    assert re.search(r"^built_clamp_fraction = 0\.5000$", result.stdout, re.MULTILINE)
+    assert re.search(r"^built_output_minus_vt0_mv = \+0\.55$", result.stdout, re.MULTILINE)
+    rows = re.findall(r"^(cell [12]|Mc[12]p|Dp[12]|K1|output|Pa|Pb)\s+173\.8\s+135\.9\s+\+35\.9$", result.stdout,
+                      re.MULTILINE)
+    assert len(rows) == 10
+    assert len(re.findall(r"^buffer [12]\s+260\.7\s+203\.8\s+\+103\.8$", result.stdout, re.MULTILINE)) == 2
+    assert re.search(r"^supply_na = 2259\.0$", result.stdout, re.MULTILINE)
+    assert re.search(r"^power_uw = 2\.711$", result.stdout, re.MULTILINE)
+    assert re.search(r"^smallest = cell 1$", result.stdout, re.MULTILINE)
+    assert re.search(r"^floor_margin_na = \+35\.9$", result.stdout, re.MULTILINE)
+
+
+def test_cli_pmos_solves_given_units():
+    result = run_balanced("pmos", "--units", "5,10,28,85")
+    assert result.returncode == 0, result.stderr
+    assert "is built with" not in result.stdout
+    assert re.search(r"^M4p\s.*\s85  w=510u l=10u ng=85$", result.stdout, re.MULTILINE)
+    assert re.search(r"^built_iref_na = 167\.44$", result.stdout, re.MULTILINE)
+    assert re.search(r"^built_output_minus_vt0_mv = -1\.17$", result.stdout, re.MULTILINE)
 
 
 def test_cli_pmos_reports_the_floor():
-    print("an ISQ of 30 nA puts every path under 100 nA at ss 0 C")
+    print("an ISQ of 30 nA puts every core path under 100 nA at ss 0 C")
     result = run_balanced("pmos", "--isq", "30e-9")
     assert result.returncode != 0
     assert "Traceback" not in result.stderr
-    assert re.search(r"^floor_margin_na = -15\.5$", result.stdout, re.MULTILINE)
-    assert "cell 1 carries 84.5 nA at ss 0 C, under the 100 nA floor" in result.stderr
+    assert re.search(r"^floor_margin_na = -14\.5$", result.stdout, re.MULTILINE)
+    assert "cell 1 carries 85.5 nA at ss 0 C, under the 100 nA floor" in result.stderr
 
 
 @pytest.mark.parametrize(
@@ -667,6 +767,9 @@ def test_cli_pmos_reports_the_floor():
         (["--k1", "0"], "K1 = 0.0 must be a positive"),
         (["--output-size", "-1.2"], "M14p W/L = -1.2 must be a positive"),
         (["--isq", "nan"], "ISQ = nan must be a positive"),
+        (["--units", "5,10,28"], "gives 3 unit counts"),
+        (["--units", "5,10,x,86"], "not a comma-separated list of whole unit counts"),
+        (["--units", "5,0,28,86"], "not positive"),
         (["--fingers", "2,6,12,58"], "unrecognized arguments: --fingers"),
     ],
 )
