@@ -69,7 +69,7 @@ C {lab_pin.sym} 620 -800 0 0 {name=l14 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 660 -770 0 1 {name=l15 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 660 -800 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {diode in deep weak inversion, if4 about 0.07, 86 units} 600 -750 0 0 0.22 0.22 {}
-T {one unit moves the output by about 1 mV} 600 -728 0 0 0.22 0.22 {}
+T {one unit moves the output by about 1.7 mV} 600 -728 0 0 0.22 0.22 {}
 T {Clamp} 0 -600 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=Mc1p
 l=10u
