@@ -664,3 +664,225 @@ bottom and the buffer above it, and the MIM capacitors stand over the core's
 transistor arrays. Every matched array is a two-dimensional common-centroid
 block of units with dummies. The layout guide gives the floorplan and the
 arrangement of every block.
+
+PMOS monitor lacvtp
+-------------------
+
+lacvtp monitors \|VT0p\|, the magnitude of the zero-bias threshold voltage of a
+sg13_lv PMOS, as lacvt monitors the NMOS VT0. It is a cell of its own with
+the ports of lacvt, and you connect it in the same way. lacvtp is not drawn
+yet. Every figure in this section is from the schematic netlists with
+estimated wire loads, and the cell has no Verilog-A model, no xschem symbol
+of its top cell and no LEF abstract yet.
+
+How lacvtp works
+~~~~~~~~~~~~~~~~
+
+A PMOS with its source on its well, held at forward inversion level 3, has
+its source exactly \|VT0p\| above its gate. lacvtp holds M14p, whose gate and
+drain are on vss, at that level, so its source vt0p sits \|VT0p\| above ground.
+
+The core is the balanced core of lacvt turned over. Cell 1 is M1p in triode
+under the diode-connected M2p, at levels 3 and 0.6, so the gate g1 of M1p
+sits \|VT0p\| below vdd without a follower lift. Cell 2 is M3p under the
+diode-connected M4p in weak inversion. The clamp pair Mc1p and Mc2p holds
+the two cells' intermediate nodes equal, and the PMOS diodes Dp1 and Dp2 hold
+the clamp drains at low impedance. An NMOS mirror on vbn sinks one unit
+current Iref, about 3.6 ISQ (170 nA at tt), from every branch. Each ratio
+copy has an NMOS cascode with its gate on g1, so every copy's drain sits at
+one level. The copy of the K1 branch feeds M13p, a diode of M14p's
+composition at level 3, so vbp sits \|VT0p\| below vdd, and M12p copies that
+current into M14p. A pseudo-differential amplifier with PMOS inputs on the
+clamp drains drives vbn, where Cb sets the dominant pole of the loop. A
+capacitor-coupled start-up kicks the loop at power-up and after a supply dip.
+The follower vt0p_buffer, with a PMOS pair in weak inversion and a tail of
+three copies of M13p, copies vt0p onto ``out``.
+
+Using lacvtp
+~~~~~~~~~~~~
+
+Connect ``vdd`` and ``vss`` to the always-on supply and ``out`` to the ADC
+input. The supply, temperature and load ranges are those of lacvt. In a
+deck, include the leaf netlists ``build/netlist/vt0p_core.spice`` and
+``build/netlist/vt0p_buffer.spice``, which ``make netlist`` writes, and
+``spice/lacvtp.spice``, and call the subcircuit, for example ``x1 vdd 0 out
+lacvtp``. The kit's libraries and ``.spiceinit`` are set up as for lacvt
+(see "Placing the cell").
+
+.. list-table:: Ports of lacvtp
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 V to 1.32 V
+   * - vss
+     - supply
+     - Ground, also the substrate
+   * - out
+     - output
+     - Buffered \|VT0p\| into the ADC sampling capacitor (2 pF), within 2 % of
+       the gm/ID reference
+
+Characteristics of lacvtp
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The corners are those of lacvt. The reference is the gm/ID method on one
+sg13_lv PMOS of M14p's composition (two 6 um by 10 um fingers) with its
+source on its well at VSD = phi_t/2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 26 16 12
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Run
+   * - Output (\|VT0p\|)
+     - tt, 27 C, 1.2 V
+     - 363.3 mV (reference 364.7 mV)
+     -
+     - signoff sim
+   * - Output over corners
+     - ss_cold (0 C, 1.08 V), tt (27 C, 1.2 V), ff_hot (85 C, 1.32 V)
+     - 419.9 mV, 363.3 mV, 290.7 mV (references 416.1 mV, 364.7 mV,
+       290.6 mV)
+     -
+     - signoff sim
+   * - Output minus reference \|VT0p\|
+     - tt, 27 C, 1.2 V
+     - -0.39 %
+     - -2 % to +2 %
+     - signoff sim
+   * - Output minus reference \|VT0p\|
+     - every corner, 0, 27 and 85 C, 1.08 and 1.32 V
+     - -1.06 % (ss_cold, 85 C, 1.08 V) to +0.97 % (ss_cold, 0 C, 1.32 V)
+     - -2 % to +2 %, stretch -1 % to +1 % (missed by 0.06 %)
+     - signoff sim
+   * - Mismatch, sigma over mean
+     - tt, 27 C, 1.2 V, 200 samples
+     - see the record
+     - at most 1.5 %
+     - mismatch record
+   * - Line sensitivity
+     - 1.08 V to 1.32 V, every corner
+     - 1.1 to 4.2 mV/V (worst at ff_hot)
+     - at most 10 mV/V
+     - signoff sim
+   * - Supply rejection
+     - 1 kHz, every corner
+     - -53.0 to -47.5 dB (worst at ff_hot)
+     - at most -30 dB
+     - signoff sim
+   * - Supply rejection
+     - 100 kHz, every corner
+     - -37.7 to -36.6 dB (worst at ss_cold)
+     - stretch, at most -25 dB
+     - signoff sim
+   * - Supply power
+     - tt, 27 C, 1.2 V
+     - 2.66 uW (2.21 uA)
+     - at most 3 uW
+     - signoff sim
+   * - Supply power
+     - ss_cold, ff_hot
+     - 2.08 uW, 3.95 uW
+     -
+     - signoff sim
+   * - Settling, 5 ms after the supply ramp
+     - 10 us ramp, every corner
+     - under 0.001 %
+     - at most 1 %
+     - signoff sim
+   * - Settling, 5 ms after the supply ramp
+     - 1 ms and 10 ms ramps, every corner
+     - under 0.001 %
+     - at most 1 % (project)
+     - signoff sim
+   * - Settling after a 100 us dip to 0.6 V
+     - every corner
+     - under 0.001 %
+     - at most 1 % (project)
+     - signoff sim
+   * - Fall of out during the dip to 0.6 V
+     - tt, ss_cold, ff_hot
+     - 25.9 mV, 41.2 mV, 14.5 mV
+     -
+     - signoff sim
+   * - Recovery after the ADC connects a discharged 2 pF capacitor, to
+       within 1 %
+     - tt, ss_cold, ff_hot
+     - see the record
+     -
+     - ADC reconnect record
+   * - Buffer phase margin
+     - 2 pF, every corner
+     - 68.6 to 72.5 deg
+     - at least 55 deg
+     - signoff sim
+   * - Buffer phase margin
+     - 50 fF (switch open), every corner
+     - 65.3 to 67.1 deg
+     - at least 45 deg (project)
+     - signoff sim
+   * - Core loop phase margin
+     - every corner
+     - 64.0 to 120 deg
+     - at least 45 deg
+     - signoff sim
+   * - Buffer in-to-out difference
+     - every corner, 0, 27 and 85 C, 1.08 and 1.32 V
+     - -0.29 to -0.65 mV
+     -
+     - signoff sim
+   * - Spread of the ratio copies' drains
+     - every corner, 0, 27 and 85 C, 1.08 and 1.32 V
+     - 1.6 to 3.0 mV (the cell 2 copy highest)
+     -
+     - signoff sim
+   * - Clamp drain difference
+     - every corner, 0, 27 and 85 C, 1.08 and 1.32 V
+     - within 0.73 mV
+     -
+     - signoff sim
+   * - Smallest current of any path from vdd to vss
+     - every corner, 0, 27 and 85 C
+     - 147.6 nA (Dp2, ss_cold, 0 C), up to 225 nA at ff_hot, 85 C
+     - at least 100 nA (project)
+     - signoff sim
+   * - Largest current in a start-up device once settled
+     - every corner, 0, 27 and 85 C
+     - 0.46 nA (Nch, ff_hot, 85 C)
+     - at most 1 nA (project)
+     - signoff sim
+   * - Headroom at 1.08 V, VDS above the saturation voltage
+     - ss_cold, 0 C
+     - 257 mV for a ratio copy, 192 mV for the buffer tail
+     -
+     - signoff sim
+
+The runs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+   * - signoff sim
+     - ``signoff sim signoff/lacvtp.toml`` with the benches vt0p, linep,
+       psrrp, bufferp_loop, corep_loop, supply_dipp and biasp at every
+       corner and point of their rows, on the schematic of 598f151 with
+       estimated wire loads, without mismatch samples
+   * - mismatch record
+     - ``make mismatch-200p`` (``runs/mismatch_200p.txt``)
+   * - ADC reconnect record
+     - ``make adc-reconnect-p`` (``runs/adc_reconnect_p.txt``)
+
+``make crossings-p`` records the shortest benches at the range crossings
+(``runs/crossings_p.txt``), and ``make dip-depths-p`` the restart after dips
+to 0.3 to 0.7 V for 100 us and 1 ms (``runs/dip_depths_p.txt``). See the
+records for their figures.

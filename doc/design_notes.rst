@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each entry is a design failure met while building lacvt, with its cause and
-the fix. Figures name the run that made them. Runs named "scratch" were made
-with throwaway decks that are not part of the project, and only their figures
-are kept here.
+Each entry is a design failure met while building lacvt and the PMOS monitor
+lacvtp, with its cause and the fix. Figures name the run that made them. Runs
+named "scratch" were made with throwaway decks that are not part of the
+project, and only their figures are kept here.
 
 Drain-induced shift of sg13_lv
 ------------------------------
@@ -516,6 +516,83 @@ amplifier output, and the core loop turns that current into a shift of its
 output. Fix: the bench runs the core with the buffer as its load, and the
 buffer alone, biased at the core's vt0 and vbp, gives Vos. The model now
 agrees within 0.01 % at 27 C.
+
+PMOS monitor (lacvtp)
+---------------------
+
+The notes below belong to lacvtp. Its figures are from the schematic with
+estimated wire loads, because the cell is not drawn yet.
+
+Core loop without clamp diodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first netlist of vt0p_core had no diodes on the clamp drains, so both
+were high-impedance nodes and the core loop had two low-frequency poles
+besides Cb on vbn. In an open-loop sweep of vbn the clamp-drain difference
+moved by 26 V per volt, and the loop never settled (scratch).
+
+Fix: PMOS diodes Dp1 and Dp2 of M14p's composition at if = 3 hold the clamp
+drains at low impedance, as Dn1 and Dn2 do in the NMOS core. The same sweep
+then gives 0.23 V/V, Cb is the dominant pole, and the core loop has 64.0 to
+120 degrees of phase margin (corep_loop bench, signoff sim at 598f151,
+schematic). A Miller capacitor, which cost the NMOS core its supply
+rejection (see "Core loop oscillation and the Miller capacitor"), is not
+used.
+
+Start-up latch that stayed on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch of the start-up releases when Mkp, gated by g1, takes nsu high
+against Nk. With Mkp of 1 um by 1 um, and then of 10 um by 2.5 um, against an
+Nk of 0.3 um by 30 um, the latch held after the core was up. nsu stayed at
+0.2 to 0.5 V, the start-up stayed on, and the monitor drew 7.6 uA and then
+5.3 uA at tt (earlier netlists). By hand the latch releases only when Mkp is
+at least about 17 squares against that Nk.
+
+Fix: Nk is five 0.15 um by 10 um units in series (0.15 um by 50 um) and Mkp is
+10 um by 1 um, so the kick ends near the operating point. The settling rows
+after 10 us, 1 ms and 10 ms ramps and after the 100 us dip to 0.6 V are met
+at every corner (signoff sim at 598f151, schematic).
+
+Start-up leak through Mdis at the fast, hot corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Mdis, which lets ncs follow vdd down when the supply falls, was first one
+0.5 um by 1 um NMOS. At ff_hot and 85 C it leaked 2.48 nA from vdd into ncs,
+which Nch drew off to vss, so the startup_leak_p row missed with 2.49 nA
+against 1 nA (signoff sim of the circuit before the change, schematic).
+
+Fix: Mdis is three 0.15 um by 10 um units in series (0.15 um by 30 um). The
+largest start-up current is now 0.46 nA, in Nch at ff_hot and 85 C, where
+Mdis leaks 0.45 nA and Mkp and Nk carry 0.36 and 0.34 nA. The dip row is still
+met at every corner (signoff sim at 598f151, schematic).
+
+Cascode under M12p
+~~~~~~~~~~~~~~~~~~
+
+M13p is a diode, so its drain sits at vdd - \|VT0p\|, while M12p's drain is
+vt0p at \|VT0p\|. M12p's copy into M14p is therefore not exact, and the output
+moves by about 1 mV at ff and 85 C. A PMOS cascode under M12p with its gate
+on q2 moved the error by -0.15 % and left the line sensitivity at 4.55 mV/V
+at ff_hot (earlier netlist), against 4.24 mV/V without it (linep bench,
+signoff sim at 598f151, schematic). It was dropped, and the term is a line of
+1.2 mV in the error budget.
+
+Buffer mirror at if = 11 and a tail of three copies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The in-to-out difference of vt0p_buffer is the distance of mir from vt0p
+divided by the loop gain. A mirror near if = 15 would lift mir toward vt0p,
+but it would leave MB4 less than 75 mV above saturation at ff_hot and 85 C,
+where out sits at 0.29 V. The mirror is therefore two 2.5 um by 10 um units
+in series near if = 11. mir sits 30 to 95 mV below vt0p, the loop gain of
+about 130 divides that, and the in-to-out difference is -0.29 to -0.65 mV at
+every corner and point (vt0p bench, signoff sim at 598f151, schematic).
+
+A tail of two copies of M13p took 3.8 us to bring out back within 1 % after a
+discharged 2 pF was switched onto it at ss_cold. Three copies (0.52 uA at tt)
+take 2.5 us (scratch decks of the buffer alone). ``make adc-reconnect-p``
+records the whole monitor (``runs/adc_reconnect_p.txt``, see the record).
 
 First circuit (unbalanced core)
 -------------------------------

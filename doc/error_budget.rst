@@ -246,6 +246,79 @@ model row allows. The fast corner still falls by about 1.1 % and the slow
 corner hardly moves, so the process corner, not the temperature, sets the
 spread of the error row. The supply changes the error by less than 0.11 %.
 
+PMOS monitor
+------------
+
+The output of lacvtp is the source of M14p, which sits at \|VT0p\| above ground
+when the loop holds M14p at forward level 3 with its n-well on its source.
+The reference is the gm/ID method on one sg13_lv PMOS of M14p's composition
+(two 6 um by 10 um fingers) with its source on its well at VSD = phi_t/2. It
+gives 364.7 mV at tt and 27 C, 416.1 mV at ss and 0 C and 290.6 mV at ff and
+85 C (vt0p bench). \|VT0p\| is smallest at ff and 85 C, where 2 % is 5.8 mV, so
+the budget is set in millivolts there. The cell is not drawn yet, and every
+figure below is from ``signoff sim signoff/lacvtp.toml`` at 598f151 on the
+schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Budget
+     - Figure at ff and 85 C, 1.08 V and 1.32 V
+   * - UICM approximation and the balance of the cells
+     - what the other lines leave, about 2.8 mV
+     - not separated, inside the total
+   * - Copy-drain spread
+     - under 0.05 mV (estimate of the plan review)
+     - The vt0p bench prints the spread of the ratio copies' drains, 2.84 and
+       3.00 mV, with the cell 2 copy highest.
+   * - M12p drain against M13p drain
+     - 1.2 mV
+     - not separated, inside the total
+   * - Amplifier offset through the clamp
+     - negligible
+     - The clamp drains differ by -0.57 and -0.73 mV.
+   * - Buffer in-to-out difference
+     - under 0.7 mV
+     - -0.30 and -0.29 mV
+   * - Supply, 1.08 V to 1.32 V
+     - 1.0 mV
+     - 1.02 mV (4.24 mV/V over 0.24 V, linep bench at ff_hot)
+   * - Total
+     - 5.8 mV (2 %)
+     - -0.94 and +0.08 mV (-0.32 % and +0.03 %)
+
+The error falls with temperature on every corner, by about 1.7 % from 0 to
+85 C at tt, so the temperature rather than the process corner sets the spread
+of the error row. The supply moves it by at most 0.35 % (ff_hot, 85 C). The
+1 % stretch row is missed at one point, ss_cold at 85 C and 1.08 V, by
+0.06 %. Each cell gives the figure at 1.08 V and at 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 C
+     - 27 C
+     - 85 C
+   * - tt
+     - +0.82 %, +0.89 %
+     - -0.43 %, -0.36 %
+     - -0.88 %, -0.70 %
+   * - ss_cold
+     - +0.90 %, +0.97 %
+     - -0.61 %, -0.54 %
+     - -1.06 %, -0.96 %
+   * - ff_hot
+     - +0.74 %, +0.82 %
+     - -0.23 %, -0.13 %
+     - -0.32 %, +0.03 %
+
+The plan review estimated a mismatch sigma of 0.74 % at tt from the core.
+``signoff run`` judges the 30-sample row mismatch_p, and ``make
+mismatch-200p`` records 200 fixed-seed samples in ``runs/mismatch_200p.txt``
+(see the record).
+
 Recorded runs
 -------------
 
@@ -264,3 +337,7 @@ Recorded runs
      - 200 fixed-seed mismatch samples at tt (``runs/mismatch_200.txt``)
    * - ``make loop-factor``
      - Output shift for a 1 mV VT step on M2 and on M1 (``runs/loop_factor.txt``)
+   * - ``make mismatch-200p``
+     - 200 fixed-seed mismatch samples of lacvtp at tt (``runs/mismatch_200p.txt``)
+   * - ``make crossings-p``
+     - The error and the loop margins of lacvtp at the range crossings (``runs/crossings_p.txt``)
