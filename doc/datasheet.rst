@@ -672,8 +672,8 @@ lacvtp monitors \|VT0p\|, the magnitude of the zero-bias threshold voltage of a
 sg13_lv PMOS, as lacvt monitors the NMOS VT0. It is a cell of its own with
 the ports of lacvt, and you connect it in the same way. lacvtp is not drawn
 yet. Every figure in this section is from the schematic netlists with
-estimated wire loads, and the cell has no Verilog-A model, no xschem symbol
-of its top cell and no LEF abstract yet.
+estimated wire loads, and the cell has no Verilog-A model and no LEF abstract
+yet.
 
 How lacvtp works
 ~~~~~~~~~~~~~~~~
@@ -706,8 +706,9 @@ input. The supply, temperature and load ranges are those of lacvt. In a
 deck, include the leaf netlists ``build/netlist/vt0p_core.spice`` and
 ``build/netlist/vt0p_buffer.spice``, which ``make netlist`` writes, and
 ``spice/lacvtp.spice``, and call the subcircuit, for example ``x1 vdd 0 out
-lacvtp``. The kit's libraries and ``.spiceinit`` are set up as for lacvt
-(see "Placing the cell").
+lacvtp``. In xschem, place ``xschem/lacvtp.sym``, a primitive symbol made as
+lacvt's, whose pins follow the subcircuit's ports. The kit's libraries and
+``.spiceinit`` are set up as for lacvt (see "Placing the cell").
 
 .. list-table:: Ports of lacvtp
    :header-rows: 1

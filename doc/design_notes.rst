@@ -594,6 +594,49 @@ discharged 2 pF was switched onto it at ss_cold. Three copies (0.52 uA at tt)
 take 2.5 us (scratch decks of the buffer alone). ``make adc-reconnect-p``
 records the whole monitor (``runs/adc_reconnect_p.txt``, see the record).
 
+PMOS monitor error against temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The error of lacvtp falls with temperature, from +0.86 % at tt and 0 C to
+-0.39 % at 27 C and -0.78 % at 85 C, and the stretch row of 1 % misses at
+ss_cold, 85 C and 1.08 V with -1.06 % (signoff sim at 598f151, schematic).
+The cause is in the generator: the ratio of M14p's current to the ISQ of the
+reference device falls from 3.86 at 0 C to 3.53 at 27 C and 3.48 at 85 C at
+tt (biasp bench and the reference extraction of the same runs), so M14p
+sits at if = 3.22, 2.94 and 2.90, which alone moves the output by +3.0 mV at
+0 C. Most of the change lies between 0 and 27 C, where the kit's n of the
+reference device also moves fastest (1.148 at 0 C, 1.202 at 27 C and 1.236 at
+85 C).
+
+Three attempts were made to close 1 %, each run at tt at 0, 27 and 85 C in
+scratch decks of the core and buffer with the error against the same
+reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Error at 0, 27 and 85 C (%)
+   * - Built: M4p of 86 units, if2 = 0.6, if3 = 0.5
+     - +0.86, -0.39, -0.78
+   * - 1. A PMOS cascode under M12p with its gate on q2
+     - -1.22 to +0.84 over every corner and point (signoff sim of that netlist)
+   * - 2. M4p of 76 units
+     - -3.87, -5.70, -7.33
+   * - 2. M4p of 96 units
+     - +4.58, +3.80, +4.52
+   * - 3. M3p 46 and M4p 148 units (if3 = 0.3)
+     - +0.92, -0.33, -0.75
+   * - 3. M2p and the clamp 13, M3p 44, M4p 204 units (if2 = 0.45, if3 = 0.3)
+     - +4.24, +3.40, +3.94
+   * - 3. M2p and the clamp 8, M3p 37, M4p 79 units (if2 = 0.8, if3 = 0.4)
+     - -5.54, -7.57, -9.43
+
+Every knob of the generator adds a PTAT term, so the span from 0 to 85 C
+shrinks only as the offset grows, and the bend between 0 and 27 C stays in
+every variant. The built sizes give the smallest worst case, and the row
+stays listed in ``signoff/pending`` with its best figure.
+
 First circuit (unbalanced core)
 -------------------------------
 

@@ -171,16 +171,22 @@ def test_instances_known_answer():
 
 # Symbol against the subcircuit
 
-def test_symbol_pins_follow_the_subckt():
-    ports = subckt_ports(TOP)
-    pins = symbol_pins(SYMBOL)
-    print(f"subckt ports {ports}, symbol pins {pins}")
+# Each top cell's symbol and subcircuit, the PMOS monitor's beside lacvt's
+TOP_CELLS = [("lacvt", SYMBOL, TOP), ("lacvtp", ROOT / "xschem/lacvtp.sym", ROOT / "spice/lacvtp.spice")]
+
+
+@pytest.mark.parametrize("cell, symbol, top", TOP_CELLS)
+def test_symbol_pins_follow_the_subckt(cell, symbol, top):
+    ports = subckt_ports(top, cell)
+    pins = symbol_pins(symbol)
+    print(f"{cell}: subckt ports {ports}, symbol pins {pins}")
     assert [name for name, _ in pins] == ports
     assert dict(pins) == {"vdd": "inout", "vss": "inout", "out": "out"}
 
 
-def test_symbol_netlists_as_a_subckt_call():
-    text = SYMBOL.read_text()
+@pytest.mark.parametrize("cell, symbol, top", TOP_CELLS)
+def test_symbol_netlists_as_a_subckt_call(cell, symbol, top):
+    text = symbol.read_text()
     assert re.search(r"^K \{type=primitive$", text, re.MULTILINE)
     assert 'format="@name @pinlist @symname"' in text
 

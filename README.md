@@ -45,8 +45,8 @@ hold every ratio copy at one drain level. PMOS diodes keep the clamp drains at
 low impedance, and the follower vt0p_buffer has a PMOS pair in weak
 inversion. lacvtp draws 2.66 uW at 1.2 V and 27 C. It is not drawn yet, so
 its figures are from the schematic with estimated wire loads (`signoff sim
-signoff/lacvtp.toml` at 598f151), and it has no Verilog-A model, symbol or
-LEF abstract yet. The datasheet's section "PMOS monitor lacvtp" gives its
+signoff/lacvtp.toml` at 598f151), and it has no Verilog-A model or LEF
+abstract yet; its symbol is `xschem/lacvtp.sym`. The datasheet's section "PMOS monitor lacvtp" gives its
 ports and characteristics.
 
 ## Results
@@ -193,7 +193,7 @@ packages it needs and calls `make check`.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf cells `vt0_core` and `vt0_buffer`, the symbol `lacvt.sym` of the top cell for placing it, and the lacvtp leaves `vt0p_core` and `vt0p_buffer` |
+| `xschem/` | Leaf cells `vt0_core` and `vt0_buffer`, the symbols `lacvt.sym` and `lacvtp.sym` of the top cells for placing them, and the lacvtp leaves `vt0p_core` and `vt0p_buffer` |
 | `spice/lacvt.spice` | Top level |
 | `spice/lacvtp.spice` | Top level of lacvtp |
 | `model/lacvt.va` | Verilog-A model for OpenVAF |
