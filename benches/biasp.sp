@@ -15,10 +15,10 @@ xload out 0 cap_cmim w=36.5u l=36.5u m=1
 * schematic netlists alone. A series stack is read on one of its units.
 save v(out) i(vsup) v(sref_p) i(vref_p) v(vdd) v(xdut.x2.cs) v(xdut.x1.q2) v(xdut.x1.n2_n1)
 + @n.xdut.x1.xkn2.nsg13_lv_nmos[ids] @n.xdut.x1.xkn4.nsg13_lv_nmos[ids]
-+ @n.xdut.x1.xmc1p.nsg13_lv_pmos[ids] @n.xdut.x1.xdp1.nsg13_lv_pmos[ids]
-+ @n.xdut.x1.xmc2p.nsg13_lv_pmos[ids] @n.xdut.x1.xdp2.nsg13_lv_pmos[ids]
++ @n.xdut.x1.xmc1p.nsg13_lv_pmos[ids] @n.xdut.x1.xdp1_1.nsg13_lv_pmos[ids]
++ @n.xdut.x1.xmc2p.nsg13_lv_pmos[ids] @n.xdut.x1.xdp2_1.nsg13_lv_pmos[ids]
 + @n.xdut.x1.xm13p.nsg13_lv_pmos[ids] @n.xdut.x1.xm14p.nsg13_lv_pmos[ids]
-+ @n.xdut.x1.xpa.nsg13_lv_pmos[ids] @n.xdut.x1.xpb.nsg13_lv_pmos[ids]
++ @n.xdut.x1.xpa_1.nsg13_lv_pmos[ids] @n.xdut.x1.xpb_1.nsg13_lv_pmos[ids]
 + @n.xdut.x2.xmb3_1.nsg13_lv_nmos[ids] @n.xdut.x2.xmb4_1.nsg13_lv_nmos[ids]
 + @n.xdut.x1.xnch_1.nsg13_lv_nmos[ids] @n.xdut.x1.xnk_1.nsg13_lv_nmos[ids]
 + @n.xdut.x1.xmkp.nsg13_lv_pmos[ids] @n.xdut.x1.xmsup_1.nsg13_lv_pmos[ids]
@@ -37,13 +37,13 @@ meas tran raw_supply_current avg i(vsup) from=19m to=20m
 meas tran raw_path_cell1 avg @n.xdut.x1.xkn2.nsg13_lv_nmos[ids] from=19m to=20m
 meas tran raw_path_cell2 avg @n.xdut.x1.xkn4.nsg13_lv_nmos[ids] from=19m to=20m
 meas tran raw_path_clamp1 avg @n.xdut.x1.xmc1p.nsg13_lv_pmos[ids] from=19m to=20m
-meas tran raw_path_clamp_diode1 avg @n.xdut.x1.xdp1.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_path_clamp_diode1 avg @n.xdut.x1.xdp1_1.nsg13_lv_pmos[ids] from=19m to=20m
 meas tran raw_path_clamp2 avg @n.xdut.x1.xmc2p.nsg13_lv_pmos[ids] from=19m to=20m
-meas tran raw_path_clamp_diode2 avg @n.xdut.x1.xdp2.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_path_clamp_diode2 avg @n.xdut.x1.xdp2_1.nsg13_lv_pmos[ids] from=19m to=20m
 meas tran raw_path_k1 avg @n.xdut.x1.xm13p.nsg13_lv_pmos[ids] from=19m to=20m
 meas tran raw_path_output avg @n.xdut.x1.xm14p.nsg13_lv_pmos[ids] from=19m to=20m
-meas tran raw_path_amplifier_a avg @n.xdut.x1.xpa.nsg13_lv_pmos[ids] from=19m to=20m
-meas tran raw_path_amplifier_b avg @n.xdut.x1.xpb.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_path_amplifier_a avg @n.xdut.x1.xpa_1.nsg13_lv_pmos[ids] from=19m to=20m
+meas tran raw_path_amplifier_b avg @n.xdut.x1.xpb_1.nsg13_lv_pmos[ids] from=19m to=20m
 meas tran raw_path_buffer_a avg @n.xdut.x2.xmb3_1.nsg13_lv_nmos[ids] from=19m to=20m
 meas tran raw_path_buffer_b avg @n.xdut.x2.xmb4_1.nsg13_lv_nmos[ids] from=19m to=20m
 
