@@ -594,6 +594,29 @@ discharged 2 pF was switched onto it at ss_cold. Three copies (0.52 uA at tt)
 take 2.5 us (scratch decks of the buffer alone). ``make adc-reconnect-p``
 records the whole monitor (``runs/adc_reconnect_p.txt``, see the record).
 
+Mismatch through the clamp diodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clamp diodes Dp1 and Dp2 that made Cb dominant also hold the clamp
+drains at low impedance, so an offset of the amplifier, of a clamp diode or
+of a clamp copy no longer meets the gain of Mc2p. It moves the current of
+Mc2p against Mc1p, hence vx2 against vx1, and the output follows with 2 to
+6 mV per mV of VT. With the amplifier, the diodes and every ratio copy of
+120 um2 (NMOS copies of two 12 um by 10 um units), 200 fixed-seed samples
+gave a sigma of 1.41 % at tt (``make mismatch-200p`` at 598f151), and the
+30-sample row mismatch_p of ``signoff run`` missed with 1.52 % against 1.5 %
+(signoff run at 2bec484). A 1 mV VT step on each device in turn (scratch
+decks of the whole monitor at tt) put 1.3 mV of output sigma on each of Na,
+Nb, Pa, Pb, Dp1 and Dp2 and 1.2 mV on each of the eight clamp-copy units,
+5.1 mV (1.39 %) in all.
+
+Fix: the amplifier inputs and the clamp diodes are two 24 um by 10 um units in
+series, and every ratio copy and the amplifier's mirror four 24 um by 10 um
+units in series. Each keeps its W/L, so the levels and ratios stand, at four
+times the area. The same VT steps give 2.76 mV (0.76 %) in all, and no device
+above 0.52 mV. The larger gates on vbn add to Cb, and the core loop keeps
+67 to 123 degrees of phase margin (signoff sim at 79db6c7, schematic).
+
 PMOS monitor error against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -13,9 +13,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid  # noqa: E402
 
-# The supply current of the whole monitor is about 1.8 uA at typical; a
-# run below half of that, or with out far from the reference, sits at or
-# near the zero-current state and gets no figures.
+# The supply current of the whole monitor is about 1.8 uA (lacvt) or
+# 2.2 uA (lacvtp) at typical; a run below 0.9 uA, or with out far from the
+# reference, sits at or near the zero-current state and gets no figures.
 LIVE_CURRENT = 0.9e-6
 LIVE_FRACTION = 0.2
 
