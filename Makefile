@@ -24,7 +24,8 @@ netlist: $(NETLISTS)
 # The PCell library writes its preprocessed modules to TMPDIR and deletes them, so
 # each checkout keeps its own to let fault copies draw at the same time.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUTS := build/gds/vt0_core.gds build/gds/vt0_buffer.gds build/gds/lacvt.gds build/lef/lacvt.lef
+LAYOUTS := build/gds/vt0_core.gds build/gds/vt0_buffer.gds build/gds/lacvt.gds build/lef/lacvt.lef \
+  build/gds/vt0p_core.gds build/gds/vt0p_buffer.gds
 
 # The drawing reads every device from the leaf netlists, and writes the top cell's LEF abstract
 layout: $(LAYOUTS)

@@ -12,8 +12,10 @@ abstract of the top cell.
 
 You build the drawing with ``make layout``, which needs ``make netlist``
 first. It writes ``build/gds/vt0_core.gds``, ``build/gds/vt0_buffer.gds``,
-``build/gds/lacvt.gds`` and ``build/lef/lacvt.lef``. The GDS and the LEF are
-built, never committed. ``make layout-pictures`` redraws the pictures at the
+``build/gds/lacvt.gds`` and ``build/lef/lacvt.lef``, and the leaves of the
+PMOS monitor lacvtp, ``build/gds/vt0p_core.gds`` and
+``build/gds/vt0p_buffer.gds``. The GDS and the LEF are built, never
+committed. ``make layout-pictures`` redraws the pictures at the
 end of this guide.
 
 Units and chains
@@ -247,6 +249,84 @@ given. If you add a device to a schematic, add its key to a block in
 ``layout/arrays.py``. A device that no key takes, or a key that names no
 device, stops the drawing and fails the tests.
 
+PMOS monitor leaves
+-------------------
+
+The leaves of lacvtp, ``vt0p_core`` and ``vt0p_buffer``, are drawn by the
+same code from their own plans in ``layout/arrays.py``. Every matched PMOS is
+a set of 6 um by 10 um unit fingers, and every NMOS ratio copy and the
+amplifier mirror is a chain of two 6 um by 10 um units. The MIM capacitors
+stand over the arrays as in ``vt0_core``. Cba and Cbb (66.4 um, top plate
+vbn, bottom plate vss) share the first shelf, and Cs (30 um, top plate vdd,
+bottom plate ncs) sits on the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Bands, bottom to top
+   * - vt0p_core
+     - 147.5 x 175.4
+     - NMOS ratio copies with the amplifier mirror, the cascodes beside the
+       start-up NMOS, cell 2, cell 1 beside the clamp pair and its diodes,
+       the K1 branch beside the amplifier inputs and the start-up PMOS, and
+       M14p in its own well
+   * - vt0p_buffer
+     - 71.0 x 30.4
+     - tail, input pair in its cs well, NMOS mirror
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Groups
+     - Rows
+   * - Cell 2
+     - M3p, M4p
+     - 9
+   * - Cell 1
+     - M1p, M2p
+     - 3
+   * - Clamp
+     - Mc1p, Mc2p, Dp1, Dp2
+     - 4
+   * - Ratio copies
+     - N2, N4, Nc1a with Nc1b, Nc2a with Nc2b, N14, Na, Nb
+     - 3
+   * - Cascodes
+     - Kn2, Kn4, Knc1a with Knc1b, Knc2a with Knc2b, Kn14
+     - 1
+   * - K1 branch
+     - M13p, M12p
+     - 1
+   * - Amplifier inputs
+     - Pa, Pb
+     - 1
+   * - K1 output
+     - M14p
+     - 1
+   * - Buffer input pair
+     - MB1, MB2
+     - 1
+   * - Buffer mirror
+     - MB3, MB4
+     - 1
+
+M14p has its n-well on its source vt0p, so it is placed in a band of its
+own whose well tie is on vt0p, above the K1 branch. M1p has five fingers, so
+one of its units takes the centre slot of cell 1. Kn2, Kn4 and Kn14 are single
+units, so one takes the centre of the cascode row and the other two share a
+mirrored pair of slots. Every device of the buffer has an odd number of
+chains, so its pairs are matched to within one slot.
+
+The start-up devices Nk and Mdis are 0.15 um wide. Below 0.3 um the kit's
+PCell draws a dogbone, with 0.3 um contact pads at both ends and the gate
+30 nm further in. Such units are placed on a pitch of L + 0.44 um instead of
+L + 0.38 um, and their gate contact reaches up to the shorter gate end.
+The schematics of lacvtp also hold estimated wire loads (cparasitic), which
+the drawing skips because the extraction gives the real ones.
+
 Top cell and pins
 -----------------
 
@@ -290,6 +370,8 @@ You check the drawing with these commands, from the project's root.
 
    signoff run signoff/vt0_core.toml --only drc,lvs -j 3
    signoff run signoff/vt0_buffer.toml --only drc,lvs -j 3
+   signoff run signoff/vt0p_core.toml --only drc,lvs -j 1
+   signoff run signoff/vt0p_buffer.toml --only drc,lvs -j 1
    signoff run signoff/lacvt_top.toml --only drc,lvs,lef,goals -j 3
    signoff run signoff/lacvt_top.toml --only faults -j 3
 

@@ -96,7 +96,40 @@ CORE = {
     ],
 }
 
-PLANS = {"vt0_core": CORE, "vt0_buffer": BUFFER}
+BUFFER_P = {
+    "name": "vt0p_buffer",
+    "exit": "bottom",
+    "bands": [
+        band("pmos", "vdd", block("tail", [["MB5"]], rows=1, pattern="plain")),
+        band("pmos", "cs", block("input pair", [["MB1"], ["MB2"]], rows=1)),
+        band("nmos", "vss", block("mirror", [["MB3"], ["MB4"]], rows=1)),
+    ],
+}
+
+CORE_P = {
+    "name": "vt0p_core",
+    "exit": "top",
+    "bands": [
+        # Ratio copies of vbn beside the amplifier mirror, all of one composition
+        band("nmos", "vss",
+             block("copies", [["N2"], ["N4"], ["Nc1"], ["Nc2"], ["N14"], ["Na"], ["Nb"]], rows=3)),
+        band("nmos", "vss",
+             block("cascodes", [["Kn2"], ["Kn4"], ["Knc1"], ["Knc2"], ["Kn14"]], rows=1),
+             block("start-up", [["Nch"], ["Nk"], ["Mdis"]], pattern="rows", dummies=False)),
+        band("pmos", "vdd", block("cell 2", [["M3p"], ["M4p"]], rows=9)),
+        band("pmos", "vdd",
+             block("cell 1", [["M1p"], ["M2p"]], rows=3),
+             block("clamp", [["Mc1p"], ["Mc2p"], ["Dp1"], ["Dp2"]], rows=4)),
+        band("pmos", "vdd",
+             block("K1 branch", [["M13p"], ["M12p"]], rows=1),
+             block("amplifier input", [["Pa"], ["Pb"]], rows=1),
+             block("start-up", [["Mkp"], ["Msup"], ["Mdnp"]], pattern="rows", dummies=False)),
+        # M14p in a well of its own on vt0p, its source
+        band("pmos", "vt0p", block("K1 output", [["M14p"]], rows=1)),
+    ],
+}
+
+PLANS = {"vt0_core": CORE, "vt0_buffer": BUFFER, "vt0p_core": CORE_P, "vt0p_buffer": BUFFER_P}
 
 
 def key_of(device, keys):

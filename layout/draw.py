@@ -97,9 +97,25 @@ def fmt(value):
     return f"{value:.10g}"
 
 
+# Below 0.3 um the PCell draws a dogbone: 0.3 um contact pads at both ends and the gate 30 nm further in
+DOGBONE_W = 0.3
+
+
+def gate_offset(unit):
+    return 0.37 if unit.w < DOGBONE_W else 0.34
+
+
+def unit_pitch(unit):
+    return unit.l + (0.44 if unit.w < DOGBONE_W else 0.38)
+
+
+def diffusion_height(unit):
+    return max(unit.w, DOGBONE_W)
+
+
 def chain_width(chain):
     # Units of a chain overlap on their shared source and drain strip
-    return sum(unit.l + 0.38 for unit in chain) + 0.3
+    return sum(unit_pitch(unit) for unit in chain) + 0.3
 
 
 class Row:
@@ -117,8 +133,8 @@ class Row:
             if not self.strips or self.strips[-1][0] < x:
                 self.strips.append((x + 0.15, unit.drain, unit))
             self.units.append((x, unit))
-            self.gates.append((x + 0.34 + unit.l / 2, unit.gate))
-            x += unit.l + 0.38
+            self.gates.append((x + gate_offset(unit) + unit.l / 2, unit.gate))
+            x += unit_pitch(unit)
             self.strips.append((x + 0.15, unit.source, unit))
 
 
@@ -219,7 +235,7 @@ class Leaf:
             for row in band["placed"]:
                 row.bottom = y
                 row.y0 = y + GATE_REACH
-                height = max(unit.w for _, unit in row.units)
+                height = max(diffusion_height(unit) for _, unit in row.units)
 
                 # Raise the tie when the tracks need more room than the devices give
                 span = GATE_REACH + height + TIE_GAP + TIE_HEIGHT + GATE_GAP / 2
@@ -297,9 +313,9 @@ class Leaf:
                 draw.place(draw.master(unit.kind, w=f"{fmt(w)}u", l=f"{fmt(l)}u", ng=1), x, y0)
 
                 # Gate contact below the device
-                left, right = x + 0.34, x + 0.34 + l
+                left, right = x + gate_offset(unit), x + gate_offset(unit) + l
                 middle = (left + right) / 2
-                draw.box("gatpoly", left, y0 - GATE_REACH, right, y0 - 0.18)
+                draw.box("gatpoly", left, y0 - GATE_REACH, right, y0 - (0.18 if w >= DOGBONE_W else 0.105))
                 c0, c1 = draw.contacts(max(left + 0.1, middle - 1.0), min(right - 0.1, middle + 1.0), y0 - 0.48,
                                        pitch=0.4)
                 draw.box("metal1", c0 - 0.05, y0 - 0.61, c1 + 0.05, y0 - 0.35)
@@ -309,14 +325,15 @@ class Leaf:
             for strip, net, unit in row.strips:
                 if net not in self.routed:
                     # Pad a short strip that no via widens, to keep its Metal1 above the minimum area
+                    middle = y0 + diffusion_height(unit) / 2
                     if unit.w < 0.6:
-                        draw.box("metal1", strip - 0.155, y0 + unit.w / 2 - 0.155, strip + 0.155, y0 + unit.w / 2 + 0.155)
+                        draw.box("metal1", strip - 0.155, middle - 0.155, strip + 0.155, middle + 0.155)
                     continue
                 track = tracks[net]
                 if unit.w >= 0.4:
                     pad = min(max(track, y0 + 0.155), y0 + unit.w - 0.155)
                 else:
-                    pad = y0 + unit.w / 2
+                    pad = y0 + diffusion_height(unit) / 2
                 self.stub(track, strip, pad, reach[net])
 
             # Tie along the row, joined at its own column left of the first unit

@@ -108,6 +108,49 @@ def test_stack_levels_share_their_centroid():
         assert centroid(blocks[name], first) == pytest.approx(centroid(blocks[name], second)), first
 
 
+def blocks_of(plan, cell):
+    bands, _ = arrays.arrange(plan, leaf(cell))
+    return {(band["well"], block["name"]): block["rows"] for band in bands for block in band["blocks"]}
+
+
+def test_pmos_monitor_blocks_share_their_centroid():
+    blocks = blocks_of(arrays.CORE_P, "vt0p_core")
+    pairs = [(("vdd", "cell 2"), "XM3p", "XM4p"), (("vdd", "cell 1"), "XM1p", "XM2p"),
+             (("vdd", "clamp"), "XMc1p", "XMc2p"), (("vdd", "clamp"), "XDp1", "XDp2"),
+             (("vdd", "clamp"), "XMc1p", "XDp1"), (("vdd", "K1 branch"), "XM13p", "XM12p"),
+             (("vdd", "amplifier input"), "XPa", "XPb"), (("vss", "copies"), "XN2_", "XN4_"),
+             (("vss", "copies"), "XNc1a_", "XNc2b_"), (("vss", "copies"), "XN2_", "XN14_"),
+             (("vss", "copies"), "XNa_", "XNb_"), (("vss", "cascodes"), "XKnc1", "XKnc2")]
+    for key, first, second in pairs:
+        print(f"{key[1]}: {first} at {centroid(blocks[key], first)}, {second} at {centroid(blocks[key], second)}")
+        assert centroid(blocks[key], first) == pytest.approx(centroid(blocks[key], second)), key
+
+
+def test_pmos_buffer_pairs_sit_within_one_slot():
+    # Accept one slot between the centroids, because every device of the buffer has an odd number of chains
+    blocks = blocks_of(arrays.BUFFER_P, "vt0p_buffer")
+    for key, first, second in ((("cs", "input pair"), "XMB1", "XMB2"), (("vss", "mirror"), "XMB3", "XMB4")):
+        one, other = centroid(blocks[key], first), centroid(blocks[key], second)
+        print(f"{key[1]}: {first} at {one}, {second} at {other}")
+        assert abs(one[0] - other[0]) <= 1.0 and one[1] == other[1], key
+
+
+def test_m14p_has_a_well_of_its_own():
+    bands, _ = arrays.arrange(arrays.CORE_P, leaf("vt0p_core"))
+    names = {band["well"]: {unit.name for block in band["blocks"] for row in block["rows"] for chain in row
+                            for unit in chain} for band in bands if band["kind"] == "pmos"}
+    print(f"vt0p well: {sorted(names['vt0p'])}")
+    assert names["vt0p"] == {"XM14p", "dummy"}
+    assert all("XM14p" not in units for well, units in names.items() if well != "vt0p")
+
+
+def test_wire_loads_are_not_placed():
+    text = DECK.replace("XC a b", "XCw1 a vss cparasitic C=10f\nXC a b")
+    names = [device.name for device in netlist.parse(text, "toy")]
+    print(names)
+    assert names == ["XA_1", "XA_2", "XB_1", "XB_2", "XC"]
+
+
 def test_dummies_take_their_neighbours_width():
     for plan in arrays.PLANS.values():
         bands, _ = arrays.arrange(plan, leaf(plan["name"]))
