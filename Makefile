@@ -25,15 +25,15 @@ netlist: $(NETLISTS)
 # each checkout keeps its own to let fault copies draw at the same time.
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUTS := build/gds/vt0_core.gds build/gds/vt0_buffer.gds build/gds/lacvt.gds build/lef/lacvt.lef \
-  build/gds/vt0p_core.gds build/gds/vt0p_buffer.gds
+  build/gds/vt0p_core.gds build/gds/vt0p_buffer.gds build/gds/lacvtp.gds build/lef/lacvtp.lef
 
-# The drawing reads every device from the leaf netlists, and writes the top cell's LEF abstract
+# The drawing reads every device from the leaf netlists, and writes each top cell's LEF abstract
 layout: $(LAYOUTS)
 
 $(LAYOUTS) &: layout/draw.py layout/arrays.py layout/netlist.py layout/abstract.py $(NETLISTS)
 	@mkdir -p build/gds build/lef build/tmp
 	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/draw.py -rd out=build/gds \
-	  -rd netlists=build/netlist -rd lef=build/lef/lacvt.lef
+	  -rd netlists=build/netlist -rd lef=build/lef
 	@for file in $(LAYOUTS); do test -s $$file || { echo "$$file: not written"; exit 1; }; done
 
 # Pictures of the three layouts for the documents

@@ -12,10 +12,10 @@ abstract of the top cell.
 
 You build the drawing with ``make layout``, which needs ``make netlist``
 first. It writes ``build/gds/vt0_core.gds``, ``build/gds/vt0_buffer.gds``,
-``build/gds/lacvt.gds`` and ``build/lef/lacvt.lef``, and the leaves of the
-PMOS monitor lacvtp, ``build/gds/vt0p_core.gds`` and
-``build/gds/vt0p_buffer.gds``. The GDS and the LEF are built, never
-committed. ``make layout-pictures`` redraws the pictures at the
+``build/gds/lacvt.gds`` and ``build/lef/lacvt.lef``, and for the PMOS
+monitor lacvtp ``build/gds/vt0p_core.gds``, ``build/gds/vt0p_buffer.gds``,
+``build/gds/lacvtp.gds`` and ``build/lef/lacvtp.lef``. The GDS and the LEF
+are built, never committed. ``make layout-pictures`` redraws the pictures at the
 end of this guide.
 
 Units and chains
@@ -275,6 +275,9 @@ bottom plate ncs) sits on the second.
    * - vt0p_buffer
      - 71.0 x 30.4
      - tail, input pair in its cs well, NMOS mirror
+   * - lacvtp
+     - 147.5 x 214.1
+     - vt0p_core, a channel of six Metal3 tracks, vt0p_buffer
 
 .. list-table::
    :header-rows: 1
@@ -327,6 +330,13 @@ L + 0.38 um, and their gate contact reaches up to the shorter gate end.
 The schematics of lacvtp also hold estimated wire loads (cparasitic), which
 the drawing skips because the extraction gives the real ones.
 
+The top cell lacvtp is put together like lacvt. Its channel carries vbn,
+vbp, vdd, vss, vt0p and out, bottom to top, where the core's vbn_amp is tied
+to vbn, the buffer's inp to vt0p and its inn to out. Its pins vdd, vss and
+out are on Metal3 at the left edge, as in lacvt, and ``make layout`` writes
+its LEF abstract the same way. It covers 31 571 um^2, the
+``lacvtp.area_um2`` figure of the lvs check.
+
 Top cell and pins
 -----------------
 
@@ -372,6 +382,7 @@ You check the drawing with these commands, from the project's root.
    signoff run signoff/vt0_buffer.toml --only drc,lvs -j 3
    signoff run signoff/vt0p_core.toml --only drc,lvs -j 1
    signoff run signoff/vt0p_buffer.toml --only drc,lvs -j 1
+   signoff run signoff/lacvtp_top.toml --only drc,lvs,lef,goals -j 1
    signoff run signoff/lacvt_top.toml --only drc,lvs,lef,goals -j 3
    signoff run signoff/lacvt_top.toml --only faults -j 3
 

@@ -422,40 +422,46 @@ def draw_leaf(layout, plan, folder):
     return leaf
 
 
-# Top cell: leaf ports joined in one channel between the core (below) and the buffer (above)
+# Top cells: leaf ports joined in one channel between the core (below) and the buffer (above)
 TOP_NETS = {
     "vt0_core": {"vdd": "vdd", "vss": "vss", "vt0": "vt0", "vbp": "vbp", "vbp_amp": "vbp"},
     "vt0_buffer": {"vdd": "vdd", "vss": "vss", "vbp": "vbp", "inp": "vt0", "inn": "out", "out": "out"},
+    "vt0p_core": {"vdd": "vdd", "vss": "vss", "vt0p": "vt0p", "vbn": "vbn", "vbn_amp": "vbn", "vbp": "vbp"},
+    "vt0p_buffer": {"vdd": "vdd", "vss": "vss", "vbp": "vbp", "inp": "vt0p", "inn": "out", "out": "out"},
 }
 TOP_PORTS = {"vdd": "POWER", "vss": "GROUND", "out": "SIGNAL"}
-# vt0 runs between vss and out, away from vdd and vbp
-TOP_TRACKS = ["vbp", "vdd", "vss", "vt0", "out"]
+# The monitor's output runs between vss and out, away from vdd and the bias lines
+TOPS = {
+    "lacvt": ("vt0_core", "vt0_buffer", ["vbp", "vdd", "vss", "vt0", "out"]),
+    "lacvtp": ("vt0p_core", "vt0p_buffer", ["vbn", "vbp", "vdd", "vss", "vt0p", "out"]),
+}
 
 
-def draw_top(layout, folder):
-    core = draw_leaf(layout, arrays.PLANS["vt0_core"], folder)
-    buffer = draw_leaf(layout, arrays.PLANS["vt0_buffer"], folder)
-    top = Drawing(layout, "lacvt")
+def draw_top(layout, folder, name="lacvt"):
+    core_name, buffer_name, tracks = TOPS[name]
+    core = draw_leaf(layout, arrays.PLANS[core_name], folder)
+    buffer = draw_leaf(layout, arrays.PLANS[buffer_name], folder)
+    top = Drawing(layout, name)
 
     # Core at the origin, the channel above it and the buffer above that
     core_box = core.draw.cell.dbbox()
     dx, dy = -core_box.left, -core_box.bottom
     channel_y = dy + core.top + CHANNEL_MARGIN
-    track_y = {net: channel_y + CHANNEL_WIDTH / 2 + index * CHANNEL_PITCH for index, net in enumerate(TOP_TRACKS)}
-    buffer_y = track_y[TOP_TRACKS[-1]] + CHANNEL_WIDTH / 2 + CHANNEL_MARGIN - buffer.bottom
+    track_y = {net: channel_y + CHANNEL_WIDTH / 2 + index * CHANNEL_PITCH for index, net in enumerate(tracks)}
+    buffer_y = track_y[tracks[-1]] + CHANNEL_WIDTH / 2 + CHANNEL_MARGIN - buffer.bottom
 
     # Shift the buffer until none of its exits comes near a core exit
-    core_exits = [dx + core.exits[port] for port in TOP_NETS["vt0_core"]]
+    core_exits = [dx + core.exits[port] for port in TOP_NETS[core_name]]
     offset = -buffer.draw.cell.dbbox().left + PIN_LENGTH + 2.0
     for _ in range(200):
-        if all(abs(offset + buffer.exits[port] - x) >= TRUNK_PITCH for port in TOP_NETS["vt0_buffer"] for x in core_exits):
+        if all(abs(offset + buffer.exits[port] - x) >= TRUNK_PITCH for port in TOP_NETS[buffer_name] for x in core_exits):
             break
         offset += TRUNK_PITCH / 2
     top.cell.insert(pya.DCellInstArray(core.draw.cell.cell_index(), pya.DTrans(pya.DVector(dx, dy))))
     top.cell.insert(pya.DCellInstArray(buffer.draw.cell.cell_index(), pya.DTrans(pya.DVector(offset, buffer_y))))
 
     # Drop each exit onto its net's track
-    reach = {net: [] for net in TOP_TRACKS}
+    reach = {net: [] for net in tracks}
     for leaf, origin, below in ((core, (dx, dy), True), (buffer, (offset, buffer_y), False)):
         for port, net in TOP_NETS[leaf.name].items():
             x = origin[0] + leaf.exits[port]
@@ -490,21 +496,21 @@ def clean(layout, keep):
 
 
 def main():
-    # Settings come from klayout -rd out=FOLDER -rd netlists=FOLDER -rd lef=FILE -rd cells="NAME ..."
+    # Settings come from klayout -rd out=FOLDER -rd netlists=FOLDER -rd lef=FOLDER -rd cells="NAME ..."
     settings = globals()
     out = Path(settings.get("out", "build/gds"))
     folder = Path(settings.get("netlists", "build/netlist"))
-    lef_path = Path(settings.get("lef", "build/lef/lacvt.lef"))
+    lef_folder = Path(settings.get("lef", "build/lef"))
     out.mkdir(parents=True, exist_ok=True)
-    wanted = settings.get("cells", "").split() or [*arrays.PLANS, "lacvt"]
+    wanted = settings.get("cells", "").split() or [*arrays.PLANS, *TOPS]
     for name in wanted:
         layout = pya.Layout()
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
         print(f"drawing {name}", flush=True)
         pins = None
-        if name == "lacvt":
-            pins = draw_top(layout, folder)
+        if name in TOPS:
+            pins = draw_top(layout, folder, name)
         else:
             draw_leaf(layout, arrays.PLANS[name], folder)
         path = out / f"{name}.gds"
@@ -514,12 +520,13 @@ def main():
         final = pya.Layout()
         final.read(str(path))
         top = final.cell(name)
-        clean(final, (*arrays.PLANS, "lacvt"))
+        clean(final, (*arrays.PLANS, *TOPS))
         final.write(str(path))
         box = top.dbbox()
         print(f"  {path}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2", flush=True)
         if pins is not None:
-            lef_path.parent.mkdir(parents=True, exist_ok=True)
+            lef_path = lef_folder / f"{name}.lef"
+            lef_folder.mkdir(parents=True, exist_ok=True)
             lef_path.write_text(abstract.abstract(final, top, pins, TOP_PORTS))
             print(f"  {lef_path}: written", flush=True)
 
