@@ -112,7 +112,7 @@ CORE_P = {
     "bands": [
         # Ratio copies of vbn beside the amplifier mirror, all of one composition
         band("nmos", "vss",
-             block("copies", [["N2"], ["N4"], ["Nc1"], ["Nc2"], ["N14"], ["Na"], ["Nb"]], rows=3)),
+             block("copies", [["N2"], ["N4"], ["Nc1"], ["Nc2"], ["N14"], ["Na"], ["Nb"]], rows=12)),
         band("nmos", "vss",
              block("cascodes", [["Kn2"], ["Kn4"], ["Knc1"], ["Knc2"], ["Kn14"]], rows=1),
              block("start-up", [["Nch"], ["Nk"], ["Mdis"]], pattern="rows", dummies=False)),
@@ -122,7 +122,7 @@ CORE_P = {
              block("clamp", [["Mc1p"], ["Mc2p"], ["Dp1"], ["Dp2"]], rows=4)),
         band("pmos", "vdd",
              block("K1 branch", [["M13p"], ["M12p"]], rows=1),
-             block("amplifier input", [["Pa"], ["Pb"]], rows=1),
+             block("amplifier input", [["Pa"], ["Pb"]], rows=2),
              block("start-up", [["Mkp"], ["Msup"], ["Mdnp"]], pattern="rows", dummies=False)),
         # M14p in a well of its own on vt0p, its source
         band("pmos", "vt0p", block("K1 output", [["M14p"]], rows=1)),

@@ -131,32 +131,3 @@ C {lab_pin.sym} 380 20 0 1 {name=lMB4_2b sig_type=std_logic lab=vss}
 T {two 2.5 x 10 um units in series, if about 11 at tt} 0 80 0 0 0.3 0.3 {}
 T {mir sits 30 to 95 mV below vt0p, and the loop gain of about 130 divides that to under 1 mV at out.} 0 105 0 0 0.3 0.3 {}
 T {A higher level would lift mir toward vt0p, but MB4 must keep 75 mV above saturation with out at 0.29 V at ff_hot.} 0 130 0 0 0.3 0.3 {}
-T {Estimated wire loads} 0 250 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 350 0 0 {name=Cw1
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 320 0 1 {name=l901 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 0 380 0 1 {name=l902 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 350 0 0 {name=Cw2
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 200 320 0 1 {name=l903 sig_type=std_logic lab=mir}
-C {lab_pin.sym} 200 380 0 1 {name=l904 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 350 0 0 {name=Cw3
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 400 320 0 1 {name=l905 sig_type=std_logic lab=out}
-C {lab_pin.sym} 400 380 0 1 {name=l906 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 350 0 0 {name=Cw4
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 320 0 1 {name=l907 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 600 380 0 1 {name=l908 sig_type=std_logic lab=vss}

@@ -1021,130 +1021,3 @@ spiceprefix=X
 }
 C {lab_pin.sym} 800 1470 0 1 {name=l313 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 800 1530 0 1 {name=l314 sig_type=std_logic lab=vss}
-T {Estimated wire loads} 0 1650 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=Cw1
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 1720 0 1 {name=l315 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 0 1780 0 1 {name=l316 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1750 0 0 {name=Cw2
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 200 1720 0 1 {name=l317 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 200 1780 0 1 {name=l318 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1750 0 0 {name=Cw3
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 400 1720 0 1 {name=l319 sig_type=std_logic lab=vx1}
-C {lab_pin.sym} 400 1780 0 1 {name=l320 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1750 0 0 {name=Cw4
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 1720 0 1 {name=l321 sig_type=std_logic lab=vx2}
-C {lab_pin.sym} 600 1780 0 1 {name=l322 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1750 0 0 {name=Cw5
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 1720 0 1 {name=l323 sig_type=std_logic lab=ncl1}
-C {lab_pin.sym} 800 1780 0 1 {name=l324 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1750 0 0 {name=Cw6
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 1720 0 1 {name=l325 sig_type=std_logic lab=ncl2}
-C {lab_pin.sym} 1000 1780 0 1 {name=l326 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1750 0 0 {name=Cw7
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 1720 0 1 {name=l327 sig_type=std_logic lab=vt0p}
-C {lab_pin.sym} 1200 1780 0 1 {name=l328 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1750 0 0 {name=Cw8
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 1720 0 1 {name=l329 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1400 1780 0 1 {name=l330 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1750 0 0 {name=Cw9
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 1720 0 1 {name=l331 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1600 1780 0 1 {name=l332 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1750 0 0 {name=Cw10
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 1800 1720 0 1 {name=l333 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1800 1780 0 1 {name=l334 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1750 0 0 {name=Cw11
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 1720 0 1 {name=l335 sig_type=std_logic lab=vbn_amp}
-C {lab_pin.sym} 2000 1780 0 1 {name=l336 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 1750 0 0 {name=Cw12
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 2200 1720 0 1 {name=l337 sig_type=std_logic lab=ncs}
-C {lab_pin.sym} 2200 1780 0 1 {name=l338 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1750 0 0 {name=Cw13
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2400 1720 0 1 {name=l339 sig_type=std_logic lab=nsu}
-C {lab_pin.sym} 2400 1780 0 1 {name=l340 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 1750 0 0 {name=Cw14
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2600 1720 0 1 {name=l341 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 2600 1780 0 1 {name=l342 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 1750 0 0 {name=Cw15
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2800 1720 0 1 {name=l343 sig_type=std_logic lab=q4}
-C {lab_pin.sym} 2800 1780 0 1 {name=l344 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 1750 0 0 {name=Cw16
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3000 1720 0 1 {name=l345 sig_type=std_logic lab=qc1}
-C {lab_pin.sym} 3000 1780 0 1 {name=l346 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3200 1750 0 0 {name=Cw17
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3200 1720 0 1 {name=l347 sig_type=std_logic lab=qc2}
-C {lab_pin.sym} 3200 1780 0 1 {name=l348 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3400 1750 0 0 {name=Cw18
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 3400 1720 0 1 {name=l349 sig_type=std_logic lab=q14}
-C {lab_pin.sym} 3400 1780 0 1 {name=l350 sig_type=std_logic lab=vss}
