@@ -617,6 +617,20 @@ times the area. The same VT steps give 2.76 mV (0.76 %) in all, and no device
 above 0.52 mV. The larger gates on vbn add to Cb, and the core loop keeps
 67 to 123 degrees of phase margin (signoff sim at 79db6c7, schematic).
 
+Narrow start-up units in the drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Nk and Mdis are 0.15 um wide, so that their leak at ff_hot stays under 1 nA.
+Below 0.3 um the kit's PCell draws a dogbone, with 0.3 um contact pads at both
+ends and the gate 30 nm further in. The first drawing of vt0p_core placed
+those units on the pitch of wider ones, failed DRC and left the gates of Nk
+unconnected.
+
+Fix: units below 0.3 um are placed on a pitch of L + 0.44 um instead of
+L + 0.38 um, and their gate contact reaches the shorter gate end (see the
+layout guide). DRC is clean and LVS matches on vt0p_core and on lacvtp, and
+the drawings of lacvt are unchanged.
+
 PMOS monitor error against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

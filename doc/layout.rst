@@ -254,8 +254,10 @@ PMOS monitor leaves
 
 The leaves of lacvtp, ``vt0p_core`` and ``vt0p_buffer``, are drawn by the
 same code from their own plans in ``layout/arrays.py``. Every matched PMOS is
-a set of 6 um by 10 um unit fingers, and every NMOS ratio copy and the
-amplifier mirror is a chain of two 6 um by 10 um units. The MIM capacitors
+a set of 6 um by 10 um unit fingers. Every NMOS ratio copy and the
+amplifier mirror is a chain of four 24 um by 10 um units, and the amplifier
+inputs and the clamp diodes are chains of two, each unit of four 6 um
+fingers. The MIM capacitors
 stand over the arrays as in ``vt0_core``. Cba and Cbb (66.4 um, top plate
 vbn, bottom plate vss) share the first shelf, and Cs (30 um, top plate vdd,
 bottom plate ncs) sits on the second.
@@ -267,7 +269,7 @@ bottom plate ncs) sits on the second.
      - Size (um)
      - Bands, bottom to top
    * - vt0p_core
-     - 147.5 x 175.4
+     - 171.9 x 255.0
      - NMOS ratio copies with the amplifier mirror, the cascodes beside the
        start-up NMOS, cell 2, cell 1 beside the clamp pair and its diodes,
        the K1 branch beside the amplifier inputs and the start-up PMOS, and
@@ -276,7 +278,7 @@ bottom plate ncs) sits on the second.
      - 71.0 x 30.4
      - tail, input pair in its cs well, NMOS mirror
    * - lacvtp
-     - 147.5 x 214.1
+     - 171.9 x 293.7
      - vt0p_core, a channel of six Metal3 tracks, vt0p_buffer
 
 .. list-table::
@@ -296,7 +298,7 @@ bottom plate ncs) sits on the second.
      - 4
    * - Ratio copies
      - N2, N4, Nc1a with Nc1b, Nc2a with Nc2b, N14, Na, Nb
-     - 3
+     - 12
    * - Cascodes
      - Kn2, Kn4, Knc1a with Knc1b, Knc2a with Knc2b, Kn14
      - 1
@@ -305,7 +307,7 @@ bottom plate ncs) sits on the second.
      - 1
    * - Amplifier inputs
      - Pa, Pb
-     - 1
+     - 2
    * - K1 output
      - M14p
      - 1
@@ -327,15 +329,16 @@ The start-up devices Nk and Mdis are 0.15 um wide. Below 0.3 um the kit's
 PCell draws a dogbone, with 0.3 um contact pads at both ends and the gate
 30 nm further in. Such units are placed on a pitch of L + 0.44 um instead of
 L + 0.38 um, and their gate contact reaches up to the shorter gate end.
-The schematics of lacvtp also hold estimated wire loads (cparasitic), which
-the drawing skips because the extraction gives the real ones.
+The drawn leaves carry no estimated wire loads in their schematics, as in
+lacvt, because LVS refuses such ideal elements and the extraction gives the
+real loads.
 
 The top cell lacvtp is put together like lacvt. Its channel carries vbn,
 vbp, vdd, vss, vt0p and out, bottom to top, where the core's vbn_amp is tied
 to vbn, the buffer's inp to vt0p and its inn to out. Its pins vdd, vss and
 out are on Metal3 at the left edge, as in lacvt, and ``make layout`` writes
-its LEF abstract the same way. It covers 31 571 um^2, the
-``lacvtp.area_um2`` figure of the lvs check.
+its LEF abstract the same way. It covers 50 490 um^2 (``make layout``), within
+the 80 000 um^2 goal of its configuration.
 
 Top cell and pins
 -----------------

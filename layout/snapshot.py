@@ -10,7 +10,7 @@ gds = Path(settings.get("gds", "build/gds"))
 out = Path(settings.get("out", "doc"))
 technology = Path(settings.get("lyp", ""))
 
-for name in ("vt0_core", "vt0_buffer", "lacvt"):
+for name in ("vt0_core", "vt0_buffer", "lacvt", "lacvtp"):
     source = gds / f"{name}.gds"
     if not source.is_file():
         raise SystemExit(f"{source}: not drawn; run make layout first")
