@@ -670,10 +670,10 @@ PMOS monitor lacvtp
 
 lacvtp monitors \|VT0p\|, the magnitude of the zero-bias threshold voltage of a
 sg13_lv PMOS, as lacvt monitors the NMOS VT0. It is a cell of its own with
-the ports of lacvt, and you connect it in the same way. lacvtp is not drawn
-yet. Every figure in this section is from the schematic netlists with
-estimated wire loads, and the cell has no Verilog-A model and no LEF abstract
-yet.
+the ports of lacvt, and you connect it in the same way. lacvtp is drawn,
+with its pins on its left edge and a LEF abstract (``build/lef/lacvtp.lef``),
+and its rows are judged on the extracted leaves and top cell. It has no
+Verilog-A model yet.
 
 How lacvtp works
 ~~~~~~~~~~~~~~~~
@@ -745,126 +745,129 @@ source on its well at VSD = phi_t/2.
      - Run
    * - Output (\|VT0p\|)
      - tt, 27 C, 1.2 V
-     - 363.3 mV (reference 364.7 mV)
+     - 362.9 mV (reference 364.7 mV)
      -
-     - signoff sim
+     - leaves
    * - Output over corners
      - ss_cold (0 C, 1.08 V), tt (27 C, 1.2 V), ff_hot (85 C, 1.32 V)
-     - 419.9 mV, 363.3 mV, 290.7 mV (references 416.1 mV, 364.7 mV,
-       290.6 mV)
+     - 419.8 mV, 362.9 mV, 288.5 mV (references 416.1 mV, 364.7 mV, 290.6 mV)
      -
-     - signoff sim
+     - leaves
    * - Output minus reference \|VT0p\|
      - tt, 27 C, 1.2 V
-     - -0.39 %
+     - -0.49 %
      - -2 % to +2 %
-     - signoff sim
+     - leaves
    * - Output minus reference \|VT0p\|
      - every corner, 0, 27 and 85 C, 1.08 and 1.32 V
-     - -1.06 % (ss_cold, 85 C, 1.08 V) to +0.97 % (ss_cold, 0 C, 1.32 V)
-     - -2 % to +2 %, stretch -1 % to +1 % (missed by 0.06 %)
-     - signoff sim
+     - -1.12 % (ss_cold, 85 C, 1.08 V) to +0.91 % (ss_cold, 0 C, 1.32 V) on the extracted leaves and on the extracted top cell
+     - -2 % to +2 %, stretch -1 % to +1 % (missed by 0.12 %)
+     - leaves, top
    * - Mismatch, sigma over mean
-     - tt, 27 C, 1.2 V, 200 samples
-     - see the record
+     - tt, 27 C, 1.2 V
+     - 0.80 % over 30 samples on the extracted leaves, 0.77 % over 200 samples on the schematic
      - at most 1.5 %
-     - mismatch record
+     - leaves, mismatch record
    * - Line sensitivity
      - 1.08 V to 1.32 V, every corner
-     - 1.1 to 4.2 mV/V (worst at ff_hot)
+     - 0.70 to 2.74 mV/V (worst at ff_hot)
      - at most 10 mV/V
-     - signoff sim
+     - leaves, top
    * - Supply rejection
      - 1 kHz, every corner
-     - -53.0 to -47.5 dB (worst at ff_hot)
+     - -49.9 to -48.3 dB (worst at ss_cold)
      - at most -30 dB
-     - signoff sim
+     - leaves, top
    * - Supply rejection
      - 100 kHz, every corner
-     - -37.7 to -36.6 dB (worst at ss_cold)
+     - -36.9 to -35.6 dB (worst at ss_cold)
      - stretch, at most -25 dB
-     - signoff sim
+     - leaves
    * - Supply power
      - tt, 27 C, 1.2 V
-     - 2.66 uW (2.21 uA)
+     - 2.63 uW (2.20 uA)
      - at most 3 uW
-     - signoff sim
+     - leaves
    * - Supply power
      - ss_cold, ff_hot
-     - 2.08 uW, 3.95 uW
+     - 2.07 uW, 3.80 uW
      -
-     - signoff sim
+     - leaves
    * - Settling, 5 ms after the supply ramp
      - 10 us ramp, every corner
      - under 0.001 %
      - at most 1 %
-     - signoff sim
+     - leaves, top
    * - Settling, 5 ms after the supply ramp
      - 1 ms and 10 ms ramps, every corner
      - under 0.001 %
      - at most 1 % (project)
-     - signoff sim
+     - leaves
    * - Settling after a 100 us dip to 0.6 V
      - every corner
      - under 0.001 %
      - at most 1 % (project)
-     - signoff sim
+     - leaves
    * - Fall of out during the dip to 0.6 V
      - tt, ss_cold, ff_hot
-     - 25.9 mV, 41.2 mV, 14.5 mV
+     - 25.4 mV, 42.6 mV, 12.0 mV
      -
-     - signoff sim
-   * - Recovery after the ADC connects a discharged 2 pF capacitor, to
-       within 1 %
+     - leaves
+   * - Restart after dips to 0.3 to 0.7 V for 100 us and 1 ms
+     - ss_cold, ff_hot
+     - every run settles within 0.001 %
+     -
+     - dip record
+   * - Recovery after the ADC connects a discharged 2 pF capacitor, to within 1 %
      - tt, ss_cold, ff_hot
-     - see the record
+     - 2.41 us, 2.92 us, 1.81 us
      -
      - ADC reconnect record
    * - Buffer phase margin
      - 2 pF, every corner
-     - 68.6 to 72.5 deg
+     - 68.5 to 72.1 deg
      - at least 55 deg
-     - signoff sim
+     - leaves
    * - Buffer phase margin
      - 50 fF (switch open), every corner
-     - 65.3 to 67.1 deg
+     - 67.4 to 69.0 deg
      - at least 45 deg (project)
-     - signoff sim
+     - leaves
    * - Core loop phase margin
      - every corner
-     - 64.0 to 120 deg
+     - 66.6 to 123 deg
      - at least 45 deg
-     - signoff sim
+     - leaves
    * - Buffer in-to-out difference
-     - every corner, 0, 27 and 85 C, 1.08 and 1.32 V
-     - -0.29 to -0.65 mV
+     - every corner and point
+     - -0.65 to -0.31 mV
      -
-     - signoff sim
+     - leaves
    * - Spread of the ratio copies' drains
-     - every corner, 0, 27 and 85 C, 1.08 and 1.32 V
-     - 1.6 to 3.0 mV (the cell 2 copy highest)
+     - every corner and point
+     - 1.6 to 3.0 mV, the cell 2 copy highest
      -
-     - signoff sim
-   * - Clamp drain difference
-     - every corner, 0, 27 and 85 C, 1.08 and 1.32 V
-     - within 0.73 mV
-     -
-     - signoff sim
+     - leaves
    * - Smallest current of any path from vdd to vss
      - every corner, 0, 27 and 85 C
-     - 147.6 nA (Dp2, ss_cold, 0 C), up to 225 nA at ff_hot, 85 C
+     - 147.4 nA (clamp diode, ss_cold, 0 C)
      - at least 100 nA (project)
-     - signoff sim
+     - schematic
    * - Largest current in a start-up device once settled
      - every corner, 0, 27 and 85 C
      - 0.46 nA (Nch, ff_hot, 85 C)
      - at most 1 nA (project)
-     - signoff sim
+     - schematic
    * - Headroom at 1.08 V, VDS above the saturation voltage
      - ss_cold, 0 C
-     - 257 mV for a ratio copy, 192 mV for the buffer tail
+     - 239 mV for a ratio copy, 192 mV for the buffer tail, pair at gm/ID of 32 /V
      -
-     - signoff sim
+     - schematic
+   * - Area
+     - drawn top cell
+     - 171.9 um by 293.7 um, 50 490 um^2
+     - at most 80 000 um^2 (project)
+     - top
 
 The runs are:
 
@@ -873,17 +876,19 @@ The runs are:
 
    * - Run
      - What was run
-   * - signoff sim
-     - ``signoff sim signoff/lacvtp.toml`` with the benches vt0p, linep,
-       psrrp, bufferp_loop, corep_loop, supply_dipp and biasp at every
-       corner and point of their rows, on the schematic of 598f151 with
-       estimated wire loads, without mismatch samples
+   * - leaves
+     - ``signoff run signoff/lacvtp.toml`` at 085789a, on the extracted leaves
+   * - top
+     - ``signoff run signoff/lacvtp_top.toml`` at 085789a, on the extracted top cell
+   * - schematic
+     - ``signoff run signoff/lacvtp_schematic.toml`` at 085789a, on the schematic, because the rows read device currents
    * - mismatch record
-     - ``make mismatch-200p`` (``runs/mismatch_200p.txt``)
+     - ``make mismatch-200p`` at 79db6c7 (``runs/mismatch_200p.txt``), on the schematic
+   * - dip record
+     - ``make dip-depths-p`` at 79db6c7 (``runs/dip_depths_p.txt``), on the schematic
    * - ADC reconnect record
-     - ``make adc-reconnect-p`` (``runs/adc_reconnect_p.txt``)
+     - ``make adc-reconnect-p`` at 79db6c7 (``runs/adc_reconnect_p.txt``), on the schematic
 
 ``make crossings-p`` records the shortest benches at the range crossings
-(``runs/crossings_p.txt``), and ``make dip-depths-p`` the restart after dips
-to 0.3 to 0.7 V for 100 us and 1 ms (``runs/dip_depths_p.txt``). See the
-records for their figures.
+(``runs/crossings_p.txt``), where the error stays within -0.91 % to
++0.87 % and every phase margin above 66 degrees.

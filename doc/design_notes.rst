@@ -634,20 +634,24 @@ the drawings of lacvt are unchanged.
 PMOS monitor error against temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The error of lacvtp falls with temperature, from +0.86 % at tt and 0 C to
--0.39 % at 27 C and -0.78 % at 85 C, and the stretch row of 1 % misses at
-ss_cold, 85 C and 1.08 V with -1.06 % (signoff sim at 598f151, schematic).
-The cause is in the generator: the ratio of M14p's current to the ISQ of the
-reference device falls from 3.86 at 0 C to 3.53 at 27 C and 3.48 at 85 C at
-tt (biasp bench and the reference extraction of the same runs), so M14p
+The error of lacvtp falls with temperature. On the circuit of 598f151 it
+went from +0.86 % at tt and 0 C to -0.39 % at 27 C and -0.78 % at 85 C, and
+the stretch row of 1 % missed at ss_cold, 85 C and 1.08 V with -1.06 %
+(signoff sim at 598f151, schematic). After the copies grew (see "Mismatch
+through the clamp diodes") it goes from +0.75 % to -0.52 % and -1.09 % at tt,
+and the stretch row misses with -1.12 % at the same point (signoff run at
+085789a, extracted leaves). The cause is in the generator: at 598f151 the
+ratio of M14p's current to the ISQ of the reference device fell from 3.86
+at 0 C to 3.53 at 27 C and 3.48 at 85 C at tt (biasp bench and the reference
+extraction of the same runs), so M14p
 sits at if = 3.22, 2.94 and 2.90, which alone moves the output by +3.0 mV at
 0 C. Most of the change lies between 0 and 27 C, where the kit's n of the
 reference device also moves fastest (1.148 at 0 C, 1.202 at 27 C and 1.236 at
 85 C).
 
-Three attempts were made to close 1 %, each run at tt at 0, 27 and 85 C in
-scratch decks of the core and buffer with the error against the same
-reference:
+Three attempts were made to close 1 % on the circuit of 598f151, each run at
+tt at 0, 27 and 85 C in scratch decks of the core and buffer with the error
+against the same reference:
 
 .. list-table::
    :header-rows: 1

@@ -344,7 +344,7 @@ and the item is listed in ``signoff/pending``.
      - high
      - The PMOS monitor is its own cell lacvtp with its own configuration
        ``signoff/lacvtp.toml``, and the dual cell lacvt2 has rows of its own.
-     - Row ``power_p`` at tt: 2.66 uW (signoff sim at 598f151, schematic).
+     - Row ``power_p`` at tt: 2.63 uW (signoff run at 085789a, extracted leaves).
        lacvt alone meets 3 uW and the 2.0 uW target (1.96 uW, CI run of
        902d259). lacvt2 is not built yet and stays in ``signoff/pending``.
      - covered
@@ -353,10 +353,11 @@ and the item is listed in ``signoff/pending``.
      - high
      - M2p is diode-connected, so g1 sits \|VT0p\| below vdd with no follower
        lift.
-     - Row ``error_p`` at ss_cold and 1.08 V: +0.90 %, -0.61 % and -1.06 % at
-       0, 27 and 85 C. The biasp bench prints the headroom of a ratio copy
-       above its saturation voltage, at least 257 mV at ss_cold and 0 C
-       (signoff sim at 598f151, schematic).
+     - Row ``error_p`` at ss_cold and 1.08 V: +0.87 %, -0.64 % and -1.12 % at
+       0, 27 and 85 C (signoff run at 085789a, extracted leaves). The biasp
+       bench prints the headroom of a ratio copy above its saturation voltage,
+       at least 239 mV at ss_cold and 0 C (signoff run of
+       ``signoff/lacvtp_schematic.toml`` at 085789a).
      - covered
    * - R27
      - The PMOS monitor's NMOS mirror moves with the corner.
@@ -365,8 +366,8 @@ and the item is listed in ``signoff/pending``.
        under M2p, Kn4, Knc1a/b, Knc2a/b and Kn14 with their gates on g1), so
        every copy's drain sits at g1 - VGS(Kn).
      - The vt0p bench prints ``copy_drain_spread_mv`` at every corner and
-       point: 1.6 to 3.0 mV, the cell 2 copy highest (signoff sim at
-       598f151, schematic).
+       point: 1.6 to 3.0 mV, the cell 2 copy highest (signoff run at
+       085789a, extracted leaves).
      - covered
    * - R28
      - The PMOS output cannot use vt0_buffer.
@@ -375,8 +376,8 @@ and the item is listed in ``signoff/pending``.
        and a tail of three copies of M13p (design notes, "Buffer mirror at
        if = 11 and a tail of three copies").
      - The vt0p bench prints ``buffer_offset_mv`` at every corner and point:
-       -0.29 to -0.65 mV. Row ``buffer_phase_margin_p``: 68.6 to 72.5
-       degrees (signoff sim at 598f151, schematic).
+       -0.31 to -0.65 mV. Row ``buffer_phase_margin_p``: 68.5 to 72.1
+       degrees (signoff run at 085789a, extracted leaves).
      - covered
    * - P1
      - With the clamp drains at high impedance the core loop of lacvtp has two
@@ -387,8 +388,11 @@ and the item is listed in ``signoff/pending``.
        drains at low impedance, as Dn1 and Dn2 do in the NMOS core. The
        Miller capacitor offered as the alternative is not used.
      - Row ``core_phase_margin_p`` of the corep_loop bench at every corner:
-       64.0 to 120 degrees (signoff sim at 598f151, schematic); design notes,
-       "Core loop without clamp diodes".
+       66.6 to 123 degrees (signoff run at 085789a, extracted leaves); design
+       notes, "Core loop without clamp diodes". The diodes pass the
+       amplifier's offset to vx2, so the amplifier, the diodes and the clamp
+       copies were given four times their area (design notes, "Mismatch
+       through the clamp diodes"): row ``mismatch_p`` 0.80 %.
      - covered
    * - P2
      - The start-up latch (Mdnp holding ncs at vdd, Nk holding nsu low)
@@ -398,8 +402,9 @@ and the item is listed in ``signoff/pending``.
        operating point.
      - Rows ``settling_p``, ``settling_slow_ramp_p``,
        ``startup_supply_dip_p`` and ``startup_leak_p`` at every corner
-       (signoff sim at 598f151, schematic); design notes, "Start-up latch
-       that stayed on".
+       (signoff run at 085789a, extracted leaves, and of
+       ``signoff/lacvtp_schematic.toml`` for the start-up currents); design
+       notes, "Start-up latch that stayed on".
      - covered
    * - P3
      - M12p's drain sits at \|VT0p\| while M13p's sits at vdd - \|VT0p\|, which
@@ -409,17 +414,19 @@ and the item is listed in ``signoff/pending``.
      - None to the circuit. A PMOS cascode under M12p did not pay (design
        notes, "Cascode under M12p"), and the error budget carries the term as
        a line of 1.2 mV.
-     - Row ``error_p`` at every corner and point: -1.06 % to +0.97 %
-       (signoff sim at 598f151, schematic); error budget, "PMOS monitor".
+     - Row ``error_p`` at every corner and point: -1.12 % to +0.91 %
+       (signoff run at 085789a, extracted leaves); error budget, "PMOS
+       monitor".
      - covered
    * - P4
      - Recovery from the 0.6 V dip needs a defined reset of Cs.
      - low
      - Mdis lets ncs follow vdd down when the supply falls.
      - Row ``startup_supply_dip_p`` at every corner, with out falling by
-       25.9, 41.2 and 14.5 mV during the dip at tt, ss_cold and ff_hot
-       (signoff sim at 598f151, schematic); ``make dip-depths-p`` sweeps depth
-       and length (``runs/dip_depths_p.txt``, see the record).
+       25.4, 42.6 and 12.0 mV during the dip at tt, ss_cold and ff_hot
+       (signoff run at 085789a, extracted leaves); ``make dip-depths-p``
+       sweeps depth and length, and every run settles within 0.001 %
+       (``runs/dip_depths_p.txt``).
      - covered
    * - P5
      - At the plan's sizes the buffer pair runs at if 5 to 15, not in weak
@@ -427,8 +434,9 @@ and the item is listed in ``signoff/pending``.
      - low
      - MB1 and MB2 are w=30u l=3u ng=3 and run near if = 0.55 at every
        corner.
-     - The biasp bench prints the pair's gm/ID, 23.7 to 32.1 /V at every
-       corner and at 0, 27 and 85 C (signoff sim at 598f151, schematic).
+     - The biasp bench prints the pair's gm/ID, 23.8 to 32.1 /V at every
+       corner and at 0, 27 and 85 C (signoff run of
+       ``signoff/lacvtp_schematic.toml`` at 085789a).
      - covered
 
 Lesser points of the same review are settled in the files they name. M4t is

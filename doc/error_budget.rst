@@ -255,9 +255,8 @@ The reference is the gm/ID method on one sg13_lv PMOS of M14p's composition
 (two 6 um by 10 um fingers) with its source on its well at VSD = phi_t/2. It
 gives 364.7 mV at tt and 27 C, 416.1 mV at ss and 0 C and 290.6 mV at ff and
 85 C (vt0p bench). \|VT0p\| is smallest at ff and 85 C, where 2 % is 5.8 mV, so
-the budget is set in millivolts there. The cell is not drawn yet, and every
-figure below is from ``signoff sim signoff/lacvtp.toml`` at 598f151 on the
-schematic with estimated wire loads.
+the budget is set in millivolts there. Every figure below is from ``signoff
+run signoff/lacvtp.toml`` at 085789a, on the extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -270,29 +269,31 @@ schematic with estimated wire loads.
      - not separated, inside the total
    * - Copy-drain spread
      - under 0.05 mV (estimate of the plan review)
-     - The vt0p bench prints the spread of the ratio copies' drains, 2.84 and
+     - The vt0p bench prints the spread of the ratio copies' drains, 2.85 and
        3.00 mV, with the cell 2 copy highest.
    * - M12p drain against M13p drain
      - 1.2 mV
      - not separated, inside the total
    * - Amplifier offset through the clamp
-     - negligible
-     - The clamp drains differ by -0.57 and -0.73 mV.
+     - none systematic; its mismatch is the largest part of the sigma below
+     - The clamp drains differ by -0.25 and -0.34 mV.
    * - Buffer in-to-out difference
      - under 0.7 mV
-     - -0.30 and -0.29 mV
+     - -0.31 and -0.31 mV
    * - Supply, 1.08 V to 1.32 V
      - 1.0 mV
-     - 1.02 mV (4.24 mV/V over 0.24 V, linep bench at ff_hot)
+     - 0.66 mV (2.74 mV/V over 0.24 V, linep bench at ff_hot)
    * - Total
      - 5.8 mV (2 %)
-     - -0.94 and +0.08 mV (-0.32 % and +0.03 %)
+     - -2.77 and -2.11 mV (-0.95 % and -0.73 %)
 
 The error falls with temperature on every corner, by about 1.7 % from 0 to
 85 C at tt, so the temperature rather than the process corner sets the spread
-of the error row. The supply moves it by at most 0.35 % (ff_hot, 85 C). The
-1 % stretch row is missed at one point, ss_cold at 85 C and 1.08 V, by
-0.06 %. Each cell gives the figure at 1.08 V and at 1.32 V.
+of the error row. The supply moves it by at most 0.23 % (ff_hot, 85 C). The
+1 % stretch row is missed at three points, worst at ss_cold, 85 C and
+1.08 V, by 0.12 %. The extracted top cell (``signoff run
+signoff/lacvtp_top.toml`` at 085789a) gives the same range, -1.12 % to
++0.91 %. Each cell gives the figure at 1.08 V and at 1.32 V.
 
 .. list-table::
    :header-rows: 1
@@ -302,22 +303,26 @@ of the error row. The supply moves it by at most 0.35 % (ff_hot, 85 C). The
      - 27 C
      - 85 C
    * - tt
-     - +0.82 %, +0.89 %
-     - -0.43 %, -0.36 %
-     - -0.88 %, -0.70 %
+     - +0.75 %, +0.79 %
+     - -0.52 %, -0.47 %
+     - -1.09 %, -0.98 %
    * - ss_cold
-     - +0.90 %, +0.97 %
-     - -0.61 %, -0.54 %
-     - -1.06 %, -0.96 %
+     - +0.87 %, +0.91 %
+     - -0.64 %, -0.60 %
+     - -1.12 %, -1.05 %
    * - ff_hot
-     - +0.74 %, +0.82 %
-     - -0.23 %, -0.13 %
-     - -0.32 %, +0.03 %
+     - +0.57 %, +0.63 %
+     - -0.44 %, -0.36 %
+     - -0.95 %, -0.73 %
 
-The plan review estimated a mismatch sigma of 0.74 % at tt from the core.
-``signoff run`` judges the 30-sample row mismatch_p, and ``make
-mismatch-200p`` records 200 fixed-seed samples in ``runs/mismatch_200p.txt``
-(see the record).
+The plan review estimated a mismatch sigma of 0.74 % at tt from the core,
+but the clamp diodes pass the offsets of the amplifier, the diodes and the
+clamp copies to vx2 (design notes, "Mismatch through the clamp diodes"). With
+those devices at four times their first area, VT steps of 1 mV on every
+device give 2.76 mV (0.76 %), ``make mismatch-200p`` records 0.77 % over 200
+fixed-seed samples on the schematic (``runs/mismatch_200p.txt`` at 79db6c7),
+and the 30-sample row mismatch_p of ``signoff run`` gives 0.80 % on the
+extracted leaves (085789a), against the 1.5 % limit and the 0.75 % aim.
 
 Recorded runs
 -------------

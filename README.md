@@ -43,10 +43,13 @@ each cell the device under the triode device is diode-connected (M2p, M4p),
 so the cells fit 1.08 V without a follower lift. An NMOS mirror sinks one unit current from every branch, and cascodes
 hold every ratio copy at one drain level. PMOS diodes keep the clamp drains at
 low impedance, and the follower vt0p_buffer has a PMOS pair in weak
-inversion. lacvtp draws 2.66 uW at 1.2 V and 27 C. It is not drawn yet, so
-its figures are from the schematic with estimated wire loads (`signoff sim
-signoff/lacvtp.toml` at 598f151), and it has no Verilog-A model or LEF
-abstract yet; its symbol is `xschem/lacvtp.sym`. The datasheet's section "PMOS monitor lacvtp" gives its
+inversion. lacvtp draws 2.63 uW at 1.2 V and 27 C, and its output is within
+-1.12 % to +0.91 % of its reference at every corner, 0 to 85 C and 1.08 to
+1.32 V, on the extracted leaves and on the extracted top cell (`signoff run`
+of `signoff/lacvtp.toml` and `signoff/lacvtp_top.toml` at 085789a). It is
+drawn (171.9 um by 293.7 um, 50 490 um^2) with a LEF abstract
+(`build/lef/lacvtp.lef`) and the symbol `xschem/lacvtp.sym`, and it has no
+Verilog-A model yet. The datasheet's section "PMOS monitor lacvtp" gives its
 ports and characteristics.
 
 ## Results
@@ -136,11 +139,11 @@ at 4fd9879, the circuit of 902d259.
 | Command | What it does |
 |---|---|
 | `make` | Builds `build/venv`, netlists and draws the leaf cells and runs the vt0 bench on their extractions at the typical corner, printing the output, the reference VT0 and the error |
-| `make layout` | Draws both leaves and the top cell into `build/gds` and writes the LEF abstract of the top cell |
+| `make layout` | Draws the leaves and top cells of lacvt and lacvtp into `build/gds` and writes the LEF abstract of each top cell |
 | `make check` | Runs the tests, draws the layout, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make model` | Compiles the Verilog-A model with OpenVAF into `build/model/lacvt.osdi` |
 | `make model-cards` | Fits the model at tt, ss_cold and ff_hot on the extracted leaves and writes one card a corner in SI units to `model/lacvt_cards.lib`, with the record `runs/model_cards.txt` |
-| `signoff sim signoff/lacvtp.toml vt0p --corner tt` | Runs the vt0p bench of lacvtp on the schematic at the typical corner, printing the output, the PMOS reference VT0, the error, the power and the drain levels, and judges the rows it feeds |
+| `signoff sim signoff/lacvtp.toml vt0p --corner tt` | Runs the vt0p bench of lacvtp on its extracted leaves at the typical corner, printing the output, the PMOS reference VT0, the error, the power and the drain levels, and judges the rows it feeds |
 
 Run `signoff sim` after `make netlist`, with `build/venv/bin` first on your
 PATH, because the benches' post scripts import scipy. At tt it also runs the
@@ -201,12 +204,14 @@ packages it needs and calls `make check`.
 | `layout/` | `draw.py`, which draws both leaves and the top cell from the kit's PCells, `netlist.py`, which reads every device from the leaf netlists, `arrays.py`, the common-centroid arrangement of every block, `abstract.py`, which writes the LEF abstract, and `snapshot.py`, which makes the layout pictures |
 | `benches/` | ngspice benches of the sign-off rows (lacvtp's end in `p.sp` or `p_loop.sp`), and the gm/ID reference devices `reference_device.spice` and `reference_device_p.spice` |
 | `scripts/` | gm/ID reference extraction, bench figures, core design script, kit measurements, mismatch budget, recorded-run scripts |
-| `signoff/` | Sign-off configurations (`lacvtp.toml` for lacvtp), the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (for lacvtp: `lacvtp.toml` on the extracted leaves, `lacvtp_top.toml` on the extracted top cell, `lacvtp_schematic.toml` for the device currents, `vt0p_core.toml` and `vt0p_buffer.toml` for the drawn leaves), the locked limits and the pending list |
 | `tests/` | Unit tests, test cases and planted faults |
 | `doc/` | Datasheet, layout guide, error budget, design review table and design notes |
 | `runs/` | Recorded runs made outside CI, and `runs/records.toml`, the configuration they use |
 
 `make layout` writes `build/gds/vt0_core.gds`, `build/gds/vt0_buffer.gds`,
-`build/gds/lacvt.gds` and the LEF abstract `build/lef/lacvt.lef`; the GDS is
-never committed. `doc/layout.rst` gives the
+`build/gds/lacvt.gds` and the LEF abstract `build/lef/lacvt.lef`, and for
+lacvtp `build/gds/vt0p_core.gds`, `build/gds/vt0p_buffer.gds`,
+`build/gds/lacvtp.gds` and `build/lef/lacvtp.lef`; the GDS is never
+committed. `doc/layout.rst` gives the
 floorplan, the arrangement of every matched array and the cell areas.
