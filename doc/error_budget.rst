@@ -287,7 +287,7 @@ run signoff/lacvtp.toml`` at 085789a, on the extracted leaves.
      - 5.8 mV (2 %)
      - -2.77 and -2.11 mV (-0.95 % and -0.73 %)
 
-The error falls with temperature on every corner, by about 1.7 % from 0 to
+The error falls with temperature on every corner, by about 1.8 % from 0 to
 85 C at tt, so the temperature rather than the process corner sets the spread
 of the error row. The supply moves it by at most 0.23 % (ff_hot, 85 C). The
 1 % stretch row is missed at three points, worst at ss_cold, 85 C and
