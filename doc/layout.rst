@@ -331,7 +331,7 @@ PCell draws a dogbone, with 0.3 um contact pads at both ends and the gate
 L + 0.38 um, and their gate contact reaches up to the shorter gate end.
 The drawn leaves carry no estimated wire loads in their schematics, as in
 lacvt, because LVS refuses such ideal elements and the extraction gives the
-real loads.
+real loads. The drawing stops on one, as on any model it cannot place.
 
 The top cell lacvtp is put together like lacvt. Its channel carries vbn,
 vbp, vdd, vss, vt0p and out, bottom to top, where the core's vbn_amp is tied

@@ -6,8 +6,6 @@ from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 CAP_MODELS = {"cap_cmim": "cmim"}
-# Estimated wire loads of a schematic, which the drawing replaces by its own wires
-WIRE_MODELS = {"cparasitic"}
 SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
 
 
@@ -74,8 +72,6 @@ def parse(text, cell):
             if int(params.get("m", "1")) != 1 or ng < 1:
                 raise ValueError(f"{cell}: {name} has m or ng the drawing cannot place")
             devices.append(Device(name, MOS_MODELS[model], tuple(nodes), length(params["w"]), length(params["l"]), ng))
-        elif model in WIRE_MODELS:
-            continue
         elif model in CAP_MODELS:
             if len(nodes) != 2:
                 raise ValueError(f"{cell}: {name} needs two nets")

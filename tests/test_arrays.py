@@ -144,11 +144,11 @@ def test_m14p_has_a_well_of_its_own():
     assert all("XM14p" not in units for well, units in names.items() if well != "vt0p")
 
 
-def test_wire_loads_are_not_placed():
+def test_wire_loads_are_refused():
+    # A drawn leaf's schematic holds no estimated wire loads, since its extraction gives the real ones
     text = DECK.replace("XC a b", "XCw1 a vss cparasitic C=10f\nXC a b")
-    names = [device.name for device in netlist.parse(text, "toy")]
-    print(names)
-    assert names == ["XA_1", "XA_2", "XB_1", "XB_2", "XC"]
+    with pytest.raises(ValueError, match="XCw1 uses cparasitic"):
+        netlist.parse(text, "toy")
 
 
 def test_dummies_take_their_neighbours_width():
