@@ -563,18 +563,25 @@ def print_paths(paths):
               f"{(current - TT_FLOOR) * 1e9:>+11.1f}")
 
 
-def finger_list(text):
-    try:
-        counts = [int(field) for field in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of whole finger counts") from None
-    if len(counts) != len(CELL_DEVICES):
-        raise argparse.ArgumentTypeError(
-            f"'{text}' gives {len(counts)} finger counts; M1, M2, M3 and M4 need {len(CELL_DEVICES)}"
-        )
-    if min(counts) <= 0:
-        raise argparse.ArgumentTypeError(f"'{text}' holds a finger count that is not positive")
-    return counts
+def count_list(kind, devices):
+    """Argument type for a comma-separated list of whole counts of kind, one for each of devices."""
+    names = f"{', '.join(devices[:-1])} and {devices[-1]}"
+
+    def parse(text):
+        try:
+            counts = [int(field) for field in text.split(",")]
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of whole {kind} counts") from None
+        if len(counts) != len(devices):
+            raise argparse.ArgumentTypeError(f"'{text}' gives {len(counts)} {kind} counts; {names} need {len(devices)}")
+        if min(counts) <= 0:
+            raise argparse.ArgumentTypeError(f"'{text}' holds a {kind} count that is not positive")
+        return counts
+
+    return parse
+
+
+finger_list = count_list("finger", [device_label(name) for name in CELL_DEVICES])
 
 
 def stack_text(text):
@@ -958,18 +965,7 @@ def pmos_label(name):
     return {"pa": "Pa", "pb": "Pb"}.get(name, device_label(name))
 
 
-def unit_counts(text):
-    try:
-        counts = [int(field) for field in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of whole unit counts") from None
-    if len(counts) != len(PMOS_CELLS):
-        raise argparse.ArgumentTypeError(
-            f"'{text}' gives {len(counts)} unit counts; M1p, M2p, M3p and M4p need {len(PMOS_CELLS)}"
-        )
-    if min(counts) <= 0:
-        raise argparse.ArgumentTypeError(f"'{text}' holds a unit count that is not positive")
-    return counts
+unit_counts = count_list("unit", [device_label(name) for name in PMOS_CELLS])
 
 
 def pmos_parser():
