@@ -19,8 +19,8 @@ voltage, and an integer-ratio PMOS mirror makes every branch current a
 multiple of one unit current. The loop settles where the two cells' PTAT
 voltages agree, which puts M1 at level 3, so its gate is the core's output
 vt0. A PMOS-input follower copies vt0 onto ``out``. A capacitor-coupled
-start-up kicks the loop at power-up and after a supply dip and draws no
-static current.
+start-up kicks the loop at power-up and after a supply dip of 100 us or
+longer, and draws no static current.
 
 Using the IP
 ------------
@@ -29,20 +29,27 @@ Connect ``vdd`` and ``vss`` to the always-on supply and ``out`` to the ADC
 input. Nothing else is needed. After the supply comes up, wait for the
 start-up time in the table below before the first conversion. A reading
 taken earlier can be high: after a fast (10 us) supply ramp out overshoots
-its final value by up to 36 % before it settles. The ADC may
+its final value by up to 36 % before it settles. A supply dip of a few
+microseconds to about 0.4 V, with the supply returning to 1.08 V, is
+failing. At the slow corner, and at tt and 85 C, the start-up does not
+re-arm, and out stays far below VT0 for several milliseconds. The ADC may
 switch its discharged sampling capacitor onto ``out`` at any time. Keep the
 sampling switch closed for at least 3 us, because out needs up to 2.9 us to
 come back within 1 % of its final value after the capacitor is connected.
 That time is reached at ss_cold, the slow process at 0 C and 1.08 V, one of
-the three corners listed under "Electrical characteristics". With the switch
-open ``out`` sees only its wiring and the switch (about 50 fF), and the
-buffer stays stable there.
+the three corners listed under "Electrical characteristics". This holds for
+a capacitor discharged just before it is connected. A capacitor that still
+holds another input's voltage takes longer, so discharge it first. With the
+switch open ``out`` sees only its wiring and the switch (about 50 fF), and
+the buffer stays stable there.
 
 The output is VT0 itself, not a code or a ratio. Compare the reading with the
 typical VT0 of the table to get the process and temperature shift of the
 sg13_lv NMOS threshold, or feed it to a compensation loop that needs VT0.
 Mismatch between lacvt's own devices spreads the reading by the sigma in the
-table, so one reading per die is good to about 1 % (one sigma).
+table, so one reading per die is good to about 1 % (one sigma) at tt and
+27 C. The spread is larger when hot, most at the fast corner, where VT0 is
+lowest.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -107,6 +114,11 @@ fast one.
 
 Rows that name a corner and a temperature or supply of their own take the
 corner's process and passives at that temperature and supply.
+
+The reference is the gm/ID method on M1's composition, two sg13_lv NMOS of
+12 um by 10 um (two fingers each) in series, at VDS = phi_t/2, with the gate
+swept from -0.2 V so that the weak-inversion maximum of gm/ID lies inside the
+sweep.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +186,7 @@ corner's process and passives at that temperature and supply.
      - extracted leaves
      - CI
    * - Supply rejection, worst from 10 Hz to 10 MHz
-     - every corner
+     - 2 pF load, every corner
      - -39.5 dB at 2.0 MHz (ff_hot)
      -
      - extracted leaves
@@ -379,7 +391,8 @@ Curves
 
    Supply rejection from 10 Hz to 10 MHz into 2 pF, from an AC analysis on a
    live operating point. At 1 kHz it agrees with the transient tones of the
-   psrr bench within 0.5 dB. Source: extracted leaves, datasheet runs
+   psrr bench within 0.5 dB. With the switch open (50 fF) the rejection is
+   weaker in the megahertz range. Source: extracted leaves, datasheet runs
    (``runs/datasheet_runs.txt``).
 
 .. figure:: datasheet_startup.png
@@ -708,7 +721,10 @@ deck, include the leaf netlists ``build/netlist/vt0p_core.spice`` and
 ``spice/lacvtp.spice``, and call the subcircuit, for example ``x1 vdd 0 out
 lacvtp``. In xschem, place ``xschem/lacvtp.sym``, a primitive symbol made as
 lacvt's, whose pins follow the subcircuit's ports. The kit's libraries and
-``.spiceinit`` are set up as for lacvt (see "Placing the cell").
+``.spiceinit`` are set up as for lacvt (see "Placing the cell"). The
+recovery after the ADC connects its capacitor, given in the table below,
+holds for a capacitor discharged just before it is connected. A capacitor
+that still holds another input's voltage takes longer, so discharge it first.
 
 .. list-table:: Ports of lacvtp
    :header-rows: 1
@@ -732,7 +748,9 @@ Characteristics of lacvtp
 
 The corners are those of lacvt. The reference is the gm/ID method on one
 sg13_lv PMOS of M14p's composition (two 6 um by 10 um fingers) with its
-source on its well at VSD = phi_t/2.
+source on its well at VSD = phi_t/2. VSG is swept from -0.2 V for the same
+reason as lacvt's gate, so that the weak-inversion maximum of gm/ID lies
+inside the sweep.
 
 .. list-table::
    :header-rows: 1

@@ -215,12 +215,13 @@ and the item is listed in ``signoff/pending``.
      - After a dip that stops the core, Cs may stay charged a threshold above
        the bottom of the dip, so the kick may not re-arm on the return.
      - medium, not settled by hand
-     - The kick latches on nsu, so any current from Pk re-arms it once vt0 is
-       low; Mdis still drains Cs when vdd falls a threshold below it.
+     - Mdis drains Cs when vdd falls a threshold below it, so Pk can raise
+       nsu and latch the kick on the return.
      - startup_supply_dip row (0.6 V, 100 us) at every corner; ``make
        dip-depths`` sweeps 0.3 to 0.7 V for 100 us and 1 ms at ss_cold and
        ff_hot (``runs/dip_depths.txt``).
-     - covered
+     - failing for dips of a few microseconds to 0.4 to 0.45 V at 1.08 V,
+       stated in the datasheet
    * - N4
      - The follower loops (vt0 through M2 and F1, vg2 through M4 and F2) had
        no stability result; by hand their margins are near 55 degrees.

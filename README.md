@@ -19,9 +19,9 @@ forward inversion level 3, so its gate sits at VT0. Source followers lift the
 drains of M2 and M4, and two cascodes with one gate hold those drains equal,
 so the drain-induced threshold shift of sg13_lv cancels between the cells. A
 pseudo-differential common-source amplifier holds the clamp drains equal, and
-a latched start-up kicks the loop at power-up and after a supply dip without
-static current. A PMOS-input follower with its wells on the common source
-buffers vt0 into the load.
+a latched start-up kicks the loop at power-up and after a supply dip of
+100 us or longer, without static current. A PMOS-input follower with its
+wells on the common source buffers vt0 into the load.
 
 ```
               vt0_core                                        vt0_buffer
