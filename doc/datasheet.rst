@@ -748,9 +748,8 @@ Characteristics of lacvtp
 
 The corners are those of lacvt. The reference is the gm/ID method on one
 sg13_lv PMOS of M14p's composition (two 6 um by 10 um fingers) with its
-source on its well at VSD = phi_t/2. VSG is swept from -0.2 V for the same
-reason as lacvt's gate, so that the weak-inversion maximum of gm/ID lies
-inside the sweep.
+source on its well at VSD = phi_t/2. VSG is swept from -0.2 V, as lacvt's
+gate is, so that the weak-inversion maximum of gm/ID lies inside the sweep.
 
 .. list-table::
    :header-rows: 1
