@@ -517,6 +517,30 @@ output. Fix: the bench runs the core with the buffer as its load, and the
 buffer alone, biased at the core's vt0 and vbp, gives Vos. The model now
 agrees within 0.01 % at 27 C.
 
+Start-up not re-armed after a dip of a few microseconds
+-------------------------------------------------------
+
+The recorded dips (100 us and 1 ms, 0.3 to 0.7 V, ``make dip-depths``) all
+restart, but a dip of a few microseconds does not. At ss_cold, after a 2 us
+dip to 0.4 V with 10 us edges and back to 1.08 V, out sat at 60.0 to 62.4 mV
+from 5 to 10 ms after the return, against 261.35 mV before the dip, with
+2.9 nA from the supply. A 100 us dip to the same level settled to 261.35 mV
+in the same run (``signoff sim runs/records.toml supply_dip --corner ss_cold
+--samples 0 --at dip_low=0.4 --at dip_time=2u,100u`` at ef57975, schematic,
+not kept under ``runs/``).
+
+The cause below was read from the schematic, and ncs was not probed in that
+run. Mdis, a PMOS with its gate on vdd and its source on ncs, discharges Cs
+only once vdd falls about a threshold below ncs, and slowly near that point,
+so a dip of a few microseconds leaves ncs well above the dip level. At 1.08 V
+Pk then has too little gate drive to raise nsu, Msu never kicks, and Pch
+charges ncs again, which disarms the start-up. The core regrows only through
+its own loop gain at nanoamperes.
+
+Fix: none yet. The datasheet states the failing case under "Using the IP",
+and ``signoff/pending`` lists it as startup_short_dip. A discharge of Cs that
+does not depend on the depth of the dip is the change to try.
+
 PMOS monitor (lacvtp)
 ---------------------
 

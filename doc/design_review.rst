@@ -11,6 +11,9 @@ with simulations of its own (R16 to R23, R25), which made it tape-out-true. That
 balanced netlist had been simulated, so N1 was also found by the psrr bench.
 The plan of the PMOS monitor lacvtp was reviewed by hand from the
 specification and the changed plan alone (P1 to P5).
+A review of both drawn monitors (R29 to R42) set the next plan. The figures
+of its failing cases come from that review's own runs and hand calculations,
+and none of its fixes is built yet.
 The table keeps each finding, its failing case, the fix and the test or run
 that covers it today. Status "covered" means the named test or run exists and
 runs in CI or is recorded; "open" means the fix or its test is not built yet,
@@ -439,6 +442,124 @@ and the item is listed in ``signoff/pending``.
        corner and at 0, 27 and 85 C (signoff run of
        ``signoff/lacvtp_schematic.toml`` at 085789a).
      - covered
+   * - R29
+     - About 0.86 nA of gate current on vbp, supplied only by the amplifier,
+       moves out by -0.76 to -3.46 mV from ss 0 C to ff 85 C.
+     - high
+     - Equal static gate loads on both amplifier outputs (see R38); the budget
+       counts gate current; lacvtp checked the same way.
+     - The vt0 bench prints the clamp drain and amplifier branch differences;
+       a project row on the clamp drain difference.
+     - open
+   * - R30
+     - The ratio finger moves the error by 0.40 to 0.68 % per mV, so alone it
+       cannot both centre the error and hold R25's drift bound.
+     - high
+     - R25 retired: the finger is set for the best error row, and the model
+       takes its temperature dependence from the reference device.
+     - The error rows at every corner on the extracted top; the model row and
+       the cell 2 fault in one CI run.
+     - open
+   * - R31
+     - The PMOS gm/ID peak lies at picoamperes at 0 C, where the kit's n is
+       low; held to 1.2 nA the reference at ss 0 C moves by 2 %.
+     - high
+     - One plateau rule for both reference devices, then lacvtp's output ratio
+       for the best error row.
+     - The extraction's tests; the reference at nine points before and after;
+       error_p at every corner.
+     - open
+   * - R32
+     - A few devices hold 62 % of the variance and 5 % of the gate area, so
+       uniform scaling to 0.5 % costs 4.3 times the area.
+     - medium
+     - Gate area allocated from the mismatch budget, after R29.
+     - The mismatch rows and the 200-sample records of both cells.
+     - open
+   * - R33
+     - Dummies only at row ends, cell 1 and cell 2 in separate bands, stacks
+       side by side, M14p far from the generator.
+     - medium
+     - Full-length dummies on every side, both cells in one common-centroid
+       block, stacks interleaved, M13p and M14p beside the generator.
+     - The layout pictures and the arrays' tests; the mismatch and error rows
+       on the extracted top.
+     - open
+   * - R34
+     - Both monitors on one supply draw 4.60 uW at tt against the dual cell's
+       4 uW.
+     - medium
+     - lacvtp at 2.0 uW at tt; lacvt2's power row at 4 uW; power over corners
+       in the datasheet.
+     - The power rows of lacvtp and lacvt2; the branch floor at every corner.
+     - open
+   * - R35
+     - After a 10 us ramp with the switch open out overshoots by 48 % on both
+       cells, and lacvtp states no start-up row.
+     - medium
+     - Start-up time and overshoot at both load ends for both cells as rows,
+       with the overshoot reduced where the kick allows.
+     - The vt0 and vt0p benches at 50 fF and 2 pF at every corner.
+     - open
+   * - R36
+     - The LEF abstract leaves Metal4 and TopMetal2 open over parts of the
+       core, states no halo and gives out no antenna data.
+     - medium
+     - Obstructions over the whole cell on every layer it uses or shields, a
+       stated halo and antenna data on out.
+     - signoff's lef check; a test that reads the LEF.
+     - open
+   * - R37
+     - CI ran the locked rows on the extracted leaves and again on the
+       extracted top, and took 68 min on 8 cores.
+     - medium
+     - Each row once, on the most complete netlist that holds it; .ci/run
+       prints each configuration's time.
+     - .ci/run's time on a clean clone (87 min 11 s for 109c5f0).
+     - open
+   * - R38
+     - Dummy stacks biased like the vbp stacks would draw about 1.2 uA more
+       and break the 3 uW row.
+     - high
+     - Gate-area replicas on na as a few long series strings at the branch
+       floor, and a copy of Msu from na.
+     - The clamp drain row at ss_cold, tt and ff_hot at 0 and 85 C; the power
+       rows.
+     - open
+   * - R39
+     - With a PTAT level term alone the model misses the reference device's
+       departure from the UICM, 0.97 % at 85 C.
+     - high
+     - The model adds the reference device's own departure at each
+       temperature, checked on the landed circuit first.
+     - The model row in CI; a recorded check of the new form at tt 0, 27 and
+       85 C.
+     - open
+   * - R40
+     - The area-optimal allocation for 0.5 % needs 80,000 to 98,500 um^2 for
+       lacvt alone.
+     - medium
+     - Aim 0.75 % for each output within the area rows, M4 kept, the leakage
+       balance first.
+     - The mismatch rows and 200-sample records of both cells; signoff's area
+       figures.
+     - open
+   * - R41
+     - Once the design is centred the cell 2 fault moves the model by only
+       0.43 % and an M2 finger the error by about 1.4 %.
+     - medium
+     - Each fault sized against its row on the centred design, with its
+       predicted miss.
+     - The faults check of each configuration.
+     - open
+   * - R42
+     - lacvt2 at every corner and point in CI would bring CI to an estimated
+       55 to 65 minutes.
+     - medium
+     - In CI lacvt2 keeps power, crosstalk and error at tt and one start-up;
+       its corners are a recorded make target.
+     - .ci/run's time on a clean clone.
+     - open
 
 Lesser points of the same review are settled in the files they name. M4t is
 called a ratio finger, because the IP has no trim. The comment on Kb gives
